@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Reset pulse measurement"""
+
+import argparse
+import math
+import re
+import sys
+
+VDD_READ = 1.0
+HOLD_GUARD = 1e-6
+SETTLED_FRACTION = 0.99
+REQUIRED = ("time", "v(vdd)", "v(rst)")
+DETECTOR = "v(xdut.x)"
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+NOT_FINITE = {"nan", "inf", "infinity"}
+
+
+class WaveError(Exception):
+    pass
+
+
+def log(message):
+    print(f"pulses: {message}", file=sys.stderr)
+
+
+def parse_number(text, where):
+    if NUMBER.fullmatch(text):
+        value = float(text)
+        if math.isfinite(value):
+            return value
+        raise WaveError(f"{where}: value out of range: {text}")
+    if text.lower().lstrip("+-") in NOT_FINITE:
+        raise WaveError(f"{where}: not a finite number: {text}")
+    raise WaveError(f"{where}: not a number: {text}")
+
+
+def read_wave(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise WaveError(f"{path}: no such file")
+    except (OSError, UnicodeDecodeError) as error:
+        raise WaveError(f"{path}: cannot read: {error}")
+
+    # Header and rows
+    names = None
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        if names is None:
+            names = [name.lower() for name in fields]
+            continue
+        where = f"{path}:{number}"
+        if len(fields) != len(names):
+            raise WaveError(f"{where}: {len(fields)} fields, header has {len(names)}")
+        rows.append([parse_number(field, where) for field in fields])
+
+    if names is None:
+        raise WaveError(f"{path}: empty file")
+    if not rows:
+        raise WaveError(f"{path}: header but no data rows")
+    for name in REQUIRED:
+        if name not in names:
+            raise WaveError(f"{path}: no column {name}")
+
+    # Columns by name
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name, [row[index] for row in rows])
+
+    time = columns["time"]
+    for i in range(1, len(time)):
+        if time[i] < time[i - 1]:
+            raise WaveError(f"{path}: time decreases after {time[i - 1]:.6g} s")
+    return columns
+
+
+def half_crossings(time, vdd, signal):
+    """Rising and falling crossings of signal through VDD/2, as (rising, time, vdd)."""
+    events = []
+    high = False
+    previous = None
+    for i in range(len(time)):
+        if vdd[i] < VDD_READ:
+            previous = None
+            continue
+        margin = signal[i] - vdd[i] / 2
+        if (not high and margin > 0) or (high and margin < 0):
+            high = not high
+            if previous is None:
+                events.append((high, time[i], vdd[i]))
+            else:
+                before = signal[previous] - vdd[previous] / 2
+                fraction = before / (before - margin)
+                at_time = time[previous] + fraction * (time[i] - time[previous])
+                at_vdd = vdd[previous] + fraction * (vdd[i] - vdd[previous])
+                events.append((high, at_time, at_vdd))
+        previous = i
+    return events
+
+
+def largest_lag(vdd, x):
+    settled = vdd[-1]
+    end = len(vdd)
+    for i, value in enumerate(vdd):
+        if value >= SETTLED_FRACTION * settled:
+            end = i
+            break
+    if end == 0:
+        return None
+    return max(vdd[i] - x[i] for i in range(end))
+
+
+def measure(columns, x_lag):
+    time = columns["time"]
+    vdd = columns["v(vdd)"]
+    rst = columns["v(rst)"]
+
+    # Reset pulses
+    events = half_crossings(time, vdd, rst)
+    starts = [event for event in events if event[0]]
+    releases = [event for event in events if not event[0]]
+    if events and events[-1][0]:
+        log(f"run ends inside pulse {len(starts)}, no figures")
+        return []
+
+    figures = [("pulses", len(starts))]
+    if releases:
+        _, start_time, _ = starts[0]
+        _, release_time, release_vdd = releases[0]
+        figures.append(("vrel", release_vdd))
+        figures.append(("width", (release_time - start_time) * 1e9))
+        log(f"first release at {release_time * 1e6:.6g} us, VDD {release_vdd:.6g} V")
+
+        # Hold before release
+        ratios = [
+            rst[i] / vdd[i]
+            for i in range(len(time))
+            if vdd[i] >= VDD_READ and time[i] <= release_time - HOLD_GUARD
+        ]
+        if ratios:
+            figures.append(("hold", min(ratios)))
+        else:
+            log("no sample 1 us before release, no hold")
+    else:
+        log("no reset pulse")
+
+    # Detector node
+    if x_lag:
+        x = columns[DETECTOR]
+        lag = largest_lag(vdd, x)
+        if lag is None:
+            log("VDD settled at the first sample, no x_lag")
+        else:
+            figures.append(("x_lag", lag))
+        falls = [event for event in half_crossings(time, vdd, x) if not event[0]]
+        if falls and releases:
+            figures.append(("delay", (releases[0][1] - falls[0][1]) * 1e9))
+        else:
+            log("X never falls or RST never releases, no delay")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Reset pulse measurement")
+    parser.add_argument("--file", default="wave.dat", help="wrdata output (default wave.dat)")
+    parser.add_argument("--x-lag", action="store_true", help="also measure the detector node X")
+    arguments = parser.parse_args()
+
+    try:
+        columns = read_wave(arguments.file)
+        if arguments.x_lag and DETECTOR not in columns:
+            raise WaveError(f"{arguments.file}: --x-lag needs column {DETECTOR}")
+    except WaveError as error:
+        print(f"pulses: {error}", file=sys.stderr)
+        return 1
+    log(f"read {len(columns['time'])} samples from {arguments.file}")
+
+    for name, value in measure(columns, arguments.x_lag):
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

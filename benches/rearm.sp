@@ -1,0 +1,19 @@
+Power-up, collapse and second power-up
+
+* supply and load
+* up at 10 V/ms, 200 us high, down at 1 V/us, 50 us at 0 V, up again
+vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {vdd*0.1m+200u} {vdd} {vdd*0.1m+200u+vdd*1u} 0
++ {vdd*0.1m+250u+vdd*1u} 0 {vdd*0.2m+250u+vdd*1u} {vdd})
+rsrc src vdd 1
+vgnd vss 0 0
+xdut vdd vss rst por
+cload rst vss 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst)
+tran 0.1u 1.2m
+wrdata wave.dat v(vdd) v(rst)
+.endc
+.end

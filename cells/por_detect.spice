@@ -1,0 +1,23 @@
+* Power-on reset detector
+
+.subckt por_detect vdd vss a x fb
+
+* threshold load, over an n-well at vdd
+* 1360 ohm/sq at typical; 270 um by 0.5 um gives about 800 kohm, 4.1 uA after release
+xr3 vdd x vdd rhigh w=0.5u l=270u
+
+* mirror of m6
+xm5 x a vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* boost, pulls a to the rail once x falls
+xm7 a x vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* latch feedback
+* long, so that a leftover fb after a collapse loses to r3 on the next ramp
+xm8 x fb vss vss sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* coupling of x to vdd
+* gate on x, channel and well on vdd; keeps x near vdd on a 1 V/ns ramp
+xmcx vdd x vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+.ends por_detect

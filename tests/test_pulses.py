@@ -1,0 +1,196 @@
+"""Reset pulse measurement tests"""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "pulses.py"
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"([a-z_]+) = (\S+)")
+TOLERANCE = 1e-5
+
+
+def run(*arguments, cwd=None):
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), *arguments],
+        capture_output=True,
+        text=True,
+        cwd=cwd,
+    )
+
+
+def parse(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.fullmatch(line)
+        assert match, f"not a figure line: {line!r}"
+        values[match[1]] = float(match[2])
+    return values
+
+
+def figures(case, *options):
+    return parse(run("--file", str(CASES / f"{case}.dat"), *options))
+
+
+def crossing(times, vdd, signal):
+    """Time (us) and VDD where signal passes VDD/2 between two samples."""
+    before = signal[0] - vdd[0] / 2
+    after = signal[1] - vdd[1] / 2
+    fraction = before / (before - after)
+    return (
+        times[0] + fraction * (times[1] - times[0]),
+        vdd[0] + fraction * (vdd[1] - vdd[0]),
+    )
+
+
+def expected(pulses, start, release, hold):
+    release_time, vrel = release
+    return pytest.approx(
+        {"pulses": pulses, "vrel": vrel, "width": (release_time - start) * 1e3, "hold": hold},
+        rel=TOLERANCE,
+    )
+
+
+# Release edges shared by several cases
+RELEASE_AT_2P0 = crossing((2.0, 2.1), (2.5, 2.625), (2.5, 0.0))
+RELEASE_AT_2P3 = crossing((2.3, 2.4), (2.875, 3.0), (2.875, 0.0))
+
+
+# Single pulses
+def test_clean_pulse():
+    start, _ = crossing((1.2, 1.3), (1.5, 1.625), (0.0, 1.625))
+    release = crossing((2.2, 2.3), (2.75, 2.875), (2.75, 0.0))
+    assert figures("clean_pulse") == expected(1, start, release, 0.0)
+
+
+def test_pulse_count_is_an_integer():
+    result = run("--file", str(CASES / "clean_pulse.dat"))
+    assert result.stdout.splitlines()[0] == "pulses = 1"
+
+
+def test_default_file_in_current_folder(tmp_path):
+    shutil.copy(CASES / "clean_pulse.dat", tmp_path / "wave.dat")
+    assert parse(run(cwd=tmp_path)) == figures("clean_pulse")
+
+
+def test_release_on_slope():
+    release = crossing((2.2, 2.3), (2.75, 2.875), (1.5, 1.0))
+    assert figures("slope_release") == expected(1, 0.8, release, 1.0)
+
+
+def test_sag_before_release():
+    assert figures("sag") == expected(1, 0.8, RELEASE_AT_2P3, 0.8)
+
+
+@pytest.mark.parametrize("case", ["sags_deeper_first", "sags_deeper_second"])
+def test_deeper_sag_sets_hold(case):
+    assert figures(case) == expected(1, 0.8, RELEASE_AT_2P3, 0.7)
+
+
+def test_first_read_sample_high():
+    release = crossing((2.0, 2.1), (2.55, 2.675), (2.55, 0.0))
+    assert figures("first_high") == expected(1, 0.8, release, 1.0)
+
+
+@pytest.mark.parametrize("case", ["never_releases", "second_pulse_stuck"])
+def test_no_release_prints_nothing(case):
+    result = run("--file", str(CASES / f"{case}.dat"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+
+
+def test_no_pulse():
+    assert figures("no_pulse") == {"pulses": 0}
+
+
+# Several pulses
+def test_two_pulses():
+    assert figures("two_pulses") == expected(2, 0.8, RELEASE_AT_2P0, 1.0)
+
+
+def test_rearm_during_supply_dip():
+    assert figures("dip_two_pulses") == expected(2, 0.8, RELEASE_AT_2P0, 1.0)
+
+
+def test_pulse_hidden_in_supply_dip():
+    assert figures("dip_one_pulse") == expected(1, 0.8, RELEASE_AT_2P0, 1.0)
+
+
+def test_supply_dip_inside_pulse():
+    release = crossing((2.4, 2.5), (3.0, 3.125), (3.0, 0.0))
+    assert figures("dip_inside_pulse") == expected(1, 0.8, release, 1.0)
+
+
+def test_pulse_begins_after_supply_dip():
+    release = crossing((2.4, 2.5), (3.0, 3.125), (3.0, 0.0))
+    assert figures("dip_before_pulse") == expected(1, 1.7, release, 0.0)
+
+
+# Detector node
+@pytest.mark.parametrize(
+    "case, lag",
+    [
+        ("x_lag_first_larger", 0.4),
+        ("x_lag_second_larger", 0.4),
+        ("x_lag_after_settle", 0.2),
+    ],
+)
+def test_x_lag(case, lag):
+    values = figures(case, "--x-lag")
+    assert values.pop("x_lag") == pytest.approx(lag, rel=TOLERANCE)
+    assert values == expected(1, 0.8, RELEASE_AT_2P0, 1.0)
+
+
+def test_delay():
+    fall_time, _ = crossing((1.6, 1.7), (2.0, 2.125), (2.0, 0.2))
+    values = figures("x_delay", "--x-lag")
+    assert values.pop("x_lag") == pytest.approx(3.25 - 0.2, rel=TOLERANCE)
+    assert values.pop("delay") == pytest.approx((RELEASE_AT_2P0[0] - fall_time) * 1e3, rel=TOLERANCE)
+    assert values == expected(1, 0.8, RELEASE_AT_2P0, 1.0)
+
+
+def test_x_lag_without_pulse():
+    assert figures("no_pulse", "--x-lag") == pytest.approx({"pulses": 0, "x_lag": 0.0})
+
+
+# Bad input
+def check_failure(result):
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize(
+    "case",
+    [
+        "empty",
+        "header_only",
+        "garbled",
+        "wrong_count",
+        "not_a_number",
+        "infinite",
+        "time_decreasing",
+        "missing_column",
+    ],
+)
+def test_bad_file(case):
+    check_failure(run("--file", str(CASES / f"{case}.dat")))
+
+
+def test_missing_file(tmp_path):
+    check_failure(run("--file", str(tmp_path / "wave.dat")))
+
+
+def test_zero_byte_file(tmp_path):
+    (tmp_path / "wave.dat").write_text("")
+    check_failure(run(cwd=tmp_path))
+
+
+def test_x_lag_without_x():
+    check_failure(run("--file", str(CASES / "clean_pulse.dat"), "--x-lag"))
