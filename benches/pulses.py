@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 
@@ -167,7 +168,9 @@ def measure(columns, x_lag):
 
 def main():
     parser = argparse.ArgumentParser(description="Reset pulse measurement")
-    parser.add_argument("--file", default="wave.dat", help="wrdata output (default wave.dat)")
+    # the post runs in the project root, the deck in its run folder
+    default_file = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.dat")
+    parser.add_argument("--file", default=default_file, help="wrdata output (default wave.dat in $SIGNOFF_DIR)")
     parser.add_argument("--x-lag", action="store_true", help="also measure the detector node X")
     arguments = parser.parse_args()
 

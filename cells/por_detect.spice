@@ -7,7 +7,7 @@
 xr3 vdd x vdd rhigh w=0.5u l=270u
 
 * mirror of m6
-xm5 x a vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm5 x a vss vss sg13_hv_nmos w=4u l=1.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * boost, pulls a to the rail once x falls
 xm7 a x vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -18,6 +18,7 @@ xm8 x fb vss vss sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * coupling of x to vdd
 * gate on x, channel and well on vdd; keeps x near vdd on a 1 V/ns ramp
-xmcx vdd x vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* about 90 fF at zero bias, eight times the load of x to vss
+xmcx vdd x vdd vdd sg13_hv_pmos w=8u l=6u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 .ends por_detect

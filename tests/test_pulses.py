@@ -1,5 +1,6 @@
 """Reset pulse measurement tests"""
 
+import os
 import re
 import shutil
 import subprocess
@@ -15,12 +16,16 @@ FIGURE = re.compile(r"([a-z_]+) = (\S+)")
 TOLERANCE = 1e-5
 
 
-def run(*arguments, cwd=None):
+def run(*arguments, cwd=None, run_folder=None):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    if run_folder is not None:
+        environment["SIGNOFF_DIR"] = str(run_folder)
     return subprocess.run(
         [sys.executable, str(SCRIPT), *arguments],
         capture_output=True,
         text=True,
         cwd=cwd,
+        env=environment,
     )
 
 
@@ -77,6 +82,11 @@ def test_pulse_count_is_an_integer():
 def test_default_file_in_current_folder(tmp_path):
     shutil.copy(CASES / "clean_pulse.dat", tmp_path / "wave.dat")
     assert parse(run(cwd=tmp_path)) == figures("clean_pulse")
+
+
+def test_default_file_in_run_folder(tmp_path):
+    shutil.copy(CASES / "clean_pulse.dat", tmp_path / "wave.dat")
+    assert parse(run(cwd=ROOT, run_folder=tmp_path)) == figures("clean_pulse")
 
 
 def test_release_on_slope():
