@@ -80,13 +80,13 @@ def read_wave(path):
     return columns
 
 
-def half_crossings(time, vdd, signal):
+def half_crossings(time, vdd, signal, floor=VDD_READ):
     """Rising and falling crossings of signal through VDD/2, as (rising, time, vdd)."""
     events = []
     high = False
     previous = None
     for i in range(len(time)):
-        if vdd[i] < VDD_READ:
+        if vdd[i] < floor:
             previous = None
             continue
         margin = signal[i] - vdd[i] / 2
@@ -116,13 +116,13 @@ def largest_lag(vdd, x):
     return max(vdd[i] - x[i] for i in range(end))
 
 
-def measure(columns, x_lag):
+def measure(columns, x_lag, floor=VDD_READ):
     time = columns["time"]
     vdd = columns["v(vdd)"]
     rst = columns["v(rst)"]
 
     # Reset pulses
-    events = half_crossings(time, vdd, rst)
+    events = half_crossings(time, vdd, rst, floor)
     starts = [event for event in events if event[0]]
     releases = [event for event in events if not event[0]]
     if events and events[-1][0]:
@@ -172,6 +172,8 @@ def main():
     default_file = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.dat")
     parser.add_argument("--file", default=default_file, help="wrdata output (default wave.dat in $SIGNOFF_DIR)")
     parser.add_argument("--x-lag", action="store_true", help="also measure the detector node X")
+    parser.add_argument("--floor", type=float, default=VDD_READ,
+                        help="least VDD at which pulses are counted (default 1.0 V)")
     arguments = parser.parse_args()
 
     try:
@@ -183,7 +185,7 @@ def main():
         return 1
     log(f"read {len(columns['time'])} samples from {arguments.file}")
 
-    for name, value in measure(columns, arguments.x_lag):
+    for name, value in measure(columns, arguments.x_lag, arguments.floor):
         if isinstance(value, int):
             print(f"{name} = {value}")
         else:

@@ -18,7 +18,7 @@ xm8 x fb vss vss sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * coupling of x to vdd
 * gate on x, channel and well on vdd; keeps x near vdd on a 1 V/ns ramp
-* about 90 fF at zero bias, eight times the load of x to vss
-xmcx vdd x vdd vdd sg13_hv_pmos w=8u l=6u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* about 100 fF at zero bias, eight times the load of x to vss
+xmcx vdd x vdd vdd sg13_hv_pmos w=8u l=7u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 .ends por_detect

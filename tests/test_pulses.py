@@ -132,6 +132,21 @@ def test_pulse_hidden_in_supply_dip():
     assert figures("dip_one_pulse") == expected(1, 0.8, RELEASE_AT_2P0, 1.0)
 
 
+def test_floor_below_dip_counts_its_pulse():
+    # the ramp reaches 0.4 V at the sample at 0.4 us, where the first pulse now begins
+    assert figures("dip_one_pulse", "--floor", "0.4") == expected(2, 0.4, RELEASE_AT_2P0, 1.0)
+
+
+def test_floor_above_dip_skips_it():
+    assert figures("dip_one_pulse", "--floor", "0.6") == expected(1, 0.5, RELEASE_AT_2P0, 1.0)
+
+
+def test_garbled_floor_fails():
+    result = run("--file", str(CASES / "dip_one_pulse.dat"), "--floor", "low")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 def test_supply_dip_inside_pulse():
     release = crossing((2.4, 2.5), (3.0, 3.125), (3.0, 0.0))
     assert figures("dip_inside_pulse") == expected(1, 0.8, release, 1.0)
