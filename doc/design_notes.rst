@@ -10,9 +10,13 @@ Trip point too high in the first cut
 With P1, P2, M6 and M5 all 2 um by 2 um, the reset released at 2.32 V at 1 V/ms and tt,
 0.2 V above the 2.10 V target. The stack carries about 0.3 uA at the trip, so each of the
 three drops sits near threshold. Widening every device of the trip path to 4 um by 1 um
-(with M5 two units of M6) overshot to 1.88 V. The fix is 4 um by 1.5 um for P1, P2, M6
-and M5 with a 1:1 mirror, which gives 2.10 V at 10 V/ms and keeps 6 um2 of gate in each
-device for matching.
+(with M5 two units of M6) overshot to 1.88 V. With 4 um by 1.5 um and a 1:1 mirror the trip was 2.10 V at
+10 V/ms and tt, but only 1.47 V at ff_hot (0.25 V/ms) against 2.50 V at ss_cold, so the
+low end kept 70 mV of the window. The fix is 4 um by 1.75 um for P1, P2, M6 and M5, which
+moves the three corners up by about 35 mV (2.13 V at tt, 2.54 V at ss_cold and 1.51 V at
+ff_hot) and keeps 7 um2 of gate in each device for matching. The spread between ss_cold
+and ff_hot is 1.03 V, so the ff_hot target of 1.55 V is missed by 40 mV while the ss_cold
+target of 2.55 V is met.
 
 Long release switch drove its drain below ground
 ------------------------------------------------
