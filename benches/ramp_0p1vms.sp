@@ -11,7 +11,7 @@ cload rst vss 1p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst)
-tran 5u 37m
+tran 4u 37m
 wrdata wave.dat v(vdd) v(rst)
 .endc
 .end
