@@ -12,6 +12,7 @@ HOLD_GUARD = 1e-6
 SETTLED_FRACTION = 0.99
 REQUIRED = ("time", "v(vdd)", "v(rst)")
 DETECTOR = "v(xdut.x)"
+INNER = "v(xdut."
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 NOT_FINITE = {"nan", "inf", "infinity"}
 
@@ -116,6 +117,19 @@ def largest_lag(vdd, x):
     return max(vdd[i] - x[i] for i in range(end))
 
 
+def node_extremes(columns):
+    """Lowest inner node voltage, and the largest excess of an inner node over VDD."""
+    vdd = columns["v(vdd)"]
+    low = min((min(values), name) for name, values in columns.items() if name.startswith(INNER))
+    high = max(
+        (max(value - supply for value, supply in zip(values, vdd)), name)
+        for name, values in columns.items()
+        if name.startswith(INNER)
+    )
+    log(f"lowest node {low[1]} at {low[0]:.6g} V, highest {high[1]} at VDD {high[0]:+.6g} V")
+    return [("node_low", low[0]), ("node_high", high[0])]
+
+
 def measure(columns, x_lag, floor=VDD_READ):
     time = columns["time"]
     vdd = columns["v(vdd)"]
@@ -172,6 +186,8 @@ def main():
     default_file = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.dat")
     parser.add_argument("--file", default=default_file, help="wrdata output (default wave.dat in $SIGNOFF_DIR)")
     parser.add_argument("--x-lag", action="store_true", help="also measure the detector node X")
+    parser.add_argument("--nodes", action="store_true",
+                        help="also give the extremes of every inner node v(xdut.*)")
     parser.add_argument("--floor", type=float, default=VDD_READ,
                         help="least VDD at which pulses are counted (default 1.0 V)")
     arguments = parser.parse_args()
@@ -180,12 +196,17 @@ def main():
         columns = read_wave(arguments.file)
         if arguments.x_lag and DETECTOR not in columns:
             raise WaveError(f"{arguments.file}: --x-lag needs column {DETECTOR}")
+        if arguments.nodes and not any(name.startswith(INNER) for name in columns):
+            raise WaveError(f"{arguments.file}: --nodes needs columns {INNER}...)")
     except WaveError as error:
         print(f"pulses: {error}", file=sys.stderr)
         return 1
     log(f"read {len(columns['time'])} samples from {arguments.file}")
 
-    for name, value in measure(columns, arguments.x_lag, arguments.floor):
+    figures = measure(columns, arguments.x_lag, arguments.floor)
+    if arguments.nodes and figures:
+        figures += node_extremes(columns)
+    for name, value in figures:
         if isinstance(value, int):
             print(f"{name} = {value}")
         else:

@@ -10,8 +10,18 @@ cload rst vss 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst) v(xdut.x)
+
+* inner nodes, for their extremes
+set nodes = ( v(xdut.x) v(xdut.a) v(xdut.fb) v(xdut.slow) v(xdut.xbuffer.n2) v(xdut.xbuffer.s1) )
+set nodes = ( $nodes v(xdut.xclamp.n1) v(xdut.xclamp.foot) )
+let index = 1
+while index < 24
+  set nodes = ( $nodes v(xdut.xbuffer.xchain.n$&index) )
+  let index = index + 1
+end
+
+save v(vdd) v(rst) $nodes
 tran 10n 100u
-wrdata wave.dat v(vdd) v(rst) v(xdut.x)
+wrdata wave.dat v(vdd) v(rst) $nodes
 .endc
 .end

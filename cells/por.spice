@@ -2,6 +2,7 @@
 
 .include por_clamp.spice
 .include por_detect.spice
+.include por_chain.spice
 .include por_buffer.spice
 .include por_wires.spice
 

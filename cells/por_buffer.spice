@@ -2,32 +2,23 @@
 
 .subckt por_buffer vdd vss x rst fb slow
 
-* release switch
-* short, because a long switch pumps its channel charge into s1 and drives it far below vss
-xps0 s1 x vdd vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-
 * starved pull-up, always on
-* twelve 0.3u x 10u devices in series, in pairs, each pair in an n-well tied to its top source
-* with the wells on vdd ngspice stalls at the trip with 'timestep too small'
-xps1 s2 vss s1 s1 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xps2 s3 vss s2 s1 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xps3 s4 vss s3 s3 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xps4 s5 vss s4 s3 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xps5 s6 vss s5 s5 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xps6 s7 vss s6 s5 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xps7 s8 vss s7 s7 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xps8 s9 vss s8 s7 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xps9 s10 vss s9 s9 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xps10 s11 vss s10 s9 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xps11 s12 vss s11 s11 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xps12 slow vss s12 s11 sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* 48 um of channel in 2 um devices, because a longer device on a 5 ns edge pumps its
+* quasi-static channel charge into the next small node and drives it volts below vss
+* each device sits in an n-well on its own source; with wells away from the sources
+* ngspice stalled at the regenerative edges
+xchain vdd s1 vss por_chain
+
+* release switch, at the foot of the chain
+* every chain node then sits at vdd until release, with a DC path through the chain
+xps0 slow x s1 vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * fast pull-down of the reset edge
 xns slow x vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * slow node load, gate to vss
-* 50 um2 of gate, about 0.2 pF once inverted
-xmcs vss slow vss vss sg13_hv_nmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 120 um2 of gate, about 0.23 pF once inverted
+xmcs vss slow vss vss sg13_hv_nmos w=12u l=10u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * keeper, regenerates the first crossing
 * weak, so that xns wins when x rises on the next power-up

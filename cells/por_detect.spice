@@ -7,7 +7,7 @@
 xr3 vdd x vdd rhigh w=0.5u l=270u
 
 * mirror of m6
-xm5 x a vss vss sg13_hv_nmos w=4u l=1.75u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm5 x a vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * boost, pulls a to the rail once x falls
 xm7 a x vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

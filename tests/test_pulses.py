@@ -184,6 +184,19 @@ def test_x_lag_without_pulse():
     assert figures("no_pulse", "--x-lag") == pytest.approx({"pulses": 0, "x_lag": 0.0})
 
 
+# Inner node extremes
+@pytest.mark.parametrize("case", ["nodes_first_extreme", "nodes_second_extreme"])
+def test_node_extremes(case):
+    values = figures(case, "--nodes")
+    assert values.pop("node_low") == pytest.approx(-0.5, rel=TOLERANCE)
+    assert values.pop("node_high") == pytest.approx(0.2, rel=TOLERANCE)
+    assert values == expected(1, 0.8, RELEASE_AT_2P0, 1.0)
+
+
+def test_node_extremes_without_release():
+    assert figures("nodes_never_release", "--nodes") == {}
+
+
 # Bad input
 def check_failure(result):
     assert result.returncode == 1
@@ -215,6 +228,10 @@ def test_missing_file(tmp_path):
 def test_zero_byte_file(tmp_path):
     (tmp_path / "wave.dat").write_text("")
     check_failure(run(cwd=tmp_path))
+
+
+def test_nodes_without_inner_columns():
+    check_failure(run("--file", str(CASES / "clean_pulse.dat"), "--nodes"))
 
 
 def test_x_lag_without_x():

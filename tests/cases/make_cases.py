@@ -176,6 +176,26 @@ def x_delay():
     write_wave("x_delay", rows)
 
 
+# Inner node extremes
+def inner_nodes(name, first, second, release=2.05):
+    """Two inner nodes that follow VDD but for one dip below 0 V and one rise above VDD each."""
+    rows = []
+    for u in samples(51):
+        vdd = ramp(u)
+        rst = vdd if u < release else 0.0
+        nodes = []
+        for low, high in (first, second):
+            node = vdd
+            if round(u, 1) == low[0]:
+                node = low[1]
+            elif round(u, 1) == high[0]:
+                node = vdd + high[1]
+            nodes.append(node)
+        rows.append((u, vdd, rst, *nodes))
+    header = ["time", "v(vdd)", "v(rst)", "v(xdut.a)", "v(xdut.xbuffer.n1)"]
+    write(name, header, [(round(u * 10) * STEP, *values) for u, *values in rows])
+
+
 # Bad files
 def bad_files():
     header = ["time", "v(vdd)", "v(rst)"]
@@ -216,6 +236,9 @@ def main():
     lagged("x_lag_second_larger", {0.5: 0.25, 2.0: 0.4})
     lagged("x_lag_after_settle", {1.0: 0.2, 2.7: 0.6, 4.0: 0.5}, {2.8: 3.4, 2.9: 3.35})
     x_delay()
+    inner_nodes("nodes_first_extreme", ((1.0, -0.5), (4.0, 0.2)), ((1.5, -0.2), (3.0, 0.1)))
+    inner_nodes("nodes_second_extreme", ((1.5, -0.2), (3.0, 0.1)), ((1.0, -0.5), (4.0, 0.2)))
+    inner_nodes("nodes_never_release", ((1.0, -0.5), (4.0, 0.2)), ((1.5, -0.2), (3.0, 0.1)), release=9.9)
     bad_files()
 
 
