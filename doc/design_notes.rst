@@ -87,3 +87,71 @@ Glitch bench started above 0 V
 At a sine phase other than 0, the supply of the glitch bench started at up to 0.4 V, and
 signoff noted that the operating point was found by the transient fallback. The sine now
 starts from zero after a delay that sets its phase, so every run starts at VDD = 0 V.
+
+Chain node far below ground at 1 V/ns
+-------------------------------------
+
+Shortening the release switch did not cure the negative excursion. It moved it one node
+down: at 1 V/ns and tt, s2 of the twelve-device chain fell to -7.0 V about 16 ns in, when
+the detector tripped and s1 rose by 2.4 V in 5 ns. The entry above had called this
+fixed. The quasi-static model hands part of the channel charge of the 10 um device below
+s1 to its drain at once, and s2 holds well under 1 fF. Two checks on modified copies of
+the schematic at tt, with a 0.1 ns step, showed that the excursion is an artefact of that
+model. With the kit's non-quasi-static mode (rfmode = 1) on the chain, s2 fell only to
+-1.4 V. With every 10 um device split into ten 1 um devices in series, no chain node went
+below 0 V and the release delay changed by 3% (1.15 us against 1.18 us). A real long
+channel fills from its source, so its inner potential stays between its terminals. The
+same split into 5 um devices still reached -3.1 V, 3 um devices -0.77 V at ff_hot, and
+2 um devices stayed within 11 mV of the rails at every corner. The timing of the pulse
+rests on this node, so the fix is in the circuit: the chain is now built of 2 um devices.
+The rows nodes_low_1vns and nodes_high_1vns hold every inner node of the macro within
+0.3 V of the rails at 1 V/ns at every corner. In the final chain (next entries) the
+lowest inner node is -0.12 V at ff_hot, a chain node during the supply ramp.
+
+Solver stall on a slow power cycle
+----------------------------------
+
+Up at 10 V/ms, down at 0.25 V/ms, 100 us at 0 V and up at 0.25 V/ms, ngspice stopped with
+"timestep too small" (trouble with node vdd) at a regenerative edge. With the first
+chain this was the second trip at tt. With the 2 um chain and a 2 us step it was the
+first trip (VDD 2.09 V) when the chain's devices shared one n-well on vdd or on the chain
+top, or had one well a pair, and the release of the latch on the way down (VDD 0.60 V)
+with the switch moved to the foot of the chain and one well on vdd. A 1 Gohm resistor
+or 10 fF capacitor added to any one of A, X, foot, n1 or slow only moved the failing
+point, so no single node without a DC path or capacitance was the cause. Every failing
+case had many chain devices whose bulk sat up to VDD away from source and drain. With
+each chain device in an n-well on its own source, the cycle passed at tt, ss_cold and
+ff_hot, and so did 40 mismatch samples at 10 V/ms; the first chain's notes had found the
+same. Which part of the device model fails to converge was not found. The chain now has
+each device in its own well, and the switch sits at its foot, so that every chain node
+has a DC path to vdd and sits at vdd until release. The bench power_cycle keeps the case
+with the row power_cycle_pulses (two pulses) at every corner. No solver option was
+changed.
+
+Own wells cost area and current
+-------------------------------
+
+Without body effect the 2 um chain carries more current, and 48 devices into 50 um2 of
+gate gave a release delay of 0.81 us at tt but only 0.55 us at ff, -40 C and 3.6 V. Each
+device in its own well takes about 25 um2, so the chain was halved to 24 devices and the
+load of slow doubled to 120 um2 of gate. The release delay is then 0.70 us at tt,
+0.59 us at ss_cold and 0.89 us at ff_hot (ramp_1vns), below the plan's 0.8 us at tt,
+which is no limit. The width at 1 V/ns is 626 ns at ss_cold, its lowest corner.
+
+Release window centred
+----------------------
+
+With the trip path at 4 um by 1.75 um, the lowest release (ff_hot, 0.25 V/ms, 1.508 V)
+lay 108 mV above the 1.4 V floor and the highest (ss_cold, 10 V/ms, 2.530 V) 170 mV below
+the 2.7 V ceiling. A longer gate raises each of the three drops by about the same amount,
+so P1, P2, M6 and M5 are now 4 um by 2 um. The lowest release is then 1.540 V (margin
+140 mV) and the highest 2.564 V (margin 136 mV), from `signoff sim signoff/por.toml
+ramp_slow` and `ramp_10vms` at the three corners on the schematic.
+
+The remaining spread between ss_cold and ff_hot at 10 V/ms is 0.997 V. At 27 C the two
+process and resistor corners release at 2.411 V and 1.930 V (0.48 V apart, at 3.0 V and
+3.6 V), and tt moves from 2.327 V at -40 C to 1.823 V at 125 C (3.1 mV/K). Temperature
+adds 0.15 V at the slow, cold end and 0.36 V at the fast, hot end, so it sets about half
+of the spread, and process with the rhigh corner the other half. Each of the three drops
+falls by about 1 mV/K, and the rhigh temperature coefficient (about -2300 ppm/K) raises
+the trip current at heat, which offsets only a little of it.

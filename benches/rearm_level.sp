@@ -1,0 +1,26 @@
+Power-up, dip to a level and second power-up
+
+* dip level and how long it is held
+.param dip=0 dwell=100u
+
+* supply and load
+* up at 10 V/ms, 200 us high, down at 1 V/us to the dip, held, up again at 10 V/ms
+.param fall_end={vdd*0.1m+200u+(vdd-dip)*1u}
+.param rise_end={fall_end+dwell+(vdd-dip)*0.1m}
+* the stop time follows the dip and the dwell, so .csparam hands it to tran
+.csparam stop_time={rise_end+300u}
+vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {vdd*0.1m+200u} {vdd} {fall_end} {dip}
++ {fall_end+dwell} {dip} {rise_end} {vdd})
+rsrc src vdd 1
+vgnd vss 0 0
+xdut vdd vss rst por
+cload rst vss 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst)
+tran 0.1u $&stop_time
+wrdata wave.dat v(vdd) v(rst)
+.endc
+.end
