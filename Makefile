@@ -4,8 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= power_up
 C ?= tt
+SWEEP_JOBS ?= 2
 
-.PHONY: all power_up test unit signoff bench
+.PHONY: all power_up test build chain gds layout-png unit signoff bench crossings mismatch rearm-level
 
 # Run the power-up bench at the typical corner
 all: power_up
@@ -13,8 +14,8 @@ all: power_up
 power_up:
 	signoff sim signoff/por.toml power_up --corner tt
 
-# Run the unit tests, the whole sign-off and print what is still open
-test: unit signoff
+# Build the views, run the unit tests and the whole sign-off, and print what is still open
+test: build unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -30,3 +31,26 @@ signoff:
 # Run one bench at one corner, for example make bench B=ramp_1vns C=ff_hot
 bench:
 	signoff sim signoff/por.toml $(B) --corner $(C)
+
+# Run the sweeps outside CI and record them in runs/
+crossings:
+	$(PYTHON) sweeps/crossings.py --jobs $(SWEEP_JOBS)
+
+mismatch:
+	$(PYTHON) sweeps/mismatch.py --jobs $(SWEEP_JOBS)
+
+rearm-level:
+	$(PYTHON) sweeps/rearm_level.py --jobs $(SWEEP_JOBS)
+
+# Build the generated netlist and the layout
+build: chain gds
+
+chain:
+	$(PYTHON) cells/make_chain.py build/cells/por_chain.spice
+
+gds:
+	$(PYTHON) layout/por.py
+
+# Plot the layout
+layout-png: gds
+	$(PYTHON) layout/render.py

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Starved chain netlist writer"""
 
+import os
 import sys
 
 COUNT = 24
@@ -9,6 +10,7 @@ LENGTH = "2u"
 
 
 def main(path):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     nodes = ["top"] + [f"n{index}" for index in range(1, COUNT)] + ["bottom"]
     lines = [
         "* Power-on reset starved chain",

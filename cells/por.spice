@@ -4,11 +4,9 @@
 .include por_detect.spice
 .include por_chain.spice
 .include por_buffer.spice
-.include por_wires.spice
 
 .subckt por vdd vss rst
 xclamp vdd vss a x por_clamp
 xdetect vdd vss a x fb por_detect
 xbuffer vdd vss x rst fb slow por_buffer
-xwires vdd vss a x fb slow rst por_wires
 .ends por

@@ -3,8 +3,8 @@
 .subckt por_detect vdd vss a x fb
 
 * threshold load, over an n-well at vdd
-* 1360 ohm/sq at typical; 270 um by 0.5 um gives about 800 kohm, 4.1 uA after release
-xr3 vdd x vdd rhigh w=0.5u l=270u
+* 1360 ohm/sq at typical; 31 stripes of 8.055 um with 30 bends, 270 um in the model, about 800 kohm
+xr3 vdd x vdd rhigh w=0.5u l=8.055u b=30
 
 * mirror of m6
 xm5 x a vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u

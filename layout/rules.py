@@ -215,14 +215,29 @@ def measure_spacing(layout, cell):
     return total
 
 
+def check_netlist(path, cell_name):
+    """The netlist that the layout was extracted to must hold the cell measured."""
+    try:
+        lines = path.read_text(encoding="ascii", errors="replace").splitlines()
+    except OSError as error:
+        raise RuleError(f"{path}: cannot read netlist: {error}")
+    names = [line.split()[1].lower() for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if cell_name.lower() not in names:
+        raise RuleError(f"{path}: no subcircuit {cell_name}")
+    log(f"netlist {path} holds subcircuit {cell_name}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Latch-up and wide-metal rule measurement")
     parser.add_argument("--gds", type=Path, help=f"layout (default {DEFAULT_GDS} in the project)")
     parser.add_argument("--cell", default=DEFAULT_CELL, help=f"cell to measure (default {DEFAULT_CELL})")
+    parser.add_argument("--netlist", type=Path, help="extracted netlist that must hold the cell")
     arguments = parser.parse_args()
     path = arguments.gds if arguments.gds is not None else ROOT / DEFAULT_GDS
 
     try:
+        if arguments.netlist is not None:
+            check_netlist(arguments.netlist, arguments.cell)
         log(f"reading {path}, cell {arguments.cell}")
         layout, cell = read_cell(path, arguments.cell)
         distance, tie_violations = measure_ties(layout, cell)

@@ -229,6 +229,21 @@ def test_missing_cell():
     assert "no cell core" in result.stderr
 
 
+def test_netlist_of_the_cell():
+    plain = figures("tie_at_19")
+    assert parse(measure("tie_at_19", "--netlist", str(CASES / "netlist_por.spice"))) == plain
+
+
+def test_netlist_of_another_cell():
+    result = measure("tie_at_19", "--netlist", str(CASES / "netlist_core.spice"))
+    check_failure(result)
+    assert "no subcircuit por" in result.stderr
+
+
+def test_missing_netlist(tmp_path):
+    check_failure(measure("tie_at_19", "--netlist", str(tmp_path / "por.spice")))
+
+
 def test_default_layout_in_project(tmp_path):
     result = run(cwd=tmp_path)
     assert str(ROOT / "build" / "gds" / "por.gds") in result.stderr

@@ -1,0 +1,4 @@
+* Extracted netlist of another cell
+.subckt core vdd vss rst
+r1 vdd rst 1k
+.ends core
