@@ -155,3 +155,47 @@ adds 0.15 V at the slow, cold end and 0.36 V at the fast, hot end, so it sets ab
 of the spread, and process with the rhigh corner the other half. Each of the three drops
 falls by about 1 mV/K, and the rhigh temperature coefficient (about -2300 ppm/K) raises
 the trip current at heat, which offsets only a little of it.
+
+Bent detector load failed LVS
+-----------------------------
+
+R3 is drawn as the kit's rhigh cell with 30 bends, 31 stripes of 8.055 um, which the
+kit's model counts as the 270 um of the straight resistor. The schematic still gave
+l = 270 um, and LVS compared it with the drawn centre line of 285.1 um and failed. A
+drawn centre line of 270 um would have simulated about 5.6% low. The schematic now gives
+R3 as the layout does (l = 8.055 um, b = 30), and LVS matches.
+
+Layout rule failures while drawing
+----------------------------------
+
+Each of these was found by the kit's DRC deck and mended in layout/por.py. Shapes off the
+5 nm grid were snapped. The ntap of every chain well draws nBuLay, so each well is held
+3.2 um from the next tie (NBL.c) and 2.2 um from another net's well (NBL.d); the ties
+alternate sides of the column at a pitch of 3.6 um. The pSD of neighbouring PMOS cells
+ended 0.18 um past their Activ and violated pSD.b, so one pSD covers the PMOS row. A tie
+too close to the gate of the output NMOS (pSD.j1) moved the device down. Via pads on the
+0.16 um source and drain strips were below the Metal1 minimum area (M1.d) and were
+lengthened. Separate gate heads of M8 and the output NMOS were too close (Gat.b, Cnt.b)
+and became one poly plate. The X lane on Metal2 was moved 0.65 um from the RST lane
+(M2.b), and the well of P2 was placed from the load of slow after it came 0.51 um from
+it (NW.d1).
+
+Area over the goal
+------------------
+
+The drawn macro is 38.0 um by 42.7 um (1,622 um2), 8% over the 1,500 um2 goal. The chain
+takes about 660 um2, because each of its 24 wells is 5.9 um by 3.6 um once NBL.c and
+NBL.d are kept. A chain with fewer, longer devices or with shared wells would be smaller,
+but the entries above show why neither is used.
+
+Re-arm level
+------------
+
+After a power-up the latch lets go only when the supply dips low enough for long
+enough. The highest dip that still gives a second pulse is 0.60 V at tt, 0.40 V at
+ff_hot, and at ss_cold 0.35 V for a 100 us dip but 0.70 V for 1 ms, from `make
+rearm-level` on the extracted layout (runs/rearm_level.txt). Only at the cold corner
+does the level depend on how long the dip lasts; why was not studied. The glitch row needs the
+latch to hold through sine troughs near 0.75 V after a 1.5 V trip at ff_hot, so the
+level cannot rise much. Dips that stay above it are for the brown-out detector. The
+model takes the level as a parameter.

@@ -3,8 +3,9 @@ Design review
 
 The architecture was reviewed by hand calculation before design work started, and read
 once more after its revision. A second reading of the plan followed, whose case is
-entered as SR1. Each row gives the failing case, its severity, the fix in the design and
-the test or run that covers it. Rows marked pending are not covered yet.
+entered as SR1, and a review of the first cut, whose cases are entered as RV1 to RV7.
+Each row gives the failing case, its severity, the fix in the design and the test or run
+that covers it. Rows marked pending are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +22,8 @@ the test or run that covers it. Rows marked pending are not covered yet.
      - Serious
      - The trip path is P1, P2 and the diode M6, none with body effect. M5 mirrors M6
        with its source at vss.
-     - threshold_10vms and threshold_0p25vms at every corner. The off-corner crossings
-       are pending.
+     - threshold_10vms and threshold_0p25vms at every corner, and the seven crossings
+       of runs/crossings.txt (10 V/ms releases from 1.72 V to 2.45 V).
    * - DR2
      - At 1 V/ns, X lags VDD through R3 and the gates on X, M7 turns on and the latch
        sets with no pulse.
@@ -89,7 +90,8 @@ the test or run that covers it. Rows marked pending are not covered yet.
      - The shortest release delay is at ff, -40 C and 3.6 V, not at ff_hot.
      - Serious
      - The delay is sized for 400 ns at that crossing.
-     - width_1vns at the three corners. The crossing run is pending.
+     - width_1vns at the three corners, and width_1vns_ff_cold at ff, 3.6 V, -40 C
+       (515 ns on the extracted layout).
    * - DR13
      - M7 regenerates before the first buffer stage switches, so the trip sits lower
        than the first equation.
@@ -103,7 +105,66 @@ the test or run that covers it. Rows marked pending are not covered yet.
        again, which gives two pulses.
      - Serious
      - A keeper PMOS from vdd to the slow node, gated by the second stage, regenerates
-       the first crossing. Without it the schematic gives two pulses at ff_hot at two of
-       twelve sine phases.
-     - glitch_phases, the glitch bench at twelve phases counted from VDD = 0.8 V at
-       every corner, and the planted fault that removes the keeper.
+       the first crossing. Without it the first cut gave two pulses at ff_hot at the
+       phases 340 and 350 of 36. With the present chain the schematic without the
+       keeper gave one pulse at all 36 phases at every corner, so the planted fault that
+       removes it is no longer caught and stands in the pending list.
+     - glitch_phases, the glitch bench at 36 phases, 10 degrees apart, counted from
+       VDD = 0.8 V at every corner.
+   * - RV1
+     - The lowest release (ff_hot, 1.508 V) lay 108 mV above the floor and the highest
+       (ss_cold, 2.535 V) 165 mV below the ceiling.
+     - Minor
+     - P1, P2, M6 and M5 are 4 um by 2 um. The margins are 140 mV and 136 mV on the
+       schematic, and 139 mV and 140 mV on the extracted layout.
+     - threshold_10vms and threshold_0p25vms at every corner.
+   * - RV2
+     - threshold_sigma ran 40 mismatch samples at tt only.
+     - Minor
+     - The same 40 samples run at ss_cold and ff_hot, at 10 V/ms and 0.25 V/ms, on the
+       extracted layout. Every sample lies inside the window, the nearest 105 mV above
+       the floor (ff_hot, 0.25 V/ms).
+     - `make mismatch`, recorded in runs/mismatch.txt.
+   * - RV3
+     - The table above named twelve glitch phases where the bench runs 36, and the
+       README named its run only by date.
+     - Minor
+     - The text of SR1 is mended, and the README names the commit and the command of
+       each run that it copies.
+     - Reading of the two documents.
+   * - RV4
+     - At 1 V/ns a chain node went to -7 V when the detector tripped, on the node that
+       times the pulse.
+     - Serious
+     - A quasi-static artefact of a 10 um device switched in 5 ns, shown with the kit's
+       non-quasi-static mode and by splitting the device into 1 um parts. The chain is
+       now 24 devices of 2 um, and every inner node stays within 8 mV of the rails on
+       the extracted layout.
+     - nodes_low_1vns and nodes_high_1vns at every corner, in ramp_1vns.
+   * - RV5
+     - A slow power cycle stopped ngspice with "timestep too small" at the trip at tt,
+       and the run gave no figures.
+     - Moderate
+     - The stall followed the chain devices whose wells sat away from their sources.
+       Each chain device now has its own well on its source, and the switch sits at the
+       foot of the chain, so every chain node has a DC path. One crossing still stalls
+       (tt at 125 C, the latch letting go near 0.6 V on the way down) and stands in the
+       pending list.
+     - power_cycle_pulses at every corner, and power_cycle in runs/crossings.txt.
+   * - RV6
+     - Dips to 1.0 V, and at the extreme corners to 0.5 V, gave no second pulse.
+     - Limitation
+     - The re-arm level is recorded per corner and dwell (0.60 V at tt, 0.35 V and
+       0.70 V at ss_cold for 100 us and 1 ms, 0.40 V at ff_hot, on the extracted layout).
+       It stays below the sine troughs that the latch must hold through. The brown-out
+       detector will cover dips above it.
+     - `make rearm-level`, recorded in runs/rearm_level.txt.
+   * - RV7
+     - Each 10 fF more on X raised x_lag by about 0.2 V, and the estimate of 4 fF was
+       low for a net that joins R3 and six gates.
+     - Moderate
+     - X is routed short. The extracted net has 15.8 fF of wiring, 4.3 fF of it to vss
+       and 7.4 fF to vdd, which helps the coupling. x_lag on the extracted layout is
+       0.30 V at tt, 0.26 V at ss_cold and 0.35 V at ff_hot, within the 0.4 V target,
+       so the coupling device is unchanged.
+     - x_lag printed by ramp_1vns at every corner.

@@ -2,7 +2,7 @@
 
 This is a power-on reset hard macro for power-management chips on IHP SG13G2. It holds its active-high output RST at the supply while VDD rises and releases it once, at a supply level between 1.4 V and 2.7 V, for ramps from 1 V/ns to 0.25 V/ms. It uses no capacitor. Every device is a 3.3 V sg13_hv device, and the macro runs from -40 C to 125 C on a supply that settles between 3.0 V and 3.6 V.
 
-Two diode-connected PMOS devices over a diode-connected NMOS (M6) hold node A low until VDD exceeds three device drops. M5 mirrors the stack current into the rhigh resistor R3, and once X has fallen about one PMOS threshold below VDD the boost PMOS M7 pulls A to the rail and the cut device stops the stack current. The first buffer stage releases RST only after a starved PMOS chain has charged about 0.2 pF of MOS gate, which sets the pulse width on fast ramps. A keeper on that slow node and the feedback device M8 hold the released state against supply noise.
+Two diode-connected PMOS devices over a diode-connected NMOS (M6) hold node A low until VDD exceeds three device drops. M5 mirrors the stack current into the rhigh resistor R3, and once X has fallen about one PMOS threshold below VDD the boost PMOS M7 pulls A to the rail and the cut device stops the stack current. The first buffer stage releases RST only after a starved chain of 24 short PMOS devices, each in its own n-well, has charged about 0.23 pF of MOS gate, which sets the pulse width on fast ramps. A keeper on that slow node and the feedback device M8 hold the released state against supply noise.
 
 ```
             +--------------+    A    +-----------------+    X    +---------------+
@@ -23,28 +23,39 @@ Two diode-connected PMOS devices over a diode-connected NMOS (M6) hold node A lo
 
 ## Results
 
-The figures below come from the schematic with estimated wire loads, not from a layout. They are the worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs), copied from spec/table.md of the run `signoff run signoff/por.toml` of 2026-12-25.
+The macro is drawn (doc/por_layout.png) and every row is judged on the netlist extracted from its layout. The extracted figures are the worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs), copied from spec/table.md of `signoff run signoff/por.toml` at commit 622a6e5. The schematic figures beside them come from the same command at commit 0d9924d, on the schematic with estimated wire loads, before the layout existed.
 
-| Row | Limit | Worst | Unit | Where | Range over corners |
+| Row | Limit | Extracted | Where | Schematic | Unit |
 |---|---|---|---|---|---|
-| Reset pulses at a 1 V/ms ramp | exactly 1 | 1 | | every corner | 1 |
-| Release threshold, 10 V/ms ramp | 1.4 to 2.7 | 1.544 | V | ff_hot | 1.544 to 2.535 |
-| Release threshold, 0.25 V/ms ramp | 1.4 to 2.7 | 1.508 | V | ff_hot | 1.508 to 2.518 |
-| Lowest RST/VDD from VDD = 1.0 V up to release, 0.25 V/ms | at least 0.9 | 0.99999 | V/V | tt | 0.99999 to 1 |
-| Reset pulses at a 1 V/ns ramp | exactly 1 | 1 | | every corner | 1 |
-| Reset pulse width at a 1 V/ns ramp | at least 200 | 1045 | ns | ss_cold | 1045 to 1461 |
-| Reset pulses at a 1 V/us ramp | exactly 1 | 1 | | every corner | 1 |
-| Supply at release, 1 V/us ramp | at least 1.4 | 3.00 | V | ss_cold | 3.00 to 3.60 |
-| Reset pulses with an 800 mVpp, 100 kHz sine on a 10 V/ms ramp | exactly 1 | 1 | | every corner | 1 |
-| Reset pulses with the sine at 36 phases, counted from VDD = 0.8 V | exactly 1 | 1 | | every corner and phase | 1 |
-| Standing supply current after release, 3.3 V, 27 C | at most 20 | 3.77 | uA | tt | |
-| Release-threshold sigma, 40 mismatch samples | at most 0.060 | 0.0147 | V | tt | |
-| Model against transistors, 1 V/ms | at most 0.1 | | V | | not measured, the model is not written yet |
-| Re-arm after 50 us at 0 V (stretch) | exactly 2 | 2 | | every corner | 2 |
-| Release threshold, 0.1 V/ms (stretch) | 1.4 to 2.7 | 1.507 | V | ff_hot | 1.507 to 2.518 |
-| Area (stretch, reported) | | | um2 | | not measured, the macro is not drawn yet |
+| Reset pulses at a 1 V/ms ramp | exactly 1 | 1 | every corner | 1 | |
+| Release threshold, 10 V/ms ramp | 1.4 to 2.7 | 2.560 | ss_cold | 2.564 | V |
+| Release threshold, 0.25 V/ms ramp | 1.4 to 2.7 | 1.539 | ff_hot | 1.540 | V |
+| Lowest RST/VDD from VDD = 1.0 V up to release, 0.25 V/ms | at least 0.9 | 0.99994 | ff_hot | 0.99999 | V/V |
+| Reset pulses at a 1 V/ns ramp | exactly 1 | 1 | every corner | 1 | |
+| Reset pulse width at a 1 V/ns ramp | at least 200 | 667 | ss_cold | 626 | ns |
+| Reset pulses at a 1 V/us ramp | exactly 1 | 1 | every corner | 1 | |
+| Supply at release, 1 V/us ramp | at least 1.4 | 3.00 | ss_cold | 3.00 | V |
+| Reset pulses with an 800 mVpp, 100 kHz sine on a 10 V/ms ramp | exactly 1 | 1 | every corner | 1 | |
+| Standing supply current after release, 3.3 V, 27 C | at most 20 | 3.77 | tt | 3.77 | uA |
+| Release-threshold sigma, 40 mismatch samples | at most 0.060 | 0.0130 | tt | 0.0138 | V |
+| Model against transistors, 1 V/ms | at most 0.1 | | | | V |
+| Re-arm after 50 us at 0 V (stretch) | exactly 2 | 2 | every corner | 2 | |
+| Release threshold, 0.1 V/ms (stretch) | 1.4 to 2.7 | 1.538 | ff_hot | 1.539 | V |
+| Area (stretch, reported) | | 1622 | 38.0 um by 42.7 um | | um2 |
 
-Items not met or not built yet are listed in signoff/pending with their reasons. The layout, the real-number model, the datasheet and the off-corner crossing runs are among them.
+The model row is not measured, because the real-number model is not written yet. The project holds its own rows in the same run:
+
+| Own row | Limit | Extracted | Where | Schematic | Unit |
+|---|---|---|---|---|---|
+| Pulses with the sine at 36 phases, counted from VDD = 0.8 V | exactly 1 | 1 | every corner and phase | 1 | |
+| Pulses through a slow power cycle (up, down at 0.25 V/ms, 100 us at 0 V, up) | exactly 2 | 2 | every corner | 2 | |
+| Width at 1 V/ns, ff, 3.6 V, -40 C | at least 400 | 515 | ff_hot at -40 C | 489 | ns |
+| Lowest inner node at 1 V/ns | at least -0.3 | -0.008 | ff_hot | -0.113 | V |
+| Largest inner node above VDD at 1 V/ns | at most 0.3 | 0.003 | ff_hot | 0.001 | V |
+
+The drawn cell is checked by `signoff run signoff/por_drawn.toml`: DRC has no marker, LVS matches, function_drawn gives one pulse at every corner, and the project's own rule script (layout/rules.py) finds every N+ area within 12.96 um of a substrate tie and no wide-metal spacing below the rule. The schematic width at -40 C comes from `signoff sim signoff/por.toml ramp_1vns --corner ff_hot --at temp=-40` on the schematic.
+
+Items not met or not built yet are listed in signoff/pending with their reasons. The real-number model and its row, the second circuit fault that must move a model figure, and the datasheet are among them.
 
 ## Use
 
@@ -53,17 +64,25 @@ You need the signoff command, which is the project's sign-off and is installed o
 | Command | What it does |
 |---|---|
 | `make` | Runs the power-up bench at the typical corner and prints its figures. |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
+| `make test` | Builds the chain netlist and the GDS, runs the unit tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
 | `make bench B=ramp_1vns C=ff_hot` | Runs one bench at one corner. |
+| `make gds` | Draws the macro into build/gds/por.gds. |
+| `make layout-png` | Renders the layout to doc/por_layout.png. |
+| `make crossings` | Runs the benches at the crossing corners and writes runs/crossings.txt. |
+| `make mismatch` | Runs 40 mismatch samples at ss_cold and ff_hot and writes runs/mismatch.txt. |
+| `make rearm-level` | Finds the highest supply dip that still re-arms the reset and writes runs/rearm_level.txt. |
 
-The unit tests need Python 3 with pytest. CI runs `.ci/run`, which installs pytest and calls `make test`.
+The unit tests and the layout scripts need Python 3 with pytest and the klayout module. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | the macro `por` and its blocks, one SPICE subcircuit a file, and the estimated wire loads |
+| cells/ | the macro `por` and its blocks, one SPICE subcircuit a file; make_chain.py writes the starved chain por_chain.spice |
+| layout/ | por.py, which draws the macro with the kit's PCells; rules.py, which measures LU.b and the wide-metal spacing rules; render.py, which plots the layout |
 | benches/ | one ngspice deck a bench, and pulses.py, which measures the reset pulses from each deck's waveform |
-| signoff/ | the configuration por.toml, the locked rows por.limits.toml, and the pending list |
-| tests/ | the measurement tests, their input waveforms in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the configurations por.toml (every row, on the extracted layout) and por_drawn.toml (DRC, LVS and the rule script), their locked rows, and the pending list |
+| sweeps/ | the crossing corners (sweeps.toml) and the scripts of the longer runs outside CI |
+| runs/ | the records of those runs, each naming its commit and command |
+| tests/ | the tests of the project's own measurements, their inputs and generators in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design notes (each failure met, with its cause and fix) and the design review table |
