@@ -23,7 +23,7 @@ Two diode-connected PMOS devices over a diode-connected NMOS (M6) hold node A lo
 
 ## Results
 
-The macro is drawn (doc/por_layout.png) and every row is judged on the netlist extracted from its layout. The extracted figures are the worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs), copied from spec/table.md of `signoff run signoff/por.toml` at commit 622a6e5. The schematic figures beside them come from the same command at commit 0d9924d, on the schematic with estimated wire loads, before the layout existed.
+The macro is drawn (doc/por_layout.png) and every row is judged on the netlist extracted from its layout. The extracted figures are the worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs), copied from spec/table.md of `signoff run signoff/por.toml`, run by `.ci/run` in a clean clone at commit b09e3f4. The schematic figures beside them come from the same command at commit 0d9924d, on the schematic with estimated wire loads, before the layout existed.
 
 | Row | Limit | Extracted | Where | Schematic | Unit |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The model row is not measured, because the real-number model is not written yet.
 
 The drawn cell is checked by `signoff run signoff/por_drawn.toml`: DRC has no marker, LVS matches, function_drawn gives one pulse at every corner, and the project's own rule script (layout/rules.py) finds every N+ area within 12.96 um of a substrate tie and no wide-metal spacing below the rule. The schematic width at -40 C comes from `signoff sim signoff/por.toml ramp_1vns --corner ff_hot --at temp=-40` on the schematic.
 
-Items not met or not built yet are listed in signoff/pending with their reasons. The real-number model and its row, the second circuit fault that must move a model figure, and the datasheet are among them.
+Items not met or not built yet are listed in signoff/pending with their reasons. The real-number model and its row, the second circuit fault that must move a model figure, and the datasheet are among them. Two more stand there: the planted fault that leaves out the keeper of the slow node is no longer caught by the glitch rows, and one crossing run (the slow power cycle at tt and 125 C) still stops the simulator. The crossings, the mismatch samples at ss_cold and ff_hot, and the re-arm level are recorded under runs/, and doc/design_notes.rst and doc/design_review.rst give the reasons for the design choices.
 
 ## Use
 
