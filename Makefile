@@ -6,7 +6,7 @@ B ?= power_up
 C ?= tt
 SWEEP_JOBS ?= 2
 
-.PHONY: all power_up test build chain gds layout-png unit signoff bench crossings mismatch rearm-level
+.PHONY: all power_up test build chain gds layout-png unit model-test signoff bench crossings mismatch rearm-level sweep-ramp sweep-temp plots characterise datasheet
 
 # Run the power-up bench at the typical corner
 all: power_up
@@ -14,10 +14,14 @@ all: power_up
 power_up:
 	signoff sim signoff/por.toml power_up --corner tt
 
-# Build the views, run the unit tests and the whole sign-off, and print what is still open
-test: build unit signoff
+# Build the views, run the model bench, the unit tests and the whole sign-off, and print what is still open
+test: build model-test unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Run the model bench in Icarus and Verilator, and check the ramp bench
+model-test:
+	bash model/tb/run.sh
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +45,22 @@ mismatch:
 
 rearm-level:
 	$(PYTHON) sweeps/rearm_level.py --jobs $(SWEEP_JOBS)
+
+sweep-ramp:
+	$(PYTHON) sweeps/sweep_ramp.py --jobs $(SWEEP_JOBS)
+
+sweep-temp:
+	$(PYTHON) sweeps/sweep_temp.py --jobs $(SWEEP_JOBS)
+
+# Run the datasheet's other figures, then plot the records and write the datasheet
+characterise: gds
+	$(PYTHON) sweeps/characterise.py --jobs $(SWEEP_JOBS)
+
+plots:
+	$(PYTHON) doc/plots.py
+
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 # Build the generated netlist and the layout
 build: chain gds

@@ -126,3 +126,116 @@ def rearm_level(outcomes):
         below = max((dip for dip in rearming if dip < first_miss), default=None)
     monotonic = level is None or first_miss is None or level < first_miss
     return Rearm(level, below, first_miss, monotonic)
+
+
+# Ramp and temperature sweep tables
+SWEEP_COLUMNS = (
+    "ramp", "slew_v_per_s", "corner", "temp", "vdd", "pulses", "vrel", "width", "status", "exit", "reason", "netlist",
+)
+STATUSES = ("measured", "failed", "no figures")
+
+SweepPoint = namedtuple("SweepPoint", "ramp slew corner temp vdd status pulses vrel width exit reason netlist")
+
+
+def blank_or(value, form):
+    return "" if value is None else format(value, form)
+
+
+def write_points(path, points):
+    """One line per run of a sweep, figures left empty where the run gave none."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="", encoding="utf-8") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(SWEEP_COLUMNS)
+        for point in points:
+            writer.writerow([
+                point.ramp, f"{point.slew:g}", point.corner, f"{point.temp:g}", f"{point.vdd:g}",
+                blank_or(point.pulses, "d"), blank_or(point.vrel, ".7g"), blank_or(point.width, ".7g"),
+                point.status, "none" if point.exit is None else str(point.exit), point.reason, point.netlist,
+            ])
+
+
+def number(text, where, name):
+    try:
+        return finite(float(text), f"{where}: {name}")
+    except ValueError:
+        raise SweepError(f"{where}: {name} is not a number: {text!r}")
+
+
+def read_points(path):
+    """The lines of a sweep table, checked, as SweepPoint."""
+    try:
+        with open(path, newline="", encoding="utf-8") as handle:
+            table = list(csv.reader(handle))
+    except FileNotFoundError:
+        raise SweepError(f"{path}: no such file")
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise SweepError(f"{path}: cannot read: {error}")
+    if not table:
+        raise SweepError(f"{path}: empty file")
+
+    # Check the header
+    header = table[0]
+    missing = [name for name in SWEEP_COLUMNS if name not in header]
+    if missing:
+        raise SweepError(f"{path}: no column {', '.join(missing)} in header {','.join(header)}")
+    column = {name: header.index(name) for name in SWEEP_COLUMNS}
+
+    # Read each run
+    points = []
+    seen = set()
+    for line, fields in enumerate(table[1:], start=2):
+        where = f"{path}:{line}"
+        if len(fields) != len(header):
+            raise SweepError(f"{where}: {len(fields)} fields, header has {len(header)}")
+        text = {name: fields[column[name]].strip() for name in SWEEP_COLUMNS}
+        if not text["ramp"] or not text["corner"]:
+            raise SweepError(f"{where}: no ramp or corner")
+        slew = number(text["slew_v_per_s"], where, "slew_v_per_s")
+        temp = number(text["temp"], where, "temp")
+        vdd = number(text["vdd"], where, "vdd")
+        if slew <= 0 or vdd <= 0:
+            raise SweepError(f"{where}: slew and supply must be positive")
+        key = (text["ramp"], text["corner"], temp)
+        if key in seen:
+            raise SweepError(f"{where}: {text['ramp']} at {text['corner']}, {temp:g} C given twice")
+        seen.add(key)
+
+        # Read the exit code and pulse count
+        status = text["status"]
+        if status not in STATUSES:
+            raise SweepError(f"{where}: status {status!r} is none of {', '.join(STATUSES)}")
+        if text["exit"] == "none":
+            code = None
+        elif re.fullmatch(r"-?\d+", text["exit"]):
+            code = int(text["exit"])
+        else:
+            raise SweepError(f"{where}: exit code is not a whole number: {text['exit']!r}")
+        if text["pulses"] and not re.fullmatch(r"\d+", text["pulses"]):
+            raise SweepError(f"{where}: pulse count is not a whole number: {text['pulses']!r}")
+        pulses = int(text["pulses"]) if text["pulses"] else None
+
+        # Take figures only where measured
+        if status == "measured":
+            if pulses is None:
+                raise SweepError(f"{where}: measured without a pulse count")
+            if code not in (0, 1):
+                raise SweepError(f"{where}: measured, yet signoff exited with {text['exit']}")
+            vrel = number(text["vrel"], where, "vrel")
+            width = number(text["width"], where, "width")
+            if width <= 0:
+                raise SweepError(f"{where}: width {width:g} ns is not positive")
+        else:
+            if text["vrel"] or text["width"]:
+                raise SweepError(f"{where}: a run with status {status} holds figures")
+            if not text["reason"]:
+                raise SweepError(f"{where}: {status} without a reason")
+            vrel = width = None
+        points.append(SweepPoint(
+            text["ramp"], slew, text["corner"], temp, vdd, status, pulses, vrel, width, code,
+            text["reason"], text["netlist"],
+        ))
+
+    if not points:
+        raise SweepError(f"{path}: no runs")
+    return points

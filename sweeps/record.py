@@ -2,6 +2,7 @@
 
 import datetime
 import hashlib
+import math
 import re
 import shlex
 import subprocess
@@ -202,3 +203,155 @@ def header(title, command, start, runs, notes=()):
 def write(path, lines):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
+# Release figures of the ramp and temperature sweeps
+RELEASE = ("pulses", "vrel", "width")
+WHOLE = re.compile(r"\d+")
+RAMP = re.compile(r"pwl\(0 0 \{vdd\*(\d+(?:\.\d+)?)([munp]?)\} \{vdd\}\)")
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+RATE_UNITS = (("V/ns", 1e9), ("V/us", 1e6), ("V/ms", 1e3))
+
+Release = namedtuple("Release", "status pulses vrel width reason")
+
+
+def corner_conditions(name):
+    """Supply and temperature of a locked corner."""
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    for entry in limits.get("corner", []):
+        if entry.get("name") == name:
+            return float(entry["vdd"]), float(entry["temp"])
+    raise RuntimeError(f"{LIMITS}: no corner {name}")
+
+
+def ramp_rate(bench):
+    """Supply ramp of a bench in V/s, from the source line of its deck."""
+    with open(ROOT / "signoff" / "por.toml", "rb") as handle:
+        configuration = tomllib.load(handle)
+    decks = [entry["deck"] for entry in configuration.get("bench", []) if entry.get("name") == bench]
+    if len(decks) != 1:
+        raise RuntimeError(f"signoff/por.toml: {len(decks)} benches named {bench}")
+    text = (ROOT / decks[0]).read_text(encoding="utf-8")
+    ramps = RAMP.findall(text)
+    if len(ramps) != 1:
+        raise RuntimeError(f"{decks[0]}: {len(ramps)} lines pwl(0 0 {{vdd*T}} {{vdd}}), one expected")
+    number, prefix = ramps[0]
+    return float(f"{1 / (float(number) * SCALE[prefix]):.6g}")
+
+
+def rate_label(rate):
+    for unit, scale in RATE_UNITS:
+        if rate >= scale:
+            break
+    return f"{rate / scale:g} {unit}"
+
+
+def run_problem(run, bench):
+    """Why no line of a run can be taken, or an empty string."""
+    if run.code is None:
+        return run.stderr[0] if run.stderr else "signoff did not start"
+    if run.code not in (0, 1):
+        return f"exit code {run.code}"
+    try:
+        run_lines(run.stdout, bench)
+    except ValueError as error:
+        return str(error)
+    if run.code == 1 and all(word == "met" for word in row_words(run.stdout).values()):
+        return "exit code 1 with every row met"
+    return ""
+
+
+def find_line(lines, corner, settings):
+    """The run line of a corner whose settings equal {name: number}, None when there is none."""
+    found = []
+    for line in lines:
+        if line.corner != corner or line.settings.keys() != settings.keys():
+            continue
+        try:
+            if all(abs(float(line.settings[name]) - value) < 1e-9 for name, value in settings.items()):
+                found.append(line)
+        except ValueError:
+            raise ValueError(f"setting is not a number: {line.settings}")
+    if len(found) > 1:
+        raise ValueError(f"{len(found)} run lines at {corner} {settings}")
+    return found[0] if found else None
+
+
+def release(line):
+    """Pulse count, release threshold and pulse width of one run line, or why it has none."""
+    if line is None:
+        return Release("failed", None, None, None, "no run line")
+    if line.kind != "figures":
+        return Release(line.kind, None, None, None, line.text)
+    try:
+        values = figures(line.text)
+    except ValueError as error:
+        return Release("failed", None, None, None, str(error))
+
+    # Read the pulse count, then the two figures of the first release
+    pulses = values.get("pulses")
+    if pulses is None or not WHOLE.fullmatch(pulses):
+        return Release("failed", None, None, None, f"no whole pulse count in: {line.text}")
+    numbers = {}
+    for name in RELEASE[1:]:
+        if name not in values:
+            return Release("failed", int(pulses), None, None, f"no {name} printed: {line.text}")
+        try:
+            numbers[name] = float(values[name])
+        except ValueError:
+            numbers[name] = math.nan
+        if not math.isfinite(numbers[name]):
+            return Release("failed", int(pulses), None, None, f"{name} is not a number: {values[name]!r}")
+    return Release("measured", int(pulses), numbers["vrel"], numbers["width"], "")
+
+
+def releases(run, bench, wanted):
+    """Release of each wanted (corner, settings) of one signoff sim call, as a list in that order."""
+    problem = run_problem(run, bench)
+    if problem:
+        return [Release("failed", None, None, None, problem) for _ in wanted]
+    lines = run_lines(run.stdout, bench)
+    found = []
+    for corner, settings in wanted:
+        try:
+            found.append(release(find_line(lines, corner, settings)))
+        except ValueError as error:
+            found.append(Release("failed", None, None, None, str(error)))
+    return found
+
+
+def deck_cells(folder):
+    """How each deck of a run folder names the cells it includes, from the head of its cells.spice."""
+    names = set()
+    for path in sorted((ROOT / folder).glob("spec/*/*/cells.spice")):
+        lines = path.read_text(encoding="utf-8").splitlines()
+        if len(lines) > 1 and lines[1].startswith("* "):
+            names.add(lines[1][2:].strip())
+    return "; ".join(sorted(names))
+
+
+def significant(value, digits):
+    """A number to so many significant digits, without an exponent."""
+    if value == 0:
+        return f"{value:.{digits - 1}f}"
+    decimals = max(digits - 1 - math.floor(math.log10(abs(value))), 0)
+    return f"{round(value, decimals):.{decimals}f}"
+
+
+def figure_cell(point, figure):
+    """A table cell of one figure: its value where measured, else the outcome."""
+    if point.status != "measured":
+        return point.status
+    if figure == "pulses":
+        return str(point.pulses)
+    if figure == "vrel":
+        return significant(point.vrel, 4)
+    return significant(point.width * 1e-3, 4)
+
+
+def figure_table(columns, rows):
+    """Markdown table under a heading of columns, one line per (label, [cells])."""
+    lines = ["| " + " | ".join(columns) + " |", "|---" * len(columns) + "|"]
+    lines += ["| " + " | ".join([label, *values]) + " |" for label, values in rows]
+    return lines

@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT / "sweeps"))
 import measure  # noqa: E402
 import rearm_level  # noqa: E402
 import record  # noqa: E402
+import sweep_ramp  # noqa: E402
+import sweep_temp  # noqa: E402
 
 ROW = "threshold_10vms_samples"
 LEVELS = tuple(round(step * 0.05, 2) for step in range(25))
@@ -248,3 +250,236 @@ def test_netlist_words():
     assert record.netlist(runs) == "on the schematic (as signoff printed it)"
     assert record.netlist([run("sweeps_rearm", 0)]) == "Schematic of por (as signoff printed it)"
     assert record.netlist([record.Run("signoff sim", None, [], [], 0.0)]) == "not stated by signoff"
+
+
+# Release figures from signoff's lines
+CORNERS = ("tt", "ss_cold", "ff_hot")
+PLAIN = [(corner, {}) for corner in CORNERS]
+TEMPERATURES = (-40, 0, 27, 85, 125)
+EXTRACTED = "por, extracted by Magic"
+
+
+def test_releases_of_three_corners():
+    assert record.releases(run("sweeps_ramp_corners", 0), "ramp_1vns", PLAIN) == [
+        record.Release("measured", 1, 3.2998, 756.2, ""),
+        record.Release("measured", 1, 2.9997, 1312.7, ""),
+        record.Release("measured", 1, 3.5998, 661.3, ""),
+    ]
+
+
+def test_releases_follow_the_order_asked():
+    found = record.releases(run("sweeps_ramp_corners", 0), "ramp_1vns", list(reversed(PLAIN)))
+    assert [(outcome.vrel, outcome.width) for outcome in found] == [(3.5998, 661.3), (2.9997, 1312.7), (3.2998, 756.2)]
+
+
+def test_releases_keep_the_row_sweep_apart():
+    wanted = [("ff_hot", {"temp": -40}), ("tt", {"temp": -40.0})]
+    found = record.releases(run("sweeps_ramp_corners", 0), "ramp_1vns", wanted)
+    assert [(outcome.vrel, outcome.width) for outcome in found] == [(3.5997, 515.1), (3.2997, 574.8)]
+
+
+def test_releases_of_failed_runs():
+    found = record.releases(run("sweeps_ramp_failed", 1), "ramp_0p1vms", PLAIN)
+    assert found[0] == record.Release("measured", 1, 2.1202, 2.1202e7, "")
+    assert [outcome.status for outcome in found[1:]] == ["failed", "no figures"]
+    assert "Timestep too small" in found[1].reason
+    assert found[2].reason == "no line 'name = number' was printed"
+    assert all(outcome[1:4] == (None, None, None) for outcome in found[1:])
+
+
+def test_missing_figure_is_failed():
+    found = record.releases(run("sweeps_ramp_missing_figure", 1), "ramp_slow", PLAIN)
+    assert [outcome.status for outcome in found] == ["failed"] * 3
+    assert found[0].pulses == 0
+    assert "no vrel printed" in found[0].reason
+    assert "no vrel printed" in found[1].reason
+    assert "no width printed" in found[2].reason
+    assert all(outcome.vrel is None and outcome.width is None for outcome in found)
+
+
+def test_garbled_lines_are_failed():
+    found = record.releases(run("sweeps_ramp_garbled", 0), "ramp_10vms", PLAIN)
+    assert [outcome.status for outcome in found] == ["failed"] * 3
+    assert "vrel is not a number: '2.15.41'" in found[0].reason
+    assert "no whole pulse count" in found[1].reason
+    assert "no whole pulse count" in found[2].reason
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf", "", "2.1 V"])
+def test_figure_that_is_no_finite_number_is_failed(text):
+    lines = [f"ramp_10vms tt: pulses=1, vrel={text}, width=1.1538e+05"]
+    found = record.releases(record.Run("signoff sim", 0, lines, [], 1.0), "ramp_10vms", PLAIN[:1])
+    assert found[0].status == "failed"
+    assert found[0].vrel is None
+
+
+def test_temperatures_by_value():
+    wanted = [("tt", {"temp": temp}) for temp in TEMPERATURES]
+    found = record.releases(run("sweeps_temp_tt", 0), "ramp_10vms", wanted)
+    assert [outcome.vrel for outcome in found] == [2.3124, 2.2203, 2.1541, None, 1.8862]
+    assert found[3] == record.Release("failed", None, None, None, "no run line")
+
+
+def test_temperature_line_is_not_a_plain_run():
+    found = record.releases(run("sweeps_temp_tt", 0), "ramp_10vms", PLAIN[:1])
+    assert found == [record.Release("failed", None, None, None, "no run line")]
+
+
+def test_run_line_given_twice_is_failed():
+    lines = ["ramp_10vms tt: pulses=1, vrel=2.1541, width=1.1538e+05"] * 2
+    found = record.releases(record.Run("signoff sim", 0, lines, [], 1.0), "ramp_10vms", PLAIN[:1])
+    assert found[0].status == "failed"
+    assert "2 run lines" in found[0].reason
+
+
+@pytest.mark.parametrize(
+    "code, stderr, reason",
+    [
+        (None, ["cannot start signoff: no such file"], "cannot start signoff: no such file"),
+        (2, [], "exit code 2"),
+        (1, [], "exit code 1 with every row met"),
+    ],
+)
+def test_broken_call_fails_every_corner(code, stderr, reason):
+    lines = printed("sweeps_ramp_corners") if code is not None else []
+    broken = record.Run("signoff sim", code, lines, stderr, 1.0)
+    assert record.releases(broken, "ramp_1vns", PLAIN) == [record.Release("failed", None, None, None, reason)] * 3
+
+
+# Ramp rates of the benches
+@pytest.mark.parametrize(
+    "bench, rate, label",
+    [
+        ("ramp_1vns", 1e9, "1 V/ns"),
+        ("ramp_1vus", 1e6, "1 V/us"),
+        ("ramp_10vms", 1e4, "10 V/ms"),
+        ("power_up", 1e3, "1 V/ms"),
+        ("ramp_slow", 250, "0.25 V/ms"),
+        ("ramp_0p1vms", 100, "0.1 V/ms"),
+    ],
+)
+def test_ramp_rate_of_each_deck(bench, rate, label):
+    assert record.ramp_rate(bench) == rate
+    assert record.rate_label(rate) == label
+
+
+def test_ramp_rate_of_an_unknown_bench_fails():
+    with pytest.raises(RuntimeError, match="0 benches"):
+        record.ramp_rate("no_such_bench")
+
+
+@pytest.mark.parametrize(
+    "value, digits, text",
+    [(2.1541, 4, "2.154"), (3.2998, 4, "3.300"), (21202.0, 4, "21202"), (0.7562, 4, "0.7562"), (-0.0068833, 3, "-0.00688")],
+)
+def test_significant(value, digits, text):
+    assert record.significant(value, digits) == text
+
+
+# Tables of the records
+def ramp_points():
+    points = sweep_ramp.bench_points("ramp_1vns", 1e9, run("sweeps_ramp_corners", 0), EXTRACTED, CORNERS)
+    points += sweep_ramp.bench_points("ramp_0p1vms", 100.0, run("sweeps_ramp_failed", 1), EXTRACTED, CORNERS)
+    return points
+
+
+def test_ramp_points_carry_the_corner():
+    points = ramp_points()
+    assert [(point.corner, point.temp, point.vdd) for point in points[:3]] == [
+        ("tt", 27.0, 3.3), ("ss_cold", -40.0, 3.0), ("ff_hot", 125.0, 3.6),
+    ]
+    assert [point.exit for point in points] == [0, 0, 0, 1, 1, 1]
+
+
+def test_ramp_tables_known_answer():
+    lines = sweep_ramp.tables(ramp_points(), ("ramp_1vns", "ramp_0p1vms"), CORNERS)
+    heading = "| Ramp | tt (3.3 V, 27 C) | ss_cold (3 V, -40 C) | ff_hot (3.6 V, 125 C) |"
+    assert lines == [
+        "", "## Release threshold (V)", "", heading, "|---|---|---|---|",
+        "| ramp_1vns, 1 V/ns | 3.300 | 3.000 | 3.600 |",
+        "| ramp_0p1vms, 0.1 V/ms | 2.120 | failed | no figures |",
+        "", "## Pulse width (us)", "", heading, "|---|---|---|---|",
+        "| ramp_1vns, 1 V/ns | 0.7562 | 1.313 | 0.6613 |",
+        "| ramp_0p1vms, 0.1 V/ms | 21202 | failed | no figures |",
+        "", "## Reset pulses", "", heading, "|---|---|---|---|",
+        "| ramp_1vns, 1 V/ns | 1 | 1 | 1 |",
+        "| ramp_0p1vms, 0.1 V/ms | 1 | failed | no figures |",
+    ]
+
+
+def test_ramp_failures_table():
+    lines = sweep_ramp.failures(ramp_points())
+    assert lines[:5] == ["", "## Runs without figures", "", "| Bench | Corner | Outcome | Reason |", "|---|---|---|---|"]
+    assert lines[5].startswith("| ramp_0p1vms | ss_cold | failed | ngspice: doAnalyses")
+    assert lines[6] == "| ramp_0p1vms | ff_hot | no figures | no line 'name = number' was printed |"
+    assert len(lines) == 7
+    assert sweep_ramp.failures(ramp_points()[:3]) == []
+
+
+def test_temp_tables_known_answer():
+    points = sweep_temp.bench_points("ramp_10vms", 1e4, run("sweeps_temp_tt", 0), EXTRACTED, TEMPERATURES)
+    assert [point.temp for point in points] == [-40.0, 0.0, 27.0, 85.0, 125.0]
+    assert sweep_temp.tables(points, ("ramp_10vms",), TEMPERATURES)[:10] == [
+        "", "## Release threshold (V)", "",
+        "| Temperature (C) | ramp_10vms, 10 V/ms |", "|---|---|",
+        "| -40 | 2.312 |", "| 0 | 2.220 |", "| 27 | 2.154 |", "| 85 | failed |", "| 125 | 1.886 |",
+    ]
+    assert sweep_temp.failures(points)[5:] == ["| ramp_10vms | 85 | failed | no run line |"]
+
+
+# Sweep tables as CSV
+def test_points_survive_the_csv(tmp_path):
+    points = ramp_points()
+    measure.write_points(tmp_path / "sweep.csv", points)
+    assert measure.read_points(tmp_path / "sweep.csv") == points
+
+
+def test_read_points_known_answer():
+    points = measure.read_points(CASES / "sweeps_ramp_table.csv")
+    assert points[0] == measure.SweepPoint(
+        "ramp_10vms", 1e4, "tt", 27.0, 3.3, "measured", 1, 2.1541, 115380.0, 0, "", EXTRACTED,
+    )
+    assert [(point.corner, point.vrel) for point in points[:2]] == [("tt", 2.1541), ("ss_cold", 2.5604)]
+    assert [(point.status, point.vrel, point.width) for point in points[2:]] == [
+        ("failed", None, None), ("no figures", None, None),
+    ]
+
+
+@pytest.mark.parametrize(
+    "case",
+    [
+        "not_a_number", "failed_with_number", "measured_without_width", "unknown_status", "wrong_count",
+        "no_vrel_column", "twice", "header_only", "failed_exit", "empty",
+    ],
+)
+def test_bad_sweep_table_fails(case):
+    with pytest.raises(measure.SweepError):
+        measure.read_points(CASES / f"sweeps_ramp_table_{case}.csv")
+
+
+def test_missing_sweep_table_fails(tmp_path):
+    with pytest.raises(measure.SweepError, match="no such file"):
+        measure.read_points(tmp_path / "sweep_ramp.csv")
+
+
+# Netlist named by the decks
+def write_deck_cells(folder, corner, name):
+    path = folder / "spec" / "ramp_10vms" / corner / "cells.spice"
+    path.parent.mkdir(parents=True)
+    path.write_text(f"* The cells of bench ramp_10vms\n* {name}\n.subckt por vdd vss rst\n.ends\n")
+
+
+def test_deck_cells_of_extracted_runs(tmp_path):
+    write_deck_cells(tmp_path, "tt", EXTRACTED)
+    write_deck_cells(tmp_path, "ff_hot", EXTRACTED)
+    assert record.deck_cells(tmp_path) == EXTRACTED
+
+
+def test_deck_cells_tell_a_mixed_folder(tmp_path):
+    write_deck_cells(tmp_path, "tt", EXTRACTED)
+    write_deck_cells(tmp_path, "ff_hot", "por")
+    assert record.deck_cells(tmp_path) == f"por; {EXTRACTED}"
+
+
+def test_deck_cells_of_an_empty_folder(tmp_path):
+    assert record.deck_cells(tmp_path) == ""

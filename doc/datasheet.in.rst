@@ -1,0 +1,192 @@
+Power-on reset macro por
+========================
+
+The macro ``por`` holds its active-high output RST at the supply while VDD rises, and
+releases it once, at a supply level between 1.4 V and 2.7 V. It serves a 3.3 V supply of a
+power-management chip on IHP SG13G2 that settles between 3.0 V and 3.6 V, for ramps from
+1 V/ns to 0.25 V/ms and from -40 C to 125 C. It needs no capacitor, no bias and no clock,
+and it has no trim.
+
+A three-device stack (P1, P2 and M6) across the supply sets the trip point. M5 mirrors the
+stack current into the rhigh load R3, so that the detector node X falls once VDD exceeds
+about three device drops. A starved chain of 24 PMOS devices then charges the slow node
+before the output stage releases RST, which sets the pulse width on a fast ramp. A latch
+holds the released state through supply noise, and a supply that collapses to a few
+hundred millivolts re-arms the macro for the next power-up.
+
+.. image:: por_layout.png
+   :width: 45%
+
+Ports
+-----
+
+==========  =========  ==========================================  =====================================
+Port        Direction  Level                                       Notes
+==========  =========  ==========================================  =====================================
+``vdd``     supply     0 V to 3.6 V, settled at 3.0 V to 3.6 V     the supply that is watched and that powers the macro
+``vss``     ground     0 V                                         ties the substrate
+``rst``     output     VDD during reset, 0 V after release         active high, drives 1 pF
+==========  =========  ==========================================  =====================================
+
+RST is driven from the supply itself, so while VDD is still low RST can be no higher than
+VDD. Every figure below counts a reset pulse where RST crosses VDD/2 with VDD at 1.0 V or
+more. Keep the logic that RST resets on the same supply, or level-shift RST before it
+leaves the 3.3 V domain.
+
+Operating conditions
+--------------------
+
+=============================  ===================  =====================================
+Condition                      Range                Notes
+=============================  ===================  =====================================
+Settled supply                 3.0 V to 3.6 V       every device is a 3.3 V sg13_hv device
+Supply ramp, 0 V to settled    1 V/ns to 0.25 V/ms  characterised down to 0.1 V/ms
+Junction temperature           -40 C to 125 C
+Load on RST                    up to 1 pF
+=============================  ===================  =====================================
+
+Electrical characteristics
+--------------------------
+
+The figures come from ngspice on the netlist extracted from the drawn layout, at the
+corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh at its lowest sheet resistance) and
+ff_hot (3.6 V, 125 C, rhigh at its highest), without mismatch unless the row says so.
+The minimum and maximum are taken over those three corners and, for the two rows that the
+temperature sweep covers, over -40 C to 125 C at tt as well. The last column names the
+record under runs/ that holds the run.
+
+@characteristics@
+
+@temperature_slope@ The three device drops of the stack fall as the devices warm up. The corners ss_cold and ff_hot pair
+that temperature shift with the opposite sheet resistance of R3, so they bound the window.
+The untrimmed spread of a single die adds the mismatch sigma on top.
+
+Release threshold against ramp rate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On a slow ramp RST is released at the trip level plus the ramp rate times the buffer delay,
+so the release threshold barely moves from 0.1 V/ms to 10 V/ms. At 1 V/us and faster, the
+supply has settled before the starved chain lets go, and RST is released at the settled
+supply after the pulse width.
+
+@threshold_ramp@
+
+.. image:: threshold_ramp.png
+   :width: 70%
+
+Pulse width against ramp rate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pulse width is counted from VDD = 1.0 V, where RST is first read, up to the release.
+On a fast ramp it is the buffer delay, for which the specification asks at least 200 ns.
+
+@width_ramp@
+
+.. image:: width_ramp.png
+   :width: 70%
+
+Temperature
+~~~~~~~~~~~
+
+@temperature@
+
+.. image:: threshold_temp.png
+   :width: 70%
+
+Supply noise, collapse and re-arm
+---------------------------------
+
+Once released, RST stays low through supply noise as long as VDD stays above the hold
+level v_hold, and the 800 mVpp, 100 kHz sine on a 10 V/ms ramp gives exactly one pulse at
+every corner. A supply that stays below the re-arm level v_rearm for 100 us re-arms the
+macro, so the next power-up gives a new pulse. A dip that is shorter, or that stays above
+that level, gives no second pulse. Both levels are listed per corner with the model
+parameters below, and runs/rearm_level.txt holds a finer sweep of the re-arm level.
+
+@supply_events@
+
+Real-number model
+-----------------
+
+``model/por_model.sv`` is a timed real-number model of the macro for chip simulations. It
+reads the supply as a ``real`` and drives ``rst`` as a ``logic``, which is never X or Z.
+
+============  ======  =====================================================================
+Parameter     Unit    Meaning
+============  ======  =====================================================================
+``vth``       V       supply level at which the detector trips
+``t_rel``     s       delay from the trip to the release
+``v_hold``    V       a released latch is lost below this supply
+``v_rearm``   V       a supply below this level for t_rearm re-arms the next power-up
+``t_rearm``   s       see v_rearm
+``v_drive``   V       below this supply the output does not drive and reads low
+============  ======  =====================================================================
+
+The model follows these rules. RST follows VDD (reads 1) while VDD is above v_drive and
+the latch is clear. The detector trips when VDD first rises through vth, and RST is
+released t_rel later, so a slow ramp releases at vth plus the ramp rate times t_rel and a
+fast one gives a pulse of about t_rel. A fall below v_hold before the release cancels it.
+Once released, the latch holds until VDD falls below v_hold, or stays below v_rearm for
+t_rearm.
+
+The bench ``model`` of signoff/por.toml takes the parameters from the extracted transistors
+at each corner. vth is the release on a 10 V/ms ramp less 10 V/ms times t_rel, and t_rel is
+the delay from VDD crossing vth to the release on a 1 V/ns ramp. v_hold and v_rearm lie
+midway between the lowest dip level that left the latch released and the highest one
+that re-armed it, in steps of 50 mV, for dips at 1 V/us with no dwell and with a 100 us
+dwell. The bench then runs the model in Icarus and the transistors on the same 1 V/ms
+ramp, and compares the two releases. The specification holds that error to 0.1 V at tt.
+v_drive is not characterised, because no pulse is counted below VDD = 1.0 V.
+
+@model@
+
+The model does not reproduce the longer delay at 1 V/us, where the transistors release
+later than t_rel after the trip (see the pulse width table). Use the transistors for that
+case.
+
+Using the model
+~~~~~~~~~~~~~~~
+
+Instantiate ``por_model`` with the parameters of the corner that you simulate, drive
+``vdd`` from a ``real`` supply ramp in your testbench, and connect ``rst`` to the reset of
+your logic. The model uses ``timescale 1ns / 1ps``. With Icarus Verilog:
+
+.. code-block:: sh
+
+   iverilog -g2012 -o build/tb.vvp model/por_model.sv your_tb.sv
+   vvp -n build/tb.vvp
+
+With Verilator 5:
+
+.. code-block:: sh
+
+   verilator --binary --timing --top-module your_tb model/por_model.sv your_tb.sv
+   obj_dir/Vyour_tb
+
+An instance at ff_hot, for example, is
+
+.. code-block:: systemverilog
+
+   por_model #(.vth(@ff_hot_vth@), .t_rel(@ff_hot_t_rel@), .v_hold(@ff_hot_v_hold@),
+               .v_rearm(@ff_hot_v_rearm@), .t_rearm(@ff_hot_t_rearm@)) u_por (.vdd(vdd), .rst(rst));
+
+``make model-test`` runs the model's own testbench (model/tb/) in both simulators: the four
+ramps of the specification, the supply sine, a collapse and second power-up, dips above and
+below the re-arm level, and a release worked out by hand.
+
+Layout
+------
+
+@layout@
+
+The macro is drawn with the kit's PCells only and has its own substrate ties, so it can be
+placed in any free space of the 3.3 V domain. The labels vdd and vss sit on
+Metal1 and rst on Metal2 in the top cell.
+
+Records
+-------
+
+Each table above names the record under runs/ that holds its runs. The records were made
+as follows.
+
+@records@

@@ -1,0 +1,87 @@
+// Power-on reset model
+`timescale 1ns / 1ps
+
+module por_model #(
+    parameter real vth = 2.15,       // supply level at which the detector trips, V
+    parameter real t_rel = 740e-9,   // buffer delay from trip to release, s
+    parameter real v_hold = 0.3,     // a released latch is lost below this supply, V
+    parameter real v_rearm = 0.6,    // a supply below this level for t_rearm re-arms, V
+    parameter real t_rearm = 100e-6, // time below v_rearm that re-arms, s
+    parameter real v_drive = 0.5     // below this supply the output does not drive and reads low, V
+) (
+    input  real  vdd,
+    output logic rst
+);
+
+  localparam real NS = 1e9;
+
+  bit released;
+  bit pending;
+  bit above_rearm;
+  bit driven;
+  real vdd_last;
+  int unsigned trips;
+  int unsigned dips;
+
+  // Release t_rel after the trip
+  // A release whose trip was cancelled, or that a newer trip has replaced,
+  // carries an old count and is dropped.
+  task automatic release_after(input int unsigned trip);
+    #(t_rel * NS);
+    if (pending && trip == trips) begin
+      released = 1'b1;
+      pending = 1'b0;
+      rst = 1'b0;
+    end
+  endtask
+
+  // Re-arm after t_rearm below v_rearm
+  // The count moves at every crossing of v_rearm, so a timer that still
+  // matches it means the supply has stayed below the whole time.
+  task automatic rearm_after(input int unsigned dip);
+    #(t_rearm * NS);
+    if (dip == dips && !above_rearm) begin
+      released = 1'b0;
+      pending = 1'b0;
+      rst = driven;
+    end
+  endtask
+
+  // Follow the supply
+  // Keep the state two-valued and read vdd before the first wait, so that rst is
+  // driven from time zero and a supply that is already up then still trips.
+  // A timer forked here copies its count when it starts, before vdd can move again.
+  always begin
+    // Lose the latch below v_hold
+    if (vdd < v_hold) begin
+      released = 1'b0;
+      pending = 1'b0;
+    end
+
+    // Time each stay below v_rearm
+    if ((vdd >= v_rearm) != above_rearm) begin
+      above_rearm = vdd >= v_rearm;
+      dips = dips + 1;
+      if (!above_rearm)
+        fork
+          rearm_after(dips);
+        join_none
+    end
+
+    // Trip on the rising crossing of vth
+    if (!released && !pending && vdd_last < vth && vdd >= vth) begin
+      pending = 1'b1;
+      trips = trips + 1;
+      fork
+        release_after(trips);
+      join_none
+    end
+
+    // Drive rst while the latch is clear
+    vdd_last = vdd;
+    driven = vdd > v_drive;
+    rst = driven && !released;
+    @(vdd);
+  end
+
+endmodule

@@ -1,0 +1,153 @@
+// Power-on reset model bench
+`timescale 1ns / 1ps
+
+module por_model_tb;
+
+  localparam int CASES = 11;
+  localparam real V_FINAL = 3.3;
+
+  int finished;
+  int passed;
+  real t_start;
+
+  por_probe #(.NAME("ramp_1vns")) ramp_1vns ();
+  por_probe #(.NAME("ramp_1vus")) ramp_1vus ();
+  por_probe #(.NAME("ramp_10vms")) ramp_10vms ();
+  por_probe #(.NAME("ramp_0p25vms")) ramp_0p25vms ();
+  por_probe #(.NAME("sine")) sine ();
+  por_probe #(.NAME("collapse")) collapse ();
+  por_probe #(.NAME("by_hand"), .vth(2.0), .t_rel(1e-6)) by_hand ();
+  por_probe #(.NAME("cancel")) cancel ();
+  por_probe #(.NAME("dip_short")) dip_short ();
+  por_probe #(.NAME("dip_long")) dip_long ();
+  por_probe #(.NAME("dip_shallow")) dip_shallow ();
+
+  task automatic finish_case(input int case_failures);
+    finished = finished + 1;
+    if (case_failures == 0) passed = passed + 1;
+  endtask
+
+  initial begin
+    // Power up at each ramp rate
+    ramp_1vns.ramp(V_FINAL, 1e9);
+    ramp_1vns.hold(2e-6);
+    ramp_1vns.expect_pulses(1);
+    ramp_1vns.expect_ramp_release(0, 0.0, 0.0, 1e9, V_FINAL);
+    ramp_1vns.report();
+    finish_case(ramp_1vns.failures);
+
+    ramp_1vus.ramp(V_FINAL, 1e6);
+    ramp_1vus.hold(5e-6);
+    ramp_1vus.expect_pulses(1);
+    ramp_1vus.expect_ramp_release(0, 0.0, 0.0, 1e6, V_FINAL);
+    ramp_1vus.report();
+    finish_case(ramp_1vus.failures);
+
+    ramp_10vms.ramp(V_FINAL, 1e4);
+    ramp_10vms.hold(50e-6);
+    ramp_10vms.expect_pulses(1);
+    ramp_10vms.expect_ramp_release(0, 0.0, 0.0, 1e4, V_FINAL);
+    ramp_10vms.report();
+    finish_case(ramp_10vms.failures);
+
+    ramp_0p25vms.ramp(V_FINAL, 250.0);
+    ramp_0p25vms.hold(50e-6);
+    ramp_0p25vms.expect_pulses(1);
+    ramp_0p25vms.expect_ramp_release(0, 0.0, 0.0, 250.0, V_FINAL);
+    ramp_0p25vms.report();
+    finish_case(ramp_0p25vms.failures);
+
+    // Ride an 800 mVpp, 100 kHz sine on a 10 V/ms ramp
+    sine.sine_ramp(1e4, V_FINAL, 0.4, 100e3, 630e-6, 10e-9);
+    sine.expect_pulses(1);
+    sine.expect_sine_release(1e4, V_FINAL, 0.4, 100e3);
+    sine.report();
+    finish_case(sine.failures);
+
+    // Collapse and power up again
+    collapse.ramp(V_FINAL, 1e4);
+    collapse.hold(100e-6);
+    collapse.ramp(0.0, 1e6);
+    collapse.hold(50e-6);
+    collapse.expect_ramp_release(0, 0.0, 0.0, 1e4, V_FINAL);
+    t_start = collapse.now();
+    collapse.ramp(V_FINAL, 1e4);
+    collapse.hold(50e-6);
+    collapse.expect_pulses(2);
+    collapse.expect_ramp_release(1, t_start, 0.0, 1e4, V_FINAL);
+    collapse.report();
+    finish_case(collapse.failures);
+
+    // Check a release worked out by hand
+    // vth = 2.0 V and t_rel = 1 us on a 1 V/us ramp from 0 V: the detector
+    // trips at 2.0 us and rst falls at 3.0 us, at VDD = 3.0 V. Twice or half
+    // t_rel moves the release by 0.5 us or more, and the rising edge lies at
+    // 1.0 us, all far outside 5 ns and 10 mV.
+    by_hand.ramp(V_FINAL, 1e6);
+    by_hand.hold(5e-6);
+    by_hand.expect_pulses(1);
+    by_hand.expect_release(0, 3.0e-6, 3.0, 5e-9, 10e-3);
+    by_hand.report();
+    finish_case(by_hand.failures);
+
+    // Drop below v_hold before the release
+    // The first trip is cancelled, so the one pulse ends t_rel after the second trip.
+    cancel.ramp(V_FINAL, 1e9);
+    cancel.hold(100e-9);
+    cancel.ramp(0.0, 1e9);
+    cancel.hold(400e-9);
+    t_start = cancel.now();
+    cancel.ramp(V_FINAL, 1e9);
+    cancel.hold(2e-6);
+    cancel.expect_pulses(1);
+    cancel.expect_ramp_release(0, t_start, 0.0, 1e9, V_FINAL);
+    cancel.report();
+    finish_case(cancel.failures);
+
+    // Dip to 0.45 V for less than t_rearm
+    dip_short.ramp(V_FINAL, 1e4);
+    dip_short.hold(50e-6);
+    dip_short.ramp(0.45, 1e6);
+    dip_short.hold(50e-6);
+    dip_short.ramp(V_FINAL, 1e4);
+    dip_short.hold(50e-6);
+    dip_short.expect_pulses(1);
+    dip_short.expect_ramp_release(0, 0.0, 0.0, 1e4, V_FINAL);
+    dip_short.report();
+    finish_case(dip_short.failures);
+
+    // Dip to 0.45 V for more than t_rearm
+    dip_long.ramp(V_FINAL, 1e4);
+    dip_long.hold(50e-6);
+    dip_long.ramp(0.45, 1e6);
+    dip_long.hold(150e-6);
+    t_start = dip_long.now();
+    dip_long.ramp(V_FINAL, 1e4);
+    dip_long.hold(50e-6);
+    dip_long.expect_pulses(2);
+    dip_long.expect_ramp_release(0, 0.0, 0.0, 1e4, V_FINAL);
+    dip_long.expect_ramp_release(1, t_start, 0.45, 1e4, V_FINAL);
+    dip_long.report();
+    finish_case(dip_long.failures);
+
+    // Dip to 0.8 V, above v_rearm, for twice t_rearm
+    dip_shallow.ramp(V_FINAL, 1e4);
+    dip_shallow.hold(50e-6);
+    dip_shallow.ramp(0.8, 1e6);
+    dip_shallow.hold(200e-6);
+    dip_shallow.ramp(V_FINAL, 1e4);
+    dip_shallow.hold(50e-6);
+    dip_shallow.expect_pulses(1);
+    dip_shallow.expect_ramp_release(0, 0.0, 0.0, 1e4, V_FINAL);
+    dip_shallow.report();
+    finish_case(dip_shallow.failures);
+
+    // Count the cases
+    if (finished != CASES) $display("por_model_tb: FAIL %0d of %0d cases finished", finished, CASES);
+    $display("model: %0d passed, %0d failed", passed, CASES - passed);
+    if (passed != CASES) $fatal(1, "por_model_tb: FAIL");
+    $display("por_model_tb: PASS");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,215 @@
+// Model probe
+`timescale 1ns / 1ps
+
+module por_probe #(
+    parameter NAME = "case",
+    parameter real vth = 2.15,
+    parameter real t_rel = 740e-9,
+    parameter real v_hold = 0.3,
+    parameter real v_rearm = 0.6,
+    parameter real t_rearm = 100e-6,
+    parameter real v_drive = 0.5
+);
+
+  localparam real NS = 1e9;
+  localparam real PI = 3.141592653589793;
+  localparam real VDD_READ = 1.0;
+  localparam real STEP_V = 1e-3;
+  localparam real STEP_T = 100e-9;
+  localparam real DELAY_TOLERANCE = 2e-12;
+  localparam int MOST = 8;
+
+  real vdd;
+  logic rst;
+
+  bit started;
+  bit high;
+  bit unknown;
+  int trips;
+  int pulses;
+  int releases;
+  int failures;
+  real vdd_previous;
+  real origin;
+  real first_trip;
+  real last_trip;
+  real release_time[MOST];
+  real release_vdd[MOST];
+  real release_delay[MOST];
+
+  por_model #(
+      .vth(vth),
+      .t_rel(t_rel),
+      .v_hold(v_hold),
+      .v_rearm(v_rearm),
+      .t_rearm(t_rearm),
+      .v_drive(v_drive)
+  ) dut (
+      .vdd(vdd),
+      .rst(rst)
+  );
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic real now();
+    return $realtime / NS - origin;
+  endfunction
+
+  // Count time from the start of the case
+  task automatic start();
+    if (!started) origin = $realtime / NS;
+    started = 1'b1;
+  endtask
+
+  function automatic real sine_supply(input real at, input real slew, input real v_final,
+                                      input real amplitude, input real frequency);
+    real level;
+    level = slew * at < v_final ? slew * at : v_final;
+    level = level + amplitude * $sin(2.0 * PI * frequency * at);
+    return level > 0.0 ? level : 0.0;
+  endfunction
+
+  task automatic wait_until(input real at);
+    if (at > $realtime) #(at - $realtime);
+  endtask
+
+  task automatic fail(input string message);
+    $display("  %0s: FAIL %0s", NAME, message);
+    failures = failures + 1;
+  endtask
+
+  // Check rst from time zero
+  // Wait for the inactive region, so that the model has driven rst in its first pass.
+  initial begin
+    #0;
+    if ($isunknown(rst)) unknown = 1'b1;
+  end
+
+  // Count pulses at VDD/2
+  // rst stands for a voltage of VDD when high and 0 V when low, as in the
+  // transistor benches, and the pulse state carries over while VDD is below
+  // the counting floor.
+  always @(vdd, rst) begin
+    if ($isunknown(rst)) unknown = 1'b1;
+
+    if (vdd_previous < vth && vdd >= vth) begin
+      if (trips == 0) first_trip = now();
+      last_trip = now();
+      trips = trips + 1;
+    end
+    vdd_previous = vdd;
+
+    if (vdd >= VDD_READ && !$isunknown(rst)) begin
+      if (!high && rst) begin
+        high = 1'b1;
+        pulses = pulses + 1;
+      end else if (high && !rst) begin
+        high = 1'b0;
+        if (releases < MOST) begin
+          release_time[releases] = now();
+          release_vdd[releases] = vdd;
+          release_delay[releases] = now() - last_trip;
+        end
+        releases = releases + 1;
+      end
+    end
+  end
+
+  // Ramp linearly to a level
+  task automatic ramp(input real v_end, input real slew);
+    real v_start, t_start, duration, step;
+    int steps;
+    start();
+    v_start = vdd;
+    t_start = $realtime;
+    duration = magnitude(v_end - v_start) / slew;
+    step = STEP_V / slew < STEP_T ? STEP_V / slew : STEP_T;
+    steps = int'($ceil(duration / step));
+    if (steps < 1) steps = 1;
+    for (int k = 1; k <= steps; k++) begin
+      wait_until(t_start + duration * NS * k / steps);
+      vdd = v_start + (v_end - v_start) * k / steps;
+    end
+  endtask
+
+  // Ramp with a sine on top
+  task automatic sine_ramp(input real slew, input real v_final, input real amplitude,
+                           input real frequency, input real duration, input real step);
+    real t_start;
+    int steps;
+    start();
+    t_start = $realtime;
+    steps = int'($ceil(duration / step));
+    for (int k = 1; k <= steps; k++) begin
+      wait_until(t_start + step * NS * k);
+      vdd = sine_supply(step * k, slew, v_final, amplitude, frequency);
+    end
+  endtask
+
+  task automatic hold(input real duration);
+    start();
+    #(duration * NS);
+  endtask
+
+  // Check the pulse count
+  task automatic expect_pulses(input int count);
+    if (high) fail($sformatf("run ends inside pulse %0d", pulses));
+    if (pulses != count) fail($sformatf("%0d pulses, expected %0d", pulses, count));
+    if (releases != pulses) fail($sformatf("%0d releases for %0d pulses", releases, pulses));
+  endtask
+
+  // Check one release
+  // The release must fall t_rel after the last upward crossing of vth, and at
+  // the time and supply that the case works out from its waveform.
+  task automatic expect_release(input int index, input real at_time, input real at_vdd,
+                                input real time_tolerance, input real vdd_tolerance);
+    if (index >= releases || index >= MOST) begin
+      fail($sformatf("no release %0d", index + 1));
+    end else begin
+      if (magnitude(release_time[index] - at_time) > time_tolerance)
+        fail($sformatf("release %0d at %.6g us, expected %.6g us", index + 1,
+                       release_time[index] * 1e6, at_time * 1e6));
+      if (magnitude(release_vdd[index] - at_vdd) > vdd_tolerance)
+        fail($sformatf("release %0d at VDD %.6g V, expected %.6g V", index + 1,
+                       release_vdd[index], at_vdd));
+      if (magnitude(release_delay[index] - t_rel) > DELAY_TOLERANCE)
+        fail($sformatf("release %0d %.6g ns after the trip, expected %.6g ns", index + 1,
+                       release_delay[index] * 1e9, t_rel * 1e9));
+    end
+  endtask
+
+  // Check a release on a ramp from a start level
+  task automatic expect_ramp_release(input int index, input real t_start, input real v_start,
+                                     input real slew, input real v_final);
+    real step, at_vdd;
+    step = STEP_V / slew < STEP_T ? STEP_V / slew : STEP_T;
+    at_vdd = vth + slew * t_rel < v_final ? vth + slew * t_rel : v_final;
+    expect_release(index, t_start + (vth - v_start) / slew + t_rel, at_vdd,
+                   2.0 * step + DELAY_TOLERANCE, 2.0 * slew * step);
+  endtask
+
+  // Check the release on the sine
+  // The detector is armed until the supply first reaches vth, so the release
+  // falls t_rel after that first crossing. A step of 10 ns moves the supply
+  // by 2.6 mV at most.
+  task automatic expect_sine_release(input real slew, input real v_final, input real amplitude,
+                                     input real frequency);
+    expect_release(0, first_trip + t_rel,
+                   sine_supply(first_trip + t_rel, slew, v_final, amplitude, frequency), 1e-9,
+                   5e-3);
+  endtask
+
+  // Report the case
+  task automatic report();
+    string line;
+    if (unknown || $isunknown(rst)) fail("rst was X or Z");
+    line = $sformatf("%-13s pulses %0d", NAME, pulses);
+    for (int index = 0; index < releases && index < MOST; index++)
+      line = {line, $sformatf(", release at %.3f us and %.4f V", release_time[index] * 1e6,
+                              release_vdd[index])};
+    $display("%0s, %0s", line, failures == 0 ? "pass" : "FAIL");
+  endtask
+
+endmodule
