@@ -18,9 +18,9 @@ RAMP_BENCH = ROOT / "model" / "tb" / "por_model_ramp.sv"
 SLEW_TRIP = 1e4           # 10 V/ms, for vth
 SLEW_DELAY = 1e9          # 1 V/ns, for t_rel
 SLEW_COMPARE = 1e3        # 1 V/ms, model against transistors
-SLEW_DIP = 1e6            # 1 V/us, fall and rise of each dip
+SLEW_DIP = 1e6            # 1 V/us, each fall, and the rise after a dip without dwell
 T_REARM = 100e-6          # dwell of the re-arm dips
-DIP_TOP = 1.5
+DIP_TOP = 1.2
 DIP_STEP = 0.05
 DIP_SETTLE = 30e-6        # high time after each dip, long enough for a release
 V_DRIVE = 0.5             # not characterised, below the 1.0 V floor of the counting
@@ -43,7 +43,7 @@ def dip_levels():
     return [round(DIP_TOP - k * DIP_STEP, 6) for k in range(count + 1)]
 
 
-def dip_schedule(vdd, dwell, levels):
+def dip_schedule(vdd, dwell, rise, levels):
     """Supply corners of a power-up at 10 V/ms and a train of dips, and each dip's (level, fall, rise, end) times."""
     points = [(0.0, 0.0), (vdd / SLEW_TRIP, vdd)]
     time = vdd / SLEW_TRIP + 100e-6
@@ -57,7 +57,7 @@ def dip_schedule(vdd, dwell, levels):
         if dwell > 0:
             points.append((time, level))
         rise_start = time
-        time += (vdd - level) / SLEW_DIP
+        time += (vdd - level) / rise
         points.append((time, vdd))
         time += DIP_SETTLE
         points.append((time, vdd))
@@ -186,7 +186,12 @@ def model_release(folder, parameters, vdd):
     (folder / "model_run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise CharacterisationError(f"vvp exited with {run.returncode}: {(run.stdout + run.stderr).strip()[-300:]}")
-    found = re.findall(rf"^release_vdd = ({NUMBER})\s*$", run.stdout, re.M)
+    return release_line(run.stdout)
+
+
+def release_line(text):
+    """The one release_vdd figure that the ramp bench prints."""
+    found = re.findall(rf"^release_vdd = ({NUMBER})\s*$", text, re.M)
     if len(found) != 1:
         raise CharacterisationError(f"model printed {len(found)} release_vdd lines, one expected")
     return float(found[0])
@@ -204,11 +209,13 @@ def characterise(folder, header, netlist, vdd):
     log(f"vth {vth:.4f} V, t_rel {t_rel * 1e9:.1f} ns")
 
     # Hold and re-arm levels
-    points, dips = dip_schedule(vdd, 0.0, levels)
+    # The re-arm dips come back at 10 V/ms as the re-arm bench does, because at ss_cold a
+    # faster return re-arms from a higher dip.
+    points, dips = dip_schedule(vdd, 0.0, SLEW_DIP, levels)
     fast = simulate(folder, "dips_fast", deck("Power-up and dips at 1 V per us", header, netlist,
                                               points, points[-1][0], 0.1e-6))
     v_hold, hold_dip = rearm_level(fast, dips, "dips_fast")
-    points, dips = dip_schedule(vdd, T_REARM, levels)
+    points, dips = dip_schedule(vdd, T_REARM, SLEW_TRIP, levels)
     long = simulate(folder, "dips_long", deck("Power-up and dips held 100 us", header, netlist,
                                               points, points[-1][0], 0.1e-6))
     v_rearm, rearm_dip = rearm_level(long, dips, "dips_long")

@@ -133,8 +133,10 @@ The bench ``model`` of signoff/por.toml takes the parameters from the extracted 
 at each corner. vth is the release on a 10 V/ms ramp less 10 V/ms times t_rel, and t_rel is
 the delay from VDD crossing vth to the release on a 1 V/ns ramp. v_hold and v_rearm lie
 midway between the lowest dip level that left the latch released and the highest one
-that re-armed it, in steps of 50 mV, for dips at 1 V/us with no dwell and with a 100 us
-dwell. The bench then runs the model in Icarus and the transistors on the same 1 V/ms
+that re-armed it, in steps of 50 mV. For v_hold the supply falls and returns at 1 V/us
+with no dwell. For v_rearm it falls at 1 V/us, stays 100 us and returns at 10 V/ms, as in
+the re-arm bench, because at ss_cold a faster return re-arms the macro from a higher dip.
+The bench then runs the model in Icarus and the transistors on the same 1 V/ms
 ramp, and compares the two releases. The specification holds that error to 0.1 V at tt.
 v_drive is not characterised, because no pulse is counted below VDD = 1.0 V.
 

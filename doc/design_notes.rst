@@ -199,3 +199,14 @@ does the level depend on how long the dip lasts; why was not studied. The glitch
 latch to hold through sine troughs near 0.75 V after a 1.5 V trip at ff_hot, so the
 level cannot rise much. Dips that stay above it are for the brown-out detector. The
 model takes the level as a parameter.
+
+Model timers lost in Verilator
+------------------------------
+
+The first real-number model started its release and re-arm timers with delayed
+nonblocking assignments (``x <= #d y``). Verilator 5.046 takes the value of such an
+assignment when it lands rather than when it is scheduled, and merges overlapping ones,
+so a release whose trip had been cancelled by a fall below v_hold still fired. The
+cancel case of the model's testbench failed in Verilator alone. Each timer is now an
+automatic task started with ``fork ... join_none``, which copies its trip or dip count
+when it starts, and both simulators give the same answers.

@@ -13,6 +13,10 @@ Two diode-connected PMOS devices over a diode-connected NMOS (M6) hold node A lo
   VSS --+-----------------------------------------------------------------------------
 ```
 
+The datasheet for chip integrators is doc/datasheet.rst. It gives the ports, the operating conditions, the electrical characteristics against ramp rate, corner and temperature, and the parameters of the real-number model model/por_model.sv for each corner.
+
+The macro has no clocked logic and no trim, so it has no logic configuration and goes through no OpenROAD flow. signoff's logic check prints N/A for that reason, and the model_error row judges the model instead.
+
 ## Ports
 
 | Port | Direction | Level | Notes |
@@ -71,8 +75,14 @@ You need the signoff command, which is the project's sign-off and is installed o
 | `make crossings` | Runs the benches at the crossing corners and writes runs/crossings.txt. |
 | `make mismatch` | Runs 40 mismatch samples at ss_cold and ff_hot and writes runs/mismatch.txt. |
 | `make rearm-level` | Finds the highest supply dip that still re-arms the reset and writes runs/rearm_level.txt. |
+| `make model-test` | Runs the model's self-checking testbench in Icarus and Verilator. |
+| `make sweep-ramp` | Runs the release threshold and pulse width against ramp rate at tt, ss_cold and ff_hot, and writes runs/sweep_ramp.txt and .csv. |
+| `make sweep-temp` | Runs the same at tt from -40 C to 125 C and writes runs/sweep_temp.txt and .csv. |
+| `make characterise` | Runs the model bench, the glitch, collapse, power-cycle and idle benches and the mismatch sigma for the datasheet, and writes runs/characteristics.txt and .csv. |
+| `make plots` | Plots the recorded sweeps into doc/*.png. |
+| `make datasheet` | Writes doc/datasheet.rst from doc/datasheet.in.rst and the records under runs/. |
 
-The unit tests and the layout scripts need Python 3 with pytest and the klayout module. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+The unit tests and the layout scripts need Python 3 with pytest and the klayout module, the model needs Icarus Verilog and Verilator 5, and the plots need matplotlib. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 ## Files
 
@@ -80,9 +90,10 @@ The unit tests and the layout scripts need Python 3 with pytest and the klayout 
 |---|---|
 | cells/ | the macro `por` and its blocks, one SPICE subcircuit a file; make_chain.py writes the starved chain por_chain.spice |
 | layout/ | por.py, which draws the macro with the kit's PCells; rules.py, which measures LU.b and the wide-metal spacing rules; render.py, which plots the layout |
-| benches/ | one ngspice deck a bench, and pulses.py, which measures the reset pulses from each deck's waveform |
+| benches/ | one ngspice deck a bench, pulses.py, which measures the reset pulses from each deck's waveform, and model.py, which takes the model's parameters from the transistors and compares the two |
+| model/ | the real-number model por_model.sv and its testbench in tb/ |
 | signoff/ | the configurations por.toml (every row, on the extracted layout) and por_drawn.toml (DRC, LVS and the rule script), their locked rows, and the pending list |
 | sweeps/ | the crossing corners (sweeps.toml) and the scripts of the longer runs outside CI |
 | runs/ | the records of those runs, each naming its commit and command |
 | tests/ | the tests of the project's own measurements, their inputs and generators in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design notes (each failure met, with its cause and fix) and the design review table |
+| doc/ | the datasheet with its template, generator and plots, the design notes (each failure met, with its cause and fix) and the design review table |
