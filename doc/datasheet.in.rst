@@ -97,11 +97,12 @@ Supply noise, collapse and re-arm
 ---------------------------------
 
 Once released, RST stays low through supply noise as long as VDD stays above the hold
-level v_hold, and the 800 mVpp, 100 kHz sine on a 10 V/ms ramp gives exactly one pulse at
-every corner. A supply that stays below the re-arm level v_rearm for 100 us re-arms the
-macro, so the next power-up gives a new pulse. A dip that is shorter, or that stays above
-that level, gives no second pulse. Both levels are listed per corner with the model
-parameters below, and runs/rearm_level.txt holds a finer sweep of the re-arm level.
+level v_hold. A supply that stays below the re-arm level v_rearm for 100 us re-arms the
+macro, so the next power-up gives a new pulse, while a shorter dip, or one that stays
+above that level, gives none. The table gives the pulse count under the 800 mVpp, 100 kHz
+sine on a 10 V/ms ramp, after 50 us at 0 V, and through a slow power cycle, with both
+levels at each corner. runs/rearm_level.txt holds a finer sweep of the re-arm level for
+single dips of 100 us and 1 ms.
 
 @supply_events@
 

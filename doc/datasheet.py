@@ -177,6 +177,18 @@ def volts(value):
     return f"{value:.3f}"
 
 
+def span(low, low_where, high, high_where, form, typical):
+    """Min, typical and max cells, each extreme with where it was found unless all corners agree."""
+    if form.format(low) == form.format(high):
+        return form.format(low), form.format(typical), form.format(high)
+    return form.format(low) + f" ({low_where})", form.format(typical), form.format(high) + f" ({high_where})"
+
+
+def scaled(value):
+    """Four significant figures, without an exponent up to a million."""
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
+
+
 def limit_text(spec, unit):
     low, high = spec.get("min"), spec.get("max")
     if low is not None and high is not None:
@@ -195,9 +207,8 @@ def characteristic_rows(ramp_sweep, temp_sweep, values, specs):
         found = [(value * scale, where) for value, where in at_corners(ramp_sweep, ramp, what, record, temps)]
         (low, low_where), (high, high_where) = extremes(found)
         typical = measured(ramp_sweep, ramp, TYPICAL, temp_of(ramp_sweep, ramp, TYPICAL, record), what, record) * scale
-        rows.append([name, condition, form.format(low) + f" ({low_where})", form.format(typical),
-                     form.format(high) + f" ({high_where})", unit, limit_text(specs[row], unit) if row else "",
-                     "extracted", record])
+        rows.append([name, condition, *span(low, low_where, high, high_where, form, typical), unit,
+                     limit_text(specs[row], unit) if row else "", "extracted", record])
 
     ramps = "runs/sweep_ramp.txt"
     both = "runs/sweep_ramp.txt, runs/sweep_temp.txt"
@@ -218,9 +229,8 @@ def characteristic_rows(ramp_sweep, temp_sweep, values, specs):
     ):
         found = [(figure(values, bench, corner, what), corner) for corner in CORNERS]
         (low, low_where), (high, high_where) = extremes(found)
-        rows.append([name, condition, form.format(low) + f" ({low_where})",
-                     form.format(figure(values, bench, TYPICAL, what)), form.format(high) + f" ({high_where})", unit,
-                     limit_text(specs[row], unit) if row else "exactly 2", "extracted", record])
+        rows.append([name, condition, *span(low, low_where, high, high_where, form, figure(values, bench, TYPICAL, what)),
+                     unit, limit_text(specs[row], unit) if row else "exactly 2", "extracted", record])
 
     sigma = figure(values, "ramp_10vms", TYPICAL, "vrel_sigma")
     rows.append(["Release threshold sigma", "10 V/ms, 40 mismatch samples", "", f"{sigma * 1e3:.1f}", "", "mV",
@@ -240,7 +250,7 @@ def ramp_table(sweep, what, scale, form, unit):
         for corner in CORNERS:
             value = measured(sweep, ramp, corner, temp_of(sweep, ramp, corner, "runs/sweep_ramp.txt"), what,
                              "runs/sweep_ramp.txt")
-            cells.append(form.format(value * scale))
+            cells.append(form(value * scale) if callable(form) else form.format(value * scale))
         rows.append(cells)
     header = ["Ramp"] + [f"{corner} ({unit})" for corner in CORNERS]
     return table(header, rows) + "\n\nSource: extracted layout, no mismatch, runs/sweep_ramp.txt."
@@ -329,7 +339,7 @@ def render(template):
             ["Parameter", "Condition", "Min", "Typ (tt)", "Max", "Unit", "Specification", "Source", "Record"],
             characteristic_rows(ramp_sweep, temp_sweep, values, specs)),
         "threshold_ramp": ramp_table(ramp_sweep, "vrel", 1, "{:.3f}", "V"),
-        "width_ramp": ramp_table(ramp_sweep, "width", 1e-3, "{:.4g}", "us"),
+        "width_ramp": ramp_table(ramp_sweep, "width", 1e-3, scaled, "us"),
         "temperature": temperature,
         "temperature_slope": temperature_slope(temp_sweep, temps),
         "supply_events": supply_table(values),
