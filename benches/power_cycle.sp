@@ -8,6 +8,11 @@ vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p
 
+* shunt every node with 1 Tohm
+* Without it the nominal run at tt and 125 C stops with 'timestep too small' where the
+* latch lets go on the way down; the shunt draws 3 pA at most.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -125,8 +125,18 @@ ff_hot, and so did 40 mismatch samples at 10 V/ms; the first chain's notes had f
 same. Which part of the device model fails to converge was not found. The chain now has
 each device in its own well, and the switch sits at its foot, so that every chain node
 has a DC path to vdd and sits at vdd until release. The bench power_cycle keeps the case
-with the row power_cycle_pulses (two pulses) at every corner. No solver option was
-changed.
+with the row power_cycle_pulses (two pulses) at every corner.
+
+One case still stalled, the nominal run at tt and 125 C on the extracted layout, at
+11.49 ms with VDD falling through 0.51 V. There the detector latch lets go: X rises as the
+stack current fades, M7 turns off and A falls with it. Twenty mismatch samples of the same
+case did not stall, and looser reltol, another integration method, a smaller abstol or
+chgtol, or a shunt on every node each removed the stall in a copy of the deck, so the
+failure sits at one point of the solver's path rather than in the circuit. The
+power_cycle deck now shunts every node with 1 Tohm (``.option rshunt=1e12``). With it
+the cycle gives two pulses at all ten corners and crossings and in 20 mismatch samples at
+tt and 125 C (signoff sim on a copy of the project with a sweep-only samples row). The
+other decks keep the project's solver options.
 
 Own wells cost area and current
 -------------------------------

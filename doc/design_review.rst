@@ -147,9 +147,9 @@ that covers it. Rows marked pending are not covered yet.
      - Moderate
      - The stall followed the chain devices whose wells sat away from their sources.
        Each chain device now has its own well on its source, and the switch sits at the
-       foot of the chain, so every chain node has a DC path. One crossing still stalls
-       (tt at 125 C, the latch letting go near 0.6 V on the way down) and stands in the
-       pending list.
+       foot of the chain, so every chain node has a DC path. The last stall (tt at
+       125 C, the latch letting go near 0.5 V on the way down) went once the
+       power_cycle deck shunted every node with 1 Tohm.
      - power_cycle_pulses at every corner, and power_cycle in runs/crossings.txt.
    * - RV6
      - Dips to 1.0 V, and at the extreme corners to 0.5 V, gave no second pulse.
