@@ -6,7 +6,7 @@ B ?= power_up
 C ?= tt
 SWEEP_JOBS ?= 2
 
-.PHONY: all power_up test build chain gds layout-png unit model-test signoff bench crossings mismatch rearm-level sweep-ramp sweep-temp plots characterise datasheet
+.PHONY: all power_up test build chain gds layout-png unit model-test signoff bench crossings mismatch rearm-level supply-dip sweep-ramp sweep-temp plots characterise datasheet
 
 # Run the power-up bench at the typical corner
 all: power_up
@@ -45,6 +45,9 @@ mismatch:
 
 rearm-level:
 	$(PYTHON) sweeps/rearm_level.py --jobs $(SWEEP_JOBS)
+
+supply-dip:
+	$(PYTHON) sweeps/supply_dip.py --jobs $(SWEEP_JOBS)
 
 sweep-ramp:
 	$(PYTHON) sweeps/sweep_ramp.py --jobs $(SWEEP_JOBS)

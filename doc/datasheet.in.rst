@@ -106,6 +106,12 @@ single dips of 100 us and 1 ms.
 
 @supply_events@
 
+A short dip with fast edges can also give a second pulse. The table gives, for a 2 us dip
+from the settled supply after power-up, the highest dip level that still gives a second
+pulse, with both edges at 1 V/ns and at 1 V/us. Shallower dips give none.
+
+@supply_dips@
+
 Real-number model
 -----------------
 
@@ -144,8 +150,9 @@ v_drive is not characterised, because no pulse is counted below VDD = 1.0 V.
 @model@
 
 The model does not reproduce the longer delay at 1 V/us, where the transistors release
-later than t_rel after the trip (see the pulse width table). Use the transistors for that
-case.
+later than t_rel after the trip (see the pulse width table). Nor does it follow dips with
+edges faster than 1 V/us, because v_hold comes from dips with 1 V/us edges, so it gives no
+second pulse for the fast dips of the dip table. Use the transistors for those cases.
 
 Using the model
 ~~~~~~~~~~~~~~~

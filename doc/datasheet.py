@@ -35,6 +35,8 @@ RAMPS = (
     ("ramp_slow", "0.25 V/ms"),
     ("ramp_0p1vms", "0.1 V/ms"),
 )
+DIP_COLUMNS = ("corner", "edge_v_per_s", "dwell", "dip", "pulses", "status", "reason")
+EDGES = ((1e9, "1 V/ns"), (1e6, "1 V/us"))
 MODEL_FIGURES = (
     ("vth", "vth (V)", "{:.3f}"),
     ("t_rel_ns", "t_rel (ns)", "{:.0f}"),
@@ -57,8 +59,8 @@ def log(message):
 
 # Reading the records
 
-def read_characteristics(path):
-    """{(bench, corner, figure): value} from the characterisation table."""
+def csv_lines(path, columns):
+    """(line number, fields) of a CSV file whose header is exactly columns."""
     try:
         with open(path, newline="", encoding="utf-8") as handle:
             table = list(csv.reader(handle))
@@ -66,12 +68,18 @@ def read_characteristics(path):
         raise DatasheetError(f"{path}: no such file")
     except (OSError, UnicodeDecodeError, csv.Error) as error:
         raise DatasheetError(f"{path}: cannot read: {error}")
-    if not table or tuple(table[0]) != CHARACTERISTIC_COLUMNS:
-        raise DatasheetError(f"{path}: header is not {','.join(CHARACTERISTIC_COLUMNS)}")
-    values = {}
+    if not table or tuple(table[0]) != columns:
+        raise DatasheetError(f"{path}: header is not {','.join(columns)}")
     for line, fields in enumerate(table[1:], start=2):
-        if len(fields) != len(CHARACTERISTIC_COLUMNS):
-            raise DatasheetError(f"{path}:{line}: {len(fields)} fields, {len(CHARACTERISTIC_COLUMNS)} expected")
+        if len(fields) != len(columns):
+            raise DatasheetError(f"{path}:{line}: {len(fields)} fields, {len(columns)} expected")
+        yield line, fields
+
+
+def read_characteristics(path):
+    """{(bench, corner, figure): value} from the characterisation table."""
+    values = {}
+    for line, fields in csv_lines(path, CHARACTERISTIC_COLUMNS):
         bench, corner, figure, text, _ = fields
         try:
             value = float(text)
@@ -107,6 +115,28 @@ def record_header(path):
         if name not in items:
             raise DatasheetError(f"{path}: no {name} in its header")
     return items
+
+
+def read_dips(path):
+    """{(corner, edge): {dip: pulses}} from the dip sweep, every run measured."""
+    cases = {}
+    for line, fields in csv_lines(path, DIP_COLUMNS):
+        corner, edge, _, dip, pulses, status, reason = fields
+        if status != "measured":
+            raise DatasheetError(f"{path}:{line}: dip {dip} at {corner} {status}: {reason}")
+        try:
+            key = (corner, float(edge))
+            level = float(dip)
+            count = int(pulses)
+        except ValueError:
+            raise DatasheetError(f"{path}:{line}: edge, dip or pulses is not a number")
+        outcomes = cases.setdefault(key, {})
+        if level in outcomes:
+            raise DatasheetError(f"{path}:{line}: dip {dip} at {corner} given twice")
+        outcomes[level] = count
+    if not cases:
+        raise DatasheetError(f"{path}: no runs")
+    return cases
 
 
 def limits():
@@ -289,6 +319,25 @@ def supply_table(values):
     return table(header, rows) + "\n\nSource: extracted layout, runs/characteristics.txt."
 
 
+def dip_table(cases):
+    rows = []
+    for corner in CORNERS:
+        cells = [corner]
+        for edge, _ in EDGES:
+            if (corner, edge) not in cases:
+                raise DatasheetError(f"runs/supply_dip.csv: no dips at {corner} with {edge:g} V/s edges")
+            try:
+                found = measure.rearm_level(cases[corner, edge])
+            except measure.SweepError as error:
+                raise DatasheetError(f"runs/supply_dip.csv: {corner}, {edge:g} V/s: {error}")
+            if not found.monotonic:
+                raise DatasheetError(f"runs/supply_dip.csv: {corner}, {edge:g} V/s: second pulses are not monotonic")
+            cells.append("none" if found.level is None else volts(found.level))
+        rows.append(cells)
+    header = ["Corner"] + [f"Highest dip level with a second pulse, {label} edges (V)" for _, label in EDGES]
+    return table(header, rows) + "\n\nSource: extracted layout, no mismatch, runs/supply_dip.txt."
+
+
 def model_table(values):
     rows = []
     for name, label, form in MODEL_FIGURES:
@@ -331,6 +380,7 @@ def render(template):
     ramp_sweep = read_sweep(RUNS / "sweep_ramp.csv")
     temp_sweep = read_sweep(RUNS / "sweep_temp.csv")
     values = read_characteristics(RUNS / "characteristics.csv")
+    dips = read_dips(RUNS / "supply_dip.csv")
     specs = limits()
 
     temperature, temps = temperature_table(temp_sweep)
@@ -343,9 +393,10 @@ def render(template):
         "temperature": temperature,
         "temperature_slope": temperature_slope(temp_sweep, temps),
         "supply_events": supply_table(values),
+        "supply_dips": dip_table(dips),
         "model": model_table(values),
         "layout": layout_table(values),
-        "records": records_table(["sweep_ramp.txt", "sweep_temp.txt", "characteristics.txt"]),
+        "records": records_table(["sweep_ramp.txt", "sweep_temp.txt", "supply_dip.txt", "characteristics.txt"]),
     }
     filled.update(model_values(values, "ff_hot"))
 

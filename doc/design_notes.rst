@@ -220,3 +220,18 @@ so a release whose trip had been cancelled by a fall below v_hold still fired. T
 cancel case of the model's testbench failed in Verilator alone. Each timer is now an
 automatic task started with ``fork ... join_none``, which copies its trip or dip count
 when it starts, and both simulators give the same answers.
+
+Second pulse after a fast dip
+-----------------------------
+
+A 2 us dip from the settled supply with 1 V/ns edges gives a second reset pulse from a
+dip level well above the re-arm level, up to 1.4 V at tt, 1.2 V at ss_cold and 1.6 V at
+ff_hot, against 0.2 V, 0.2 V and 0.4 V with 1 V/us edges (`make supply-dip` on the
+extracted layout, runs/supply_dip.txt). Near those levels the second pulse is short, down
+to a few tens of nanoseconds at ff_hot, from reading the run waveforms. The
+model's v_hold comes from dips with 1 V/us edges, so the model does not give these
+pulses, and the datasheet says so. One scratch run of the same sweep on a copy with the
+keeper of the slow node left out (the planted fault no_keeper) moved the 1 V/ns levels
+0.2 V lower at every corner, so in this design the keeper makes fast dips slightly
+worse rather than better, and no row shows a benefit from it. It was kept in this
+revision, because taking it out changes the drawn macro and every record.

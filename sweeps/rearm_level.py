@@ -2,6 +2,7 @@
 """Re-arm level sweep"""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -18,13 +19,26 @@ LEVELS = tuple(round(step * 0.05, 2) for step in range(25))
 WHOLE = re.compile(r"\d+")
 
 
-def sweep_outcomes(lines, corner, dwell, levels):
+def same_setting(text, wanted):
+    """Whether a setting as signoff printed it is the one asked for, by number where both are numbers."""
+    if text is None:
+        return False
+    if text == wanted:
+        return True
+    try:
+        printed, asked = float(text), float(wanted)
+    except ValueError:
+        return False
+    return math.isclose(printed, asked, rel_tol=1e-9, abs_tol=1e-12)
+
+
+def sweep_outcomes(lines, corner, value, levels, setting="dwell"):
     """Pulse count of each dip level (None without figures), and the levels whose run failed."""
     outcomes = {}
     failures = {}
     found = {}
     for line in lines:
-        if line.corner != corner or line.settings.get("dwell") != dwell:
+        if line.corner != corner or not same_setting(line.settings.get(setting), value):
             continue
         try:
             dip = float(line.settings["dip"])
@@ -34,7 +48,7 @@ def sweep_outcomes(lines, corner, dwell, levels):
         if not matches:
             raise measure.SweepError(f"dip {dip:g} V was not asked for")
         if matches[0] in found:
-            raise measure.SweepError(f"dip {dip:g} V at {corner}, {dwell} given twice")
+            raise measure.SweepError(f"dip {dip:g} V at {corner}, {value} given twice")
         found[matches[0]] = line
 
     for level in levels:

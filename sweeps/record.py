@@ -12,6 +12,8 @@ import tomllib
 from collections import namedtuple
 from pathlib import Path
 
+import measure
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "sweeps/sweeps.toml"
 LIMITS = ROOT / "signoff" / "por.limits.toml"
@@ -203,6 +205,23 @@ def header(title, command, start, runs, notes=()):
 def write(path, lines):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
+def finish_sweep(program, lines, transcripts, points, output, table):
+    """Write a sweep's record with its transcripts and its CSV table; 1 if a run gave no figures."""
+    lines = [*lines, "## Runs", ""]
+    for title, run in transcripts.items():
+        lines += [f"### {title}", "", *transcript(run), ""]
+    write(output, lines)
+    measure.write_points(table, points)
+    log(program, f"wrote {output} and {table}")
+
+    # Fail for every run without figures
+    missing = [point for point in points if point.status != "measured"]
+    if missing:
+        log(program, f"{len(missing)} of {len(points)} runs gave no figures")
+        return 1
+    return 0
 
 
 # Release figures of the ramp and temperature sweeps

@@ -117,19 +117,8 @@ def main():
     ]
     command = f"make sweep-temp, which runs python3 {' '.join(sys.argv)}"
     lines = record.header("# Release threshold and pulse width against temperature", command, start, runs.values(), notes)
-    lines += ["## Runs", ""]
-    for bench in BENCHES:
-        lines += [f"### {bench} at {CORNER}", "", *record.transcript(runs[bench]), ""]
-    record.write(Path(options.output), lines)
-    measure.write_points(Path(options.table), points)
-    record.log(PROGRAM, f"wrote {options.output} and {options.table}")
-
-    # Fail for every run without figures
-    missing = [point for point in points if point.status != "measured"]
-    if missing:
-        record.log(PROGRAM, f"{len(missing)} of {len(points)} runs gave no figures")
-        return 1
-    return 0
+    transcripts = {f"{bench} at {CORNER}": runs[bench] for bench in BENCHES}
+    return record.finish_sweep(PROGRAM, lines, transcripts, points, Path(options.output), Path(options.table))
 
 
 if __name__ == "__main__":

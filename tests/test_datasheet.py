@@ -106,3 +106,30 @@ def test_scaled():
     assert datasheet.scaled(11389.4) == "11389"
     assert datasheet.scaled(0.75624) == "0.7562"
     assert datasheet.scaled(115.38) == "115.4"
+
+
+# Dip sweep
+def test_dip_table_known_answer():
+    text = datasheet.dip_table(datasheet.read_dips(CASES / "datasheet_dips.csv"))
+    lines = [line.split() for line in text.splitlines()]
+    assert ["tt", "0.800", "0.400"] in lines
+    assert ["ss_cold", "0.400", "none"] in lines
+    # levels given from the top down pick the same highest level
+    assert ["ff_hot", "0.800", "0.400"] in lines
+
+
+@pytest.mark.parametrize("name, message", [
+    ("datasheet_dips_failed.csv", "failed: ngspice stopped"),
+    ("datasheet_dips_garbled.csv", "not a number"),
+    ("datasheet_dips_twice.csv", "given twice"),
+    ("datasheet_missing.csv", "no such file"),
+    ("datasheet_values.csv", "header"),
+])
+def test_dips_bad_input_fails(name, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_dips(CASES / name)
+
+
+def test_dip_table_not_monotonic_fails():
+    with pytest.raises(datasheet.DatasheetError, match="not monotonic"):
+        datasheet.dip_table(datasheet.read_dips(CASES / "datasheet_dips_not_monotonic.csv"))

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "sweeps"))
 import measure  # noqa: E402
 import rearm_level  # noqa: E402
 import record  # noqa: E402
+import supply_dip  # noqa: E402
 import sweep_ramp  # noqa: E402
 import sweep_temp  # noqa: E402
 
@@ -483,3 +484,150 @@ def test_deck_cells_tell_a_mixed_folder(tmp_path):
 
 def test_deck_cells_of_an_empty_folder(tmp_path):
     assert record.deck_cells(tmp_path) == ""
+
+
+# Supply dip sweep
+DIP_LEVELS = tuple(round(step * 0.2, 1) for step in range(14))
+
+
+def dip_run(case, code=0):
+    return record.Run("signoff sim", code, printed(f"sweeps_dip_{case}"), [], 1.0)
+
+
+@pytest.mark.parametrize(
+    "text, wanted, same",
+    [
+        ("1000000000.0", "1e9", True),
+        ("1000000.0", "1e6", True),
+        ("1000000.0", "1e9", False),
+        ("1000000000.0", "1e6", False),
+        ("100u", "100u", True),
+        ("1m", "100u", False),
+        (None, "1e9", False),
+    ],
+)
+def test_same_setting(text, wanted, same):
+    assert rearm_level.same_setting(text, wanted) is same
+
+
+def test_dip_outcomes_known_answer():
+    outcomes, failures = supply_dip.case_outcomes(dip_run("tt"), "tt", "1e9", DIP_LEVELS)
+    assert failures == {}
+    assert outcomes == {dip: 2 if dip <= 1.4 else 1 for dip in DIP_LEVELS}
+    assert measure.rearm_level(outcomes) == measure.Rearm(1.4, 1.4, 1.6, True)
+
+
+def test_dip_outcomes_ignore_the_order_printed():
+    run = dip_run("tt")
+    backwards = run._replace(stdout=list(reversed(run.stdout)))
+    outcomes, _ = supply_dip.case_outcomes(backwards, "tt", "1e9", tuple(reversed(DIP_LEVELS)))
+    assert list(outcomes) == list(reversed(DIP_LEVELS))
+    assert measure.rearm_level(outcomes) == measure.Rearm(1.4, 1.4, 1.6, True)
+
+
+def test_dip_outcomes_with_a_gap():
+    outcomes, failures = supply_dip.case_outcomes(dip_run("gap"), "ff_hot", "1e9", DIP_LEVELS)
+    assert failures == {}
+    assert (outcomes[0.8], outcomes[1.0], outcomes[1.2], outcomes[1.6]) == (2, 1, 2, 1)
+    assert measure.rearm_level(outcomes) == measure.Rearm(1.4, 0.8, 1.0, False)
+
+
+@pytest.mark.parametrize(
+    "outcomes, expected",
+    [
+        ({1.2: 2, 1.4: 1}, measure.Rearm(1.2, 1.2, 1.4, True)),
+        ({1.2: 1, 1.4: 2}, measure.Rearm(1.4, None, 1.2, False)),
+        ({1.4: 1, 1.2: 2}, measure.Rearm(1.2, 1.2, 1.4, True)),
+        ({1.4: 2, 1.2: 1}, measure.Rearm(1.4, None, 1.2, False)),
+    ],
+)
+def test_highest_dip_level_in_both_orders(outcomes, expected):
+    assert measure.rearm_level(outcomes) == expected
+
+
+def test_dip_outcomes_keep_the_edges_and_corners_apart():
+    run = dip_run("edges")
+    assert supply_dip.case_outcomes(run, "tt", "1e9", (1.2,)) == ({1.2: 2}, {})
+    assert supply_dip.case_outcomes(run, "tt", "1e6", (1.2,)) == ({1.2: 1}, {})
+    assert supply_dip.case_outcomes(run, "ss_cold", "1e9", (1.2,)) == ({1.2: 1}, {})
+    assert supply_dip.case_outcomes(run, "ss_cold", "1e6", (1.2,))[1] == {1.2: "no run line"}
+
+
+def test_dip_outcomes_of_failed_runs():
+    outcomes, failures = supply_dip.case_outcomes(dip_run("failed", 1), "ss_cold", "1e9", DIP_LEVELS[:6])
+    assert outcomes == {0.0: 2, 0.2: 2, 0.6: None, 1.0: 2}
+    assert sorted(failures) == [0.4, 0.8]
+    assert "Timestep too small" in failures[0.4]
+    assert failures[0.8] == "no run line"
+
+
+def test_dip_outcomes_of_garbled_counts():
+    outcomes, failures = supply_dip.case_outcomes(dip_run("garbled"), "tt", "1e6", DIP_LEVELS[:4])
+    assert outcomes == {0.6: 1}
+    assert sorted(failures) == [0.0, 0.2, 0.4]
+    assert all("no whole pulse count" in reason for reason in failures.values())
+
+
+@pytest.mark.parametrize(
+    "case, edge, reason",
+    [("unparsed", "1e6", "setting without a value"), ("twice", "1e9", "given twice")],
+)
+def test_unreadable_dip_print_fails_every_level(case, edge, reason):
+    outcomes, failures = supply_dip.case_outcomes(dip_run(case), "tt", edge, (0.0, 0.2, 1.2))
+    assert outcomes == {}
+    assert sorted(failures) == [0.0, 0.2, 1.2]
+    assert all(reason in text for text in failures.values())
+
+
+@pytest.mark.parametrize(
+    "code, stderr, reason",
+    [
+        (None, ["cannot start signoff: no such file"], "cannot start signoff: no such file"),
+        (None, [], "signoff did not start"),
+        (2, [], "exit code 2"),
+        (1, [], "exit code 1, yet every run gave figures"),
+    ],
+)
+def test_broken_dip_call_fails_every_level(code, stderr, reason):
+    lines = printed("sweeps_dip_tt") if code is not None else []
+    broken = record.Run("signoff sim", code, lines, stderr, 1.0)
+    assert supply_dip.case_outcomes(broken, "tt", "1e9", DIP_LEVELS) == ({}, {dip: reason for dip in DIP_LEVELS})
+
+
+@pytest.mark.parametrize(
+    "vdd, count, top",
+    [(3.3, 14, 2.6), (3.0, 14, 2.6), (2.7, 14, 2.6), (2.6, 13, 2.4), (2.5, 13, 2.4), (1.0, 5, 0.8)],
+)
+def test_dip_levels_below_the_supply(vdd, count, top):
+    levels = supply_dip.dip_levels(vdd)
+    assert (len(levels), max(levels)) == (count, top)
+    assert supply_dip.dip_levels(vdd, tuple(reversed(supply_dip.LEVELS))) == tuple(reversed(levels))
+
+
+def test_dip_csv_rows():
+    outcomes, failures = supply_dip.case_outcomes(dip_run("failed", 1), "ss_cold", "1e9", DIP_LEVELS[:6])
+    rows = supply_dip.csv_rows("ss_cold", "1e9", "2u", DIP_LEVELS[:6], outcomes, failures)
+    assert [row[3:6] for row in rows] == [
+        ["0", "2", "measured"], ["0.2", "2", "measured"], ["0.4", "", "failed"],
+        ["0.6", "", "no figures"], ["0.8", "", "failed"], ["1", "2", "measured"],
+    ]
+    assert rows[0] == ["ss_cold", "1e9", "2u", "0", "2", "measured", ""]
+    assert rows[4][6] == "no run line"
+    assert "Timestep too small" in rows[2][6]
+    assert len(rows[0]) == len(supply_dip.COLUMNS)
+
+
+def test_deck_parameters_of_the_supply_dip_bench():
+    assert supply_dip.deck_parameter(supply_dip.DECK, "dwell") == supply_dip.DWELL
+    assert supply_dip.deck_parameter(supply_dip.DECK, "edge") == "1e9"
+
+
+@pytest.mark.parametrize("case", ["no_dwell", "twice"])
+def test_bad_deck_parameter_fails(case):
+    with pytest.raises(measure.SweepError, match="defaults of dwell"):
+        supply_dip.deck_parameter(CASES / f"sweeps_dip_deck_{case}.sp", "dwell")
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(measure.SweepError, match="cannot read"):
+        supply_dip.deck_parameter(tmp_path / "supply_dip.sp", "dwell")
