@@ -20,13 +20,13 @@ hundred millivolts re-arms the macro for the next power-up.
 Ports
 -----
 
-==========  =========  ==========================================  =====================================
-Port        Direction  Level                                       Notes
-==========  =========  ==========================================  =====================================
-``vdd``     supply     0 V to 3.6 V, settled at 3.0 V to 3.6 V     the supply that is watched and that powers the macro
-``vss``     ground     0 V                                         ties the substrate
-``rst``     output     VDD during reset, 0 V after release         active high, drives 1 pF
-==========  =========  ==========================================  =====================================
+==========  =========  =======================================  ====================================================
+Port        Direction  Level                                    Notes
+==========  =========  =======================================  ====================================================
+``vdd``     supply     0 V to 3.6 V, settled at 3.0 V to 3.6 V  the supply that is watched and that powers the macro
+``vss``     ground     0 V                                      ties the substrate
+``rst``     output     VDD during reset, 0 V after release      active high, drives 1 pF
+==========  =========  =======================================  ====================================================
 
 RST is driven from the supply itself, so while VDD is still low RST can be no higher than
 VDD. Every figure below counts a reset pulse where RST crosses VDD/2 with VDD at 1.0 V or
@@ -36,14 +36,14 @@ leaves the 3.3 V domain.
 Operating conditions
 --------------------
 
-=============================  ===================  =====================================
-Condition                      Range                Notes
-=============================  ===================  =====================================
-Settled supply                 3.0 V to 3.6 V       every device is a 3.3 V sg13_hv device
-Supply ramp, 0 V to settled    1 V/ns to 0.25 V/ms  characterised down to 0.1 V/ms
-Junction temperature           -40 C to 125 C
-Load on RST                    up to 1 pF
-=============================  ===================  =====================================
+===========================  ===================  ======================================
+Condition                    Range                Notes
+===========================  ===================  ======================================
+Settled supply               3.0 V to 3.6 V       every device is a 3.3 V sg13_hv device
+Supply ramp, 0 V to settled  1 V/ns to 0.25 V/ms  characterised down to 0.1 V/ms
+Junction temperature         -40 C to 125 C
+Load on RST                  up to 1 pF
+===========================  ===================  ======================================
 
 Electrical characteristics
 --------------------------
@@ -57,8 +57,9 @@ record under runs/ that holds the run.
 
 @characteristics@
 
-@temperature_slope@ The three device drops of the stack fall as the devices warm up. The corners ss_cold and ff_hot pair
-that temperature shift with the opposite sheet resistance of R3, so they bound the window.
+@temperature_slope@ The three device drops of the stack fall as the devices warm
+up. The corners ss_cold and ff_hot pair that temperature shift with the opposite sheet
+resistance of R3, so they bound the window.
 The untrimmed spread of a single die adds the mismatch sigma on top.
 
 Release threshold against ramp rate
