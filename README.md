@@ -27,7 +27,7 @@ The macro has no clocked logic and no trim, so it has no logic configuration and
 
 ## Results
 
-The macro is drawn (doc/por_layout.png) and every row is judged on the netlist extracted from its layout. The extracted figures are the worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs), copied from spec/table.md of `signoff run signoff/por.toml`, run by `.ci/run` in a clean clone at commit b09e3f4. The schematic figures beside them come from the same command at commit 0d9924d, on the schematic with estimated wire loads, before the layout existed. The model row, which came later, is the model bench of `make characterise` at commit 27fc38f (runs/characteristics.txt), where the error is 4.1 mV at ss_cold and 19.5 mV at ff_hot.
+The macro is drawn (doc/por_layout.png) and every row is judged on the netlist extracted from its layout. The extracted figures are the worst case over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs), copied from spec/table.md of `signoff run signoff/por.toml`, run by `.ci/run` in a clean clone at commit b09e3f4. The schematic figures beside them come from the same command at commit 0d9924d, on the schematic with estimated wire loads, before the layout existed. The model row, which came later, is the model bench of `make characterise` at commit 1b14ac8 (runs/characteristics.txt), where the error is 4.1 mV at ss_cold and 19.5 mV at ff_hot.
 
 | Row | Limit | Extracted | Where | Schematic | Unit |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The project holds its own rows in the same run:
 
 The drawn cell is checked by `signoff run signoff/por_drawn.toml`: DRC has no marker, LVS matches, function_drawn gives one pulse at every corner, and the project's own rule script (layout/rules.py) finds every N+ area within 12.96 um of a substrate tie and no wide-metal spacing below the rule. The schematic width at -40 C comes from `signoff sim signoff/por.toml ramp_1vns --corner ff_hot --at temp=-40` on the schematic.
 
-Items not met are listed in signoff/pending with their reasons. Two stand there. The planted fault that leaves out the keeper of the slow node is not caught by any row, and the kit's DRC deck does not flag wide-metal spacing, which layout/rules.py measures instead. Three planted faults are run by `signoff run`: M6 with its gate on X (caught by function_tt), R3 drawn with stripes a tenth of their length (caught by threshold_10vms; the model's vth at tt rises from 2.149 V to 2.771 V in `signoff sim signoff/por.toml model --corner tt` on a copy of the project at commit 27fc38f with the patch applied, run once outside CI), and the keeper left out. The crossings, the mismatch samples at ss_cold and ff_hot, the re-arm level, the ramp and temperature sweeps and the datasheet's figures are recorded under runs/, and doc/design_notes.rst and doc/design_review.rst give the reasons for the design choices.
+Items not met are listed in signoff/pending with their reasons. Two stand there. The planted fault that leaves out the keeper of the slow node is not caught by any row, and the kit's DRC deck does not flag wide-metal spacing, which layout/rules.py measures instead. Three planted faults are run by `signoff run`: M6 with its gate on X (caught by function_tt), R3 drawn with stripes a tenth of their length (caught by threshold_10vms; the model's vth at tt rises from 2.149 V to 2.771 V in `signoff sim signoff/por.toml model --corner tt` on a copy of the project at commit 27fc38f with the patch applied, run once outside CI), and the keeper left out. The crossings, the mismatch samples at ss_cold and ff_hot, the re-arm level, the ramp, temperature and supply-dip sweeps and the datasheet's other figures are recorded under runs/, and doc/design_notes.rst and doc/design_review.rst give the reasons for the design choices.
 
 ## Use
 
@@ -78,6 +78,7 @@ You need the signoff command, which is the project's sign-off and is installed o
 | `make model-test` | Runs the model's self-checking testbench in Icarus and Verilator. |
 | `make sweep-ramp` | Runs the release threshold and pulse width against ramp rate at tt, ss_cold and ff_hot, and writes runs/sweep_ramp.txt and .csv. |
 | `make sweep-temp` | Runs the same at tt from -40 C to 125 C and writes runs/sweep_temp.txt and .csv. |
+| `make supply-dip` | Runs single 2 us supply dips with 1 V/ns and 1 V/us edges at tt, ss_cold and ff_hot and writes runs/supply_dip.txt and .csv. |
 | `make characterise` | Runs the model bench, the glitch, collapse, power-cycle and idle benches and the mismatch sigma for the datasheet, and writes runs/characteristics.txt and .csv. |
 | `make plots` | Plots the recorded sweeps into doc/*.png. |
 | `make datasheet` | Writes doc/datasheet.rst from doc/datasheet.in.rst and the records under runs/. |
