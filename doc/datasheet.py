@@ -2,7 +2,6 @@
 """Datasheet generator"""
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -62,13 +61,10 @@ def log(message):
 def csv_lines(path, columns):
     """(line number, fields) of a CSV file whose header is exactly columns."""
     try:
-        with open(path, newline="", encoding="utf-8") as handle:
-            table = list(csv.reader(handle))
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no such file")
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise DatasheetError(f"{path}: cannot read: {error}")
-    if not table or tuple(table[0]) != columns:
+        table, _ = measure.read_table(path, columns)
+    except measure.SweepError as error:
+        raise DatasheetError(str(error))
+    if tuple(table[0]) != columns:
         raise DatasheetError(f"{path}: header is not {','.join(columns)}")
     for line, fields in enumerate(table[1:], start=2):
         if len(fields) != len(columns):

@@ -50,8 +50,8 @@ def window_margin(lowest, highest, bottom, top):
     return above, top
 
 
-def read_samples(path, row, corner, count):
-    """Each sample's value of one row at one corner from signoff's values.csv, by sample number."""
+def read_table(path, columns):
+    """A CSV file's lines and the index of each named column, which must all be there."""
     try:
         with open(path, newline="", encoding="utf-8") as handle:
             table = list(csv.reader(handle))
@@ -64,10 +64,16 @@ def read_samples(path, row, corner, count):
 
     # Check the header
     header = table[0]
-    missing = [name for name in VALUE_COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise SweepError(f"{path}: no column {', '.join(missing)} in header {','.join(header)}")
-    column = {name: header.index(name) for name in VALUE_COLUMNS}
+    return table, {name: header.index(name) for name in columns}
+
+
+def read_samples(path, row, corner, count):
+    """Each sample's value of one row at one corner from signoff's values.csv, by sample number."""
+    table, column = read_table(path, VALUE_COLUMNS)
+    header = table[0]
 
     # Collect the row's samples
     values = {}
@@ -164,22 +170,8 @@ def number(text, where, name):
 
 def read_points(path):
     """The lines of a sweep table, checked, as SweepPoint."""
-    try:
-        with open(path, newline="", encoding="utf-8") as handle:
-            table = list(csv.reader(handle))
-    except FileNotFoundError:
-        raise SweepError(f"{path}: no such file")
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise SweepError(f"{path}: cannot read: {error}")
-    if not table:
-        raise SweepError(f"{path}: empty file")
-
-    # Check the header
+    table, column = read_table(path, SWEEP_COLUMNS)
     header = table[0]
-    missing = [name for name in SWEEP_COLUMNS if name not in header]
-    if missing:
-        raise SweepError(f"{path}: no column {', '.join(missing)} in header {','.join(header)}")
-    column = {name: header.index(name) for name in SWEEP_COLUMNS}
 
     # Read each run
     points = []
