@@ -235,3 +235,15 @@ keeper of the slow node left out (the planted fault no_keeper) moved the 1 V/ns 
 0.2 V lower at every corner, so in this design the keeper makes fast dips slightly
 worse rather than better, and no row shows a benefit from it. It was kept in this
 revision, because taking it out changes the drawn macro and every record.
+
+Layout builds at once break each other
+--------------------------------------
+
+Two of the three planted faults failed in CI at their layout build, with the fault
+never simulated. The kit's PCell library writes each preprocessed PCell module to the
+system's temporary folder under a fixed name, runs it and deletes it, so layout builds
+that run at once, as the fault copies do, read and delete each other's files. Three
+builds at once, ten times over on this machine, broke six builds of thirty. The layout
+script now gives the kit a temporary folder of its own and removes it at exit; 45
+builds at once then all passed, and a unit test builds three copies at once four
+times over.

@@ -1,8 +1,16 @@
 # Power-on reset macro layout
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
+
+# Private temporary folder: the kit's PCell library writes its preprocessed modules there under fixed names,
+# so two layouts built at once in one shared folder break each other
+tempfile.tempdir = tempfile.mkdtemp(prefix="por-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
