@@ -6,12 +6,12 @@ B ?= power_up
 C ?= tt
 SWEEP_JOBS ?= 2
 
-.PHONY: all power_up test build chain gds layout-png unit model-test signoff bench crossings mismatch rearm-level supply-dip sweep-ramp sweep-temp plots characterise datasheet
+.PHONY: all power_up test build chain gds layout-png unit model-test signoff bench crossings mismatch rearm-level supply-dip sweep-ramp sweep-temp brownout-dip plots characterise datasheet
 
 # Run the power-up bench at the typical corner
 all: power_up
 
-power_up:
+power_up: build
 	signoff sim signoff/por.toml power_up --corner tt
 
 # Build the views, run the model bench, the unit tests and the whole sign-off, and print what is still open
@@ -26,37 +26,40 @@ model-test:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # Run one bench at one corner, for example make bench B=ramp_1vns C=ff_hot
-bench:
+bench: build
 	signoff sim signoff/por.toml $(B) --corner $(C)
 
 # Run the sweeps outside CI and record them in runs/
-crossings:
+crossings: build
 	$(PYTHON) sweeps/crossings.py --jobs $(SWEEP_JOBS)
 
-mismatch:
+mismatch: build
 	$(PYTHON) sweeps/mismatch.py --jobs $(SWEEP_JOBS)
 
-rearm-level:
+rearm-level: build
 	$(PYTHON) sweeps/rearm_level.py --jobs $(SWEEP_JOBS)
 
-supply-dip:
+supply-dip: build
 	$(PYTHON) sweeps/supply_dip.py --jobs $(SWEEP_JOBS)
 
-sweep-ramp:
+sweep-ramp: build
 	$(PYTHON) sweeps/sweep_ramp.py --jobs $(SWEEP_JOBS)
 
-sweep-temp:
+sweep-temp: build
 	$(PYTHON) sweeps/sweep_temp.py --jobs $(SWEEP_JOBS)
 
+brownout-dip: build
+	$(PYTHON) sweeps/brownout_dip.py --jobs $(SWEEP_JOBS)
+
 # Run the datasheet's other figures, then plot the records and write the datasheet
-characterise: gds
+characterise: build
 	$(PYTHON) sweeps/characterise.py --jobs $(SWEEP_JOBS)
 
 plots:

@@ -23,6 +23,12 @@ T_REARM = 100e-6          # dwell of the re-arm dips
 DIP_TOP = 1.2
 DIP_STEP = 0.05
 DIP_SETTLE = 30e-6        # high time after each dip, long enough for a release
+SETTLE = 100e-6           # settled time after the power-up, before the first fall
+SLEW_BOD = 1e3            # 1 V/ms, the slow fall for v_bod
+BOD_SLOW_FLOOR = 0.9
+BOD_SLOW_HOLD = 100e-6
+BOD_DIP_FLOOR = 1.1
+BOD_DIP_DWELL = 300e-6
 V_DRIVE = 0.5             # not characterised, below the 1.0 V floor of the counting
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
@@ -46,7 +52,7 @@ def dip_levels():
 def dip_schedule(vdd, dwell, rise, levels):
     """Supply corners of a power-up at 10 V/ms and a train of dips, and each dip's (level, fall, rise, end) times."""
     points = [(0.0, 0.0), (vdd / SLEW_TRIP, vdd)]
-    time = vdd / SLEW_TRIP + 100e-6
+    time = vdd / SLEW_TRIP + SETTLE
     points.append((time, vdd))
     dips = []
     for level in levels:
@@ -63,6 +69,23 @@ def dip_schedule(vdd, dwell, rise, levels):
         points.append((time, vdd))
         dips.append((level, fall_start, rise_start, time))
     return points, dips
+
+
+def brown_out_schedule(vdd, floor, fall, dwell, rise=None):
+    """Supply corners of a power-up at 10 V/ms, a fall to floor, a dwell there and a return at rise if given, with the fall's and the return's start times."""
+    fall_start = vdd / SLEW_TRIP + SETTLE
+    points = [(0.0, 0.0), (vdd / SLEW_TRIP, vdd), (fall_start, vdd)]
+    time = fall_start + (vdd - floor) / fall
+    points.append((time, floor))
+    time += dwell
+    points.append((time, floor))
+    if rise is None:
+        return points, fall_start, None
+    rise_start = time
+    time += (vdd - floor) / rise
+    points.append((time, vdd))
+    points.append((time + DIP_SETTLE, vdd))
+    return points, fall_start, rise_start
 
 
 def ramp_points(vdd, slew):
@@ -108,8 +131,12 @@ def simulate(folder, name, text):
     problem = FAILED.search(output)
     if problem:
         raise CharacterisationError(f"{name}: ngspice reported '{problem.group(0).strip()}'")
+    return read_columns(work / "wave.dat", name)
+
+
+def read_columns(path, name):
     try:
-        return pulses.read_wave(work / "wave.dat")
+        return pulses.read_wave(path)
     except pulses.WaveError as error:
         raise CharacterisationError(f"{name}: {error}")
 
@@ -121,6 +148,15 @@ def crossing_time(time, vdd, level):
             fraction = (level - vdd[i - 1]) / (vdd[i] - vdd[i - 1])
             return time[i - 1] + fraction * (time[i] - time[i - 1])
     raise CharacterisationError(f"VDD never reaches {level:.4g} V")
+
+
+def fall_time(time, vdd, level, after):
+    """First time from after on that VDD falls through level."""
+    for i in range(1, len(time)):
+        if time[i] > after and vdd[i - 1] > level >= vdd[i]:
+            fraction = (vdd[i - 1] - level) / (vdd[i - 1] - vdd[i])
+            return time[i - 1] + fraction * (time[i] - time[i - 1])
+    raise CharacterisationError(f"VDD never falls through {level:.4g} V")
 
 
 def releases(columns):
@@ -165,6 +201,52 @@ def rearm_level(columns, dips, name):
             return (level + held) / 2, level
         held = level
     return 0.0, None
+
+
+def brown_out_pulse(columns, fall_start, rise_start, name):
+    """The rise of RST through VDD/2 that a brown-out gives after the power-up release, as (rising, time, vdd).
+
+    Without rise_start the run ends on the fall with RST up. With it, RST must rise
+    before the supply returns and fall after that.
+    """
+    events = pulses.half_crossings(columns["time"], columns["v(vdd)"], columns["v(rst)"])
+    before = [event[0] for event in events if event[1] < fall_start]
+    after = [event for event in events if event[1] >= fall_start]
+    if before != [True, False]:
+        raise CharacterisationError(f"{name}: not exactly one released pulse before the supply falls")
+    if not after:
+        raise CharacterisationError(f"{name}: RST does not rise again after the supply falls")
+    if rise_start is None:
+        if len(after) != 1:
+            raise CharacterisationError(f"{name}: {len(after)} RST edges on the fall, one rise expected")
+        return after[0]
+    if after[0][1] >= rise_start:
+        raise CharacterisationError(f"{name}: RST does not rise again before the supply returns")
+    if len(after) == 1:
+        raise CharacterisationError(f"{name}: run ends inside the brown-out pulse")
+    if after[1][1] < rise_start:
+        raise CharacterisationError(f"{name}: RST falls again before the supply returns")
+    if len(after) != 2:
+        raise CharacterisationError(f"{name}: {len(after)} RST edges after the supply falls, two expected")
+    return after[0]
+
+
+def brown_out(slow, slow_fall, dip, dip_fall, dip_rise):
+    """v_bod and t_bod, from the re-assertion on the slow fall and the delay from VDD falling through v_bod to the re-assertion in the dip."""
+    _, _, slow_level = brown_out_pulse(slow, slow_fall, None, "brownout_1vms")
+    _, reassert_time, _ = brown_out_pulse(dip, dip_fall, dip_rise, "brownout_dip")
+
+    # Correct the slow fall by its slew times t_bod
+    # The supply goes on falling for t_bod after it passes v_bod, so RST rises that much
+    # lower on the slow fall. A shift of v_bod moves the dip's crossing by 1 us/V only,
+    # so three passes settle both.
+    v_bod = slow_level
+    for _ in range(3):
+        t_bod = reassert_time - fall_time(dip["time"], dip["v(vdd)"], v_bod, dip_fall)
+        if t_bod <= 0:
+            raise CharacterisationError(f"brownout_dip: RST rises again before VDD falls through {v_bod:.4g} V")
+        v_bod = slow_level + SLEW_BOD * t_bod
+    return v_bod, t_bod, slow_level
 
 
 def model_release(folder, parameters, vdd):
@@ -221,9 +303,19 @@ def characterise(folder, header, netlist, vdd):
     v_rearm, rearm_dip = rearm_level(long, dips, "dips_long")
     log(f"v_hold {v_hold:.3f} V (dip {hold_dip}), v_rearm {v_rearm:.3f} V (dip {rearm_dip})")
 
+    # Brown-out level and delay
+    points, slow_fall, _ = brown_out_schedule(vdd, BOD_SLOW_FLOOR, SLEW_BOD, BOD_SLOW_HOLD)
+    slow = simulate(folder, "brownout_1vms", deck("Brown-out at 1 V per ms to 0.9 V", header, netlist,
+                                                  points, points[-1][0], 1e-6))
+    points, dip_fall, dip_rise = brown_out_schedule(vdd, BOD_DIP_FLOOR, SLEW_DIP, BOD_DIP_DWELL, SLEW_DIP)
+    dip = simulate(folder, "brownout_dip", deck("Brown-out at 1 V per us to 1.1 V and back", header, netlist,
+                                                points, points[-1][0], 0.1e-6))
+    v_bod, t_bod, slow_level = brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
+    log(f"v_bod {v_bod:.3f} V (RST up at {slow_level:.3f} V on the 1 V/ms fall), t_bod {t_bod * 1e6:.2f} us")
+
     # Model against transistors at 1 V/ms
     parameters = {"vth": vth, "t_rel": t_rel, "v_hold": v_hold, "v_rearm": v_rearm,
-                  "t_rearm": T_REARM, "v_drive": V_DRIVE}
+                  "t_rearm": T_REARM, "v_drive": V_DRIVE, "v_bod": v_bod, "t_bod": t_bod}
     (folder / "por_model.params").write_text(
         "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
     ramp_1vms = simulate(folder, "ramp_1vms", deck("Power-up at 1 V per ms", header, netlist,
@@ -233,7 +325,8 @@ def characterise(folder, header, netlist, vdd):
 
     return [
         ("vth", vth), ("t_rel_ns", t_rel * 1e9), ("v_hold", v_hold), ("v_rearm", v_rearm),
-        ("t_rearm_us", T_REARM * 1e6), ("release_10vms", release_10vms),
+        ("t_rearm_us", T_REARM * 1e6), ("v_bod", v_bod), ("t_bod_us", t_bod * 1e6),
+        ("release_10vms", release_10vms),
         ("release_transistors", release_transistors), ("release_model", release_model),
         ("error", abs(release_model - release_transistors)),
     ]

@@ -2,6 +2,7 @@
 """Reset pulse measurement"""
 
 import argparse
+import bisect
 import math
 import os
 import re
@@ -10,6 +11,8 @@ import sys
 VDD_READ = 1.0
 HOLD_GUARD = 1e-6
 SETTLED_FRACTION = 0.99
+SLOPE_WINDOW = 5e-6
+SUPPLY_TOLERANCE = 1e-3
 REQUIRED = ("time", "v(vdd)", "v(rst)")
 DETECTOR = "v(xdut.x)"
 INNER = "v(xdut."
@@ -130,7 +133,66 @@ def node_extremes(columns):
     return [("node_low", low[0]), ("node_high", high[0])]
 
 
-def measure(columns, x_lag, floor=VDD_READ):
+def supply_at(time, vdd, at):
+    at = min(max(at, time[0]), time[-1])
+    i = bisect.bisect_left(time, at)
+    if time[i] == at:
+        return vdd[i]
+    fraction = (at - time[i - 1]) / (time[i] - time[i - 1])
+    return vdd[i - 1] + fraction * (vdd[i] - vdd[i - 1])
+
+
+def supply_falling(time, vdd, at):
+    # Judge the slope over 5 us either side, not from the two samples at the crossing: the RST edge
+    # draws its load current through the source resistance and dents VDD between those samples.
+    before = supply_at(time, vdd, at - SLOPE_WINDOW)
+    after = supply_at(time, vdd, at + SLOPE_WINDOW)
+    return before - after > SUPPLY_TOLERANCE
+
+
+def falling_through(time, vdd, level, after):
+    """First time after the given one at which VDD falls through level."""
+    for i in range(max(bisect.bisect_right(time, after), 1), len(time)):
+        if vdd[i - 1] >= level > vdd[i]:
+            fraction = (vdd[i - 1] - level) / (vdd[i - 1] - vdd[i])
+            return time[i - 1] + fraction * (time[i] - time[i - 1])
+    return None
+
+
+def brownout(time, vdd, starts, release):
+    _, release_time, vrel = release
+    figures = []
+
+    # Brown-out level
+    for _, start_time, start_vdd in starts:
+        if start_time > release_time and supply_falling(time, vdd, start_time):
+            figures.append(("vbod", start_vdd))
+            figures.append(("hyst", vrel - start_vdd))
+            log(f"brown-out pulse starts at {start_time * 1e6:.6g} us, VDD {start_vdd:.6g} V")
+            break
+    else:
+        log("no pulse starts on a falling supply after the first release, no vbod")
+
+    # Brown-out delay
+    fall_time = falling_through(time, vdd, vrel, release_time)
+    if fall_time is None:
+        log("VDD never falls through vrel after the first release, no bod_delay")
+        return figures
+    log(f"VDD falls through vrel at {fall_time * 1e6:.6g} us")
+    following = [event for event in starts if event[1] >= fall_time]
+    if not following:
+        log("no pulse starts after VDD falls through vrel, no bod_delay")
+        return figures
+    _, start_time, start_vdd = following[0]
+    lowest = min([start_vdd] + [vdd[i] for i in range(len(time)) if fall_time <= time[i] <= start_time])
+    if start_vdd > lowest + SUPPLY_TOLERANCE:
+        log(f"next pulse starts on a rising supply at {start_time * 1e6:.6g} us, no bod_delay")
+        return figures
+    figures.append(("bod_delay", (start_time - fall_time) * 1e6))
+    return figures
+
+
+def measure(columns, x_lag, floor=VDD_READ, bod=False):
     time = columns["time"]
     vdd = columns["v(vdd)"]
     rst = columns["v(rst)"]
@@ -140,8 +202,11 @@ def measure(columns, x_lag, floor=VDD_READ):
     starts = [event for event in events if event[0]]
     releases = [event for event in events if not event[0]]
     if events and events[-1][0]:
+        if bod and releases:
+            log(f"run ends inside pulse {len(starts)}, brown-out figures only")
+            return [("vrel", releases[0][2])] + brownout(time, vdd, starts, releases[0]), False
         log(f"run ends inside pulse {len(starts)}, no figures")
-        return []
+        return [], False
 
     figures = [("pulses", len(starts))]
     if releases:
@@ -161,6 +226,9 @@ def measure(columns, x_lag, floor=VDD_READ):
             figures.append(("hold", min(ratios)))
         else:
             log("no sample 1 us before release, no hold")
+
+        if bod:
+            figures += brownout(time, vdd, starts, releases[0])
     else:
         log("no reset pulse")
 
@@ -177,7 +245,7 @@ def measure(columns, x_lag, floor=VDD_READ):
             figures.append(("delay", (releases[0][1] - falls[0][1]) * 1e9))
         else:
             log("X never falls or RST never releases, no delay")
-    return figures
+    return figures, True
 
 
 def main():
@@ -190,6 +258,8 @@ def main():
                         help="also give the extremes of every inner node v(xdut.*)")
     parser.add_argument("--floor", type=float, default=VDD_READ,
                         help="least VDD at which pulses are counted (default 1.0 V)")
+    parser.add_argument("--bod", action="store_true",
+                        help="also give the brown-out level, its hysteresis and the brown-out delay")
     arguments = parser.parse_args()
 
     try:
@@ -203,8 +273,8 @@ def main():
         return 1
     log(f"read {len(columns['time'])} samples from {arguments.file}")
 
-    figures = measure(columns, arguments.x_lag, arguments.floor)
-    if arguments.nodes and figures:
+    figures, complete = measure(columns, arguments.x_lag, arguments.floor, arguments.bod)
+    if arguments.nodes and complete:
         figures += node_extremes(columns)
     for name, value in figures:
         if isinstance(value, int):

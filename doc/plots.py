@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots of the sweeps"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -12,10 +13,13 @@ import matplotlib.pyplot as pyplot  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sweeps"))
 
+import brownout_dip  # noqa: E402
 import measure  # noqa: E402
 
 RAMP_TABLE = ROOT / "runs" / "sweep_ramp.csv"
 TEMP_TABLE = ROOT / "runs" / "sweep_temp.csv"
+DIP_TABLE = ROOT / "runs" / "brownout_dip.csv"
+DIP_RECORD = ROOT / "runs" / "brownout_dip.txt"
 DOC = ROOT / "doc"
 CORNERS = (("tt", "tab:blue"), ("ss_cold", "tab:purple"), ("ff_hot", "tab:red"))
 TEMP_CORNER = "tt"
@@ -140,6 +144,55 @@ def threshold_temp(points, text):
     save(figure, text, "threshold_temp.png")
 
 
+def brownout(points, levels, text):
+    """Shortest dip with a second pulse against the floor, with V_bod where the record gives it; the legend's labels."""
+    found = brownout_dip.thresholds(points)
+    top = brownout_dip.DWELLS[-1] * 1e6
+    figure, axes = pyplot.subplots(figsize=(SIZE[0] + 2, SIZE[1]))
+    for number, (corner, colour) in enumerate(CORNERS):
+        floors = sorted(floor for where, floor in found if where == corner)
+        if not floors:
+            raise PlotError(f"brown-out dips: no run at {corner}")
+        results = {floor: found[corner, floor] for floor in floors}
+        for floor in floors:
+            if results[floor].outcome == brownout_dip.FAILED:
+                log(f"brown-out dip at {corner}, {floor:g} V: {results[floor].reason}, left out")
+
+        # Draw the shortest dips with a gap at each failed floor
+        shown = [floor for floor in floors if results[floor].outcome != brownout_dip.NONE]
+        dwells = [results[floor].shortest * 1e6 if results[floor].outcome != brownout_dip.FAILED else math.nan
+                  for floor in shown]
+        axes.plot(shown, dwells, marker="o", color=colour, label=corner)
+        below = [floor for floor in shown if results[floor].outcome == brownout_dip.BELOW]
+        axes.plot(below, [results[floor].shortest * 1e6 for floor in below], "v", color=colour, markersize=9)
+
+        # Mark the floors without a second pulse above the grid, a row a corner
+        quiet = [floor for floor in floors if results[floor].outcome == brownout_dip.NONE]
+        axes.plot(quiet, [top * 1.4 ** (number + 1)] * len(quiet), "^", color=colour, markerfacecolor="none")
+
+        # Mark V_bod
+        level = levels.get(corner) if levels is not None else None
+        if level is None:
+            axes.plot([], [], " ", label=f"{corner}: V_bod not in the record")
+        else:
+            axes.axvline(sum(level) / 2, color=colour, linestyle="--", linewidth=1,
+                         label=f"{corner}: V_bod {level[0]:.1f} to {level[1]:.1f} V")
+
+    axes.axhline(top, color="gray", linewidth=0.8)
+    axes.plot([], [], "^", color="gray", markerfacecolor="none", label=f"no second pulse up to {top:g} us")
+    axes.plot([], [], "v", color="gray", label=f"second pulse at {brownout_dip.DWELLS[0] * 1e6:g} us already")
+    axes.set_yscale("log")
+    axes.set_ylim(0.5, top * 4)
+    axes.set_xlabel("Dip floor (V)")
+    axes.set_ylabel("Time at the floor (us)")
+    axes.set_title(f"Shortest dip that gives a second reset, {brownout_dip.EDGE} edges")
+    axes.grid(True, which="both", alpha=0.3)
+    legend = axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
+    labels = [label.get_text() for label in legend.get_texts()]
+    save(figure, text, "brownout_dip.png")
+    return labels
+
+
 def main():
     try:
         ramp = measure.read_points(RAMP_TABLE)
@@ -150,6 +203,14 @@ def main():
         threshold_ramp(ramp, ramp_text)
         width_ramp(ramp, ramp_text)
         threshold_temp(temp, temp_text)
+
+        # Plot the brown-out dips, whose record may carry V_bod
+        dips = brownout_dip.read_points(DIP_TABLE)
+        levels = brownout_dip.read_brown_out(DIP_RECORD)
+        log(f"read {len(dips)} runs from {DIP_TABLE.relative_to(ROOT)}")
+        if levels is None:
+            log(f"{DIP_RECORD.relative_to(ROOT)} carries no V_bod table, so V_bod is left out")
+        brownout(dips, levels, caption(dips, DIP_TABLE))
     except (measure.SweepError, PlotError) as error:
         log(str(error))
         return 1

@@ -2,12 +2,16 @@
 `timescale 1ns / 1ps
 
 module por_model #(
-    parameter real vth = 2.15,       // supply level at which the detector trips, V
-    parameter real t_rel = 740e-9,   // buffer delay from trip to release, s
-    parameter real v_hold = 0.3,     // a released latch is lost below this supply, V
-    parameter real v_rearm = 0.6,    // a supply below this level for t_rearm re-arms, V
-    parameter real t_rearm = 100e-6, // time below v_rearm that re-arms, s
-    parameter real v_drive = 0.5     // below this supply the output does not drive and reads low, V
+    parameter real vth = 2.15,        // supply level at which the detector trips, V
+    parameter real t_rel = 740e-9,    // buffer delay from trip to release, s
+    parameter real v_hold = 0.3,      // a released latch is lost below this supply, V
+    parameter real v_rearm = 0.6,     // a supply below this level for t_rearm re-arms, V
+    parameter real t_rearm = 100e-6,  // time below v_rearm that re-arms, s
+    parameter real v_drive = 0.5,     // below this supply the output does not drive and reads low, V
+    // The brown-out defaults lie inside the detector's design range, because the
+    // detector has no characterised figures yet.
+    parameter real v_bod = vth - 0.2, // after release, a supply below this level for t_bod re-asserts rst, V
+    parameter real t_bod = 50e-6      // time below v_bod that re-asserts rst, s
 ) (
     input  real  vdd,
     output logic rst
@@ -19,9 +23,11 @@ module por_model #(
   bit pending;
   bit above_rearm;
   bit driven;
+  bit above_bod;
   real vdd_last;
   int unsigned trips;
   int unsigned dips;
+  int unsigned sags;
 
   // Release t_rel after the trip
   // A release whose trip was cancelled, or that a newer trip has replaced,
@@ -47,6 +53,16 @@ module por_model #(
     end
   endtask
 
+  // Re-assert after t_bod below v_bod
+  // As for the re-arm, the count moves at every crossing of v_bod.
+  task automatic brown_out_after(input int unsigned sag);
+    #(t_bod * NS);
+    if (sag == sags && !above_bod) begin
+      released = 1'b0;
+      rst = driven;
+    end
+  endtask
+
   // Follow the supply
   // Keep the state two-valued and read vdd before the first wait, so that rst is
   // driven from time zero and a supply that is already up then still trips.
@@ -65,6 +81,16 @@ module por_model #(
       if (!above_rearm)
         fork
           rearm_after(dips);
+        join_none
+    end
+
+    // Time each stay below v_bod
+    if ((vdd >= v_bod) != above_bod) begin
+      above_bod = vdd >= v_bod;
+      sags = sags + 1;
+      if (!above_bod)
+        fork
+          brown_out_after(sags);
         join_none
     end
 

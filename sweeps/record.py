@@ -181,7 +181,7 @@ def transcript(run):
     return lines
 
 
-def header(title, command, start, runs, notes=()):
+def header(title, command, start, runs, notes=(), generator=None):
     commit = start.commit
     if tree_state()[1] != start.digest:
         commit += ", and the cells, benches or configurations changed while the runs went on"
@@ -190,6 +190,7 @@ def header(title, command, start, runs, notes=()):
         "",
         "| Item | Value |",
         "|---|---|",
+        *([f"| Generator | {generator} |"] if generator else []),
         f"| Commit | {commit} |",
         f"| Started | {start.date} |",
         f"| Netlist | {netlist(runs)} |",
@@ -244,13 +245,28 @@ def corner_conditions(name):
     raise RuntimeError(f"{LIMITS}: no corner {name}")
 
 
+def bench_decks(config=CONFIG):
+    """Each bench's deck as (name, deck), from a configuration and the files it includes."""
+    decks = []
+    read = set()
+    while config:
+        if config in read:
+            raise RuntimeError(f"{config} includes itself")
+        read.add(config)
+        with open(ROOT / config, "rb") as handle:
+            configuration = tomllib.load(handle)
+        decks += [(entry.get("name"), entry.get("deck")) for entry in configuration.get("bench", [])]
+        config = configuration.get("include")
+    return decks
+
+
 def ramp_rate(bench):
     """Supply ramp of a bench in V/s, from the source line of its deck."""
-    with open(ROOT / "signoff" / "por.toml", "rb") as handle:
-        configuration = tomllib.load(handle)
-    decks = [entry["deck"] for entry in configuration.get("bench", []) if entry.get("name") == bench]
+    decks = [deck for name, deck in bench_decks() if name == bench]
     if len(decks) != 1:
-        raise RuntimeError(f"signoff/por.toml: {len(decks)} benches named {bench}")
+        raise RuntimeError(f"{CONFIG}: {len(decks)} benches named {bench}, one expected")
+    if not decks[0]:
+        raise RuntimeError(f"{CONFIG}: bench {bench} has no deck")
     text = (ROOT / decks[0]).read_text(encoding="utf-8")
     ramps = RAMP.findall(text)
     if len(ramps) != 1:

@@ -12,7 +12,10 @@ PROGRAM = "sweep-ramp"
 OUTPUT = record.ROOT / "runs" / "sweep_ramp.txt"
 TABLE = record.ROOT / "runs" / "sweep_ramp.csv"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-BENCHES = ("ramp_1vns", "ramp_1vus", "ramp_10vms", "power_up", "ramp_slow", "ramp_0p1vms")
+BENCHES = (
+    "ramp_1vns", "ramp_1vus", "ramp_500vms", "ramp_200vms", "ramp_100vms", "ramp_50vms", "ramp_20vms", "ramp_10vms",
+    "power_up", "ramp_slow", "ramp_0p1vms",
+)
 FIGURES = (("vrel", "Release threshold (V)"), ("width", "Pulse width (us)"), ("pulses", "Reset pulses"))
 
 
@@ -110,6 +113,9 @@ def main():
         "settled, so vrel at these two ramps follows the pulse width and not the trip point. ramp_1vns also "
         "runs at -40 C at each corner for its row width_1vns_ff_cold. Those runs stand in the transcripts and "
         f"are left out of the tables and of {Path(options.table).name}.",
+        "",
+        "The ramps from 500 V/ms down to 20 V/ms fill the change between these two and the slow ramps. They are "
+        "benches of sweeps/sweeps.toml alone, with their decks in sweeps/, and no sign-off row judges them.",
         *tables(points, BENCHES, CORNERS),
         *failures(points),
     ]

@@ -149,3 +149,182 @@ def test_release_line_known_answer():
 def test_release_line_garbled_fails(text):
     with pytest.raises(model.CharacterisationError):
         model.release_line(text)
+
+
+# Brown-out level and delay
+CASES = ROOT / "tests" / "cases"
+
+
+def slow_fall_wave(v_bod, t_bod, reasserted=True):
+    """The 1 V/ms fall, with RST back up t_bod after VDD passes v_bod."""
+    points, fall_start, _ = model.brown_out_schedule(VDD, model.BOD_SLOW_FLOOR, model.SLEW_BOD,
+                                                     model.BOD_SLOW_HOLD)
+    pulses = [(0.0, 250e-6)]
+    if reasserted:
+        pulses.append((fall_start + (VDD - v_bod) / model.SLEW_BOD + t_bod, 1.0))
+    return wave(points, pulses, 1e-6), fall_start
+
+
+def dip_wave(v_bod, t_bod, brown_out=None):
+    """The 1 V/us dip to 1.1 V, with RST up t_bod after VDD passes v_bod, or over the given (start, end)."""
+    points, fall_start, rise_start = model.brown_out_schedule(VDD, model.BOD_DIP_FLOOR, model.SLEW_DIP,
+                                                              model.BOD_DIP_DWELL, model.SLEW_DIP)
+    if brown_out is None:
+        brown_out = (fall_start + (VDD - v_bod) / model.SLEW_DIP + t_bod, rise_start + 2e-6)
+    pulses = [(0.0, 250e-6)]
+    if brown_out:
+        pulses.append(brown_out)
+    return wave(points, pulses, 0.1e-6), fall_start, rise_start
+
+
+def test_brown_out_schedule_known_answer():
+    points, fall_start, rise_start = model.brown_out_schedule(VDD, 0.9, 1e3, 100e-6)
+    assert fall_start == pytest.approx(430e-6)
+    assert rise_start is None
+    assert points[-2] == pytest.approx((2830e-6, 0.9))
+    assert points[-1] == pytest.approx((2930e-6, 0.9))
+    points, fall_start, rise_start = model.brown_out_schedule(VDD, 1.1, 1e6, 300e-6, 1e6)
+    assert fall_start == pytest.approx(430e-6)
+    assert rise_start == pytest.approx(732.2e-6)
+    assert points[-2] == pytest.approx((734.4e-6, VDD))
+    assert points[-1] == pytest.approx((734.4e-6 + model.DIP_SETTLE, VDD))
+
+
+def test_fall_time_known_answer():
+    # a rise through 1.5 V at 1 s, then a fall through it at 3.5 s
+    time, vdd = [0.0, 2.0, 4.0], [0.0, 3.0, 1.0]
+    assert model.fall_time(time, vdd, 1.5, 0.0) == pytest.approx(3.5)
+
+
+def test_fall_time_never_falls_fails():
+    with pytest.raises(model.CharacterisationError, match="never falls through"):
+        model.fall_time([0.0, 1.0, 2.0], [0.0, 3.0, 2.0], 1.5, 0.0)
+
+
+@pytest.mark.parametrize("v_bod, t_bod", [(1.9, 50e-6), (2.0, 120e-6)])
+def test_brown_out_known_answer(v_bod, t_bod):
+    # RST comes up on the 1 V/ms fall at v_bod less 1 V/ms times t_bod, 1.85 V or 1.88 V
+    slow, slow_fall = slow_fall_wave(v_bod, t_bod)
+    dip, dip_fall, dip_rise = dip_wave(v_bod, t_bod)
+    found_level, found_delay, slow_level = model.brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
+    assert slow_level == pytest.approx(v_bod - 1e3 * t_bod, abs=1e-3)
+    assert found_level == pytest.approx(v_bod, abs=2e-3)
+    assert found_delay == pytest.approx(t_bod, abs=0.2e-6)
+
+
+def test_brown_out_without_reassertion_on_the_slow_fall_fails():
+    slow, slow_fall = slow_fall_wave(1.9, 50e-6, reasserted=False)
+    dip, dip_fall, dip_rise = dip_wave(1.9, 50e-6)
+    with pytest.raises(model.CharacterisationError, match="brownout_1vms: RST does not rise again"):
+        model.brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
+
+
+def test_brown_out_without_reassertion_in_the_dip_fails():
+    slow, slow_fall = slow_fall_wave(1.9, 50e-6)
+    dip, dip_fall, dip_rise = dip_wave(1.9, 50e-6, brown_out=())
+    with pytest.raises(model.CharacterisationError, match="brownout_dip: RST does not rise again after"):
+        model.brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
+
+
+def test_brown_out_pulse_on_the_return_only_fails():
+    slow, slow_fall = slow_fall_wave(1.9, 50e-6)
+    dip, dip_fall, dip_rise = dip_wave(1.9, 50e-6, brown_out=(740e-6, 745e-6))
+    with pytest.raises(model.CharacterisationError, match="before the supply returns"):
+        model.brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
+
+
+def test_brown_out_dip_never_released_fails():
+    slow, slow_fall = slow_fall_wave(1.9, 50e-6)
+    dip, dip_fall, dip_rise = dip_wave(1.9, 50e-6, brown_out=(481.4e-6, 1.0))
+    with pytest.raises(model.CharacterisationError, match="ends inside the brown-out pulse"):
+        model.brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
+
+
+def test_brown_out_released_in_the_dip_fails():
+    slow, slow_fall = slow_fall_wave(1.9, 50e-6)
+    dip, dip_fall, dip_rise = dip_wave(1.9, 50e-6, brown_out=(481.4e-6, 600e-6))
+    with pytest.raises(model.CharacterisationError, match="falls again before the supply returns"):
+        model.brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
+
+
+def test_brown_out_before_the_level_fails():
+    # RST up at 431.0 us, while VDD is still 2.3 V, above the 1.85 V of the slow fall
+    slow, slow_fall = slow_fall_wave(1.9, 50e-6)
+    dip, dip_fall, dip_rise = dip_wave(1.9, 50e-6, brown_out=(431.0e-6, 740e-6))
+    with pytest.raises(model.CharacterisationError, match="before VDD falls through"):
+        model.brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
+
+
+def test_brown_out_without_power_up_release_fails():
+    points, slow_fall, _ = model.brown_out_schedule(VDD, model.BOD_SLOW_FLOOR, model.SLEW_BOD,
+                                                    model.BOD_SLOW_HOLD)
+    slow = wave(points, [(0.0, 1.0)], 1e-6)
+    dip, dip_fall, dip_rise = dip_wave(1.9, 50e-6)
+    with pytest.raises(model.CharacterisationError, match="not exactly one released pulse"):
+        model.brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
+
+
+def test_brown_out_two_pulses_on_the_slow_fall_fails():
+    points, slow_fall, _ = model.brown_out_schedule(VDD, model.BOD_SLOW_FLOOR, model.SLEW_BOD,
+                                                    model.BOD_SLOW_HOLD)
+    slow = wave(points, [(0.0, 250e-6), (1.0e-3, 1.2e-3), (1.88e-3, 1.0)], 1e-6)
+    dip, dip_fall, dip_rise = dip_wave(1.9, 50e-6)
+    with pytest.raises(model.CharacterisationError, match="3 RST edges on the fall"):
+        model.brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
+
+
+# Wave files
+@pytest.mark.parametrize("name, message", [("model_truncated.dat", "2 fields, header has 3"),
+                                           ("garbled.dat", "not a number"),
+                                           ("missing_column.dat", "no column v\\(rst\\)"),
+                                           ("no_such_file.dat", "no such file")])
+def test_read_columns_bad_input_fails(name, message):
+    with pytest.raises(model.CharacterisationError, match=f"brownout_dip: .*{message}"):
+        model.read_columns(CASES / name, "brownout_dip")
+
+
+# Model run
+def test_model_release_takes_the_brown_out_parameters(tmp_path):
+    # vth = 2.0 V and t_rel = 1 us at 1 V/ms release at 2.001 V; Icarus refuses an unknown parameter
+    parameters = {"vth": 2.0, "t_rel": 1e-6, "v_hold": 0.3, "v_rearm": 0.6, "t_rearm": 100e-6,
+                  "v_drive": 0.5, "v_bod": 1.85, "t_bod": 60e-6}
+    assert model.model_release(tmp_path, parameters, VDD) == pytest.approx(2.001, abs=2e-4)
+    assert "-Ppor_model_ramp.v_bod=1.85" in (tmp_path / "model_build.log").read_text()
+    assert "-Ppor_model_ramp.t_bod=6e-05" in (tmp_path / "model_build.log").read_text()
+
+
+# Whole bench on synthetic runs
+def test_characterise_gives_and_passes_the_brown_out_figures(tmp_path, monkeypatch):
+    runs = {
+        "ramp_10vms": ramp_wave(1e4, 220e-6, 400e-6, 0.05e-6),
+        "ramp_1vns": ramp_wave(1e9, 2.192e-9 + 800e-9, 3e-6, 0.1e-9),
+        "dips_fast": dips_wave(0.0, 0.6)[0],
+        "dips_long": dips_wave(100e-6, 0.3, rise=1e4)[0],
+        "brownout_1vms": slow_fall_wave(1.9, 50e-6)[0],
+        "brownout_dip": dip_wave(1.9, 50e-6)[0],
+        "ramp_1vms": ramp_wave(1e3, 2.2e-3, 4.3e-3, 1e-6),
+    }
+    decks = {}
+    passed = {}
+
+    def simulate(folder, name, text):
+        decks[name] = text
+        return runs[name]
+
+    def model_release(folder, parameters, vdd):
+        passed.update(parameters)
+        return 2.2
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    monkeypatch.setattr(model, "model_release", model_release)
+    figures = dict(model.characterise(tmp_path, "header.lib", "por.spice", VDD))
+
+    assert figures["v_bod"] == pytest.approx(1.9, abs=2e-3)
+    assert figures["t_bod_us"] == pytest.approx(50.0, abs=0.2)
+    assert passed["v_bod"] == pytest.approx(1.9, abs=2e-3)
+    assert passed["t_bod"] == pytest.approx(50e-6, abs=0.2e-6)
+    written = dict(line.split(" = ") for line in (tmp_path / "por_model.params").read_text().splitlines())
+    assert float(written["v_bod"]) == pytest.approx(1.9, abs=2e-3)
+    assert float(written["t_bod"]) == pytest.approx(50e-6, abs=0.2e-6)
+    assert "+ 0.00283 0.9\n+ 0.00293 0.9 )" in decks["brownout_1vms"]
+    assert "+ 0.0004322 1.1\n+ 0.0007322 1.1\n+ 0.0007344 3.3" in decks["brownout_dip"]

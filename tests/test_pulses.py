@@ -54,6 +54,12 @@ def crossing(times, vdd, signal):
     )
 
 
+def falls_through(times, vdd, level):
+    """Time (us) at which VDD falls through level between two samples."""
+    fraction = (vdd[0] - level) / (vdd[0] - vdd[1])
+    return times[0] + fraction * (times[1] - times[0])
+
+
 def expected(pulses, start, release, hold):
     release_time, vrel = release
     return pytest.approx(
@@ -197,6 +203,116 @@ def test_node_extremes_without_release():
     assert figures("nodes_never_release", "--nodes") == {}
 
 
+# Brown-out
+BROWNOUT = ("vbod", "hyst", "bod_delay")
+BOD_RELEASE = crossing((21, 22), (2.1, 2.2), (2.1, 0.44))
+VREL = BOD_RELEASE[1]
+BOD_FALL = falls_through((82, 83), (2.2, 2.15), VREL)
+HIGHER_START = crossing((89, 90), (1.85, 1.8), (0.555, 1.44))
+LOWER_START = crossing((93, 94), (1.65, 1.6), (0.495, 1.28))
+
+
+def first_pulse(pulses):
+    return expected(pulses, 10.0, BOD_RELEASE, 1.0)
+
+
+def brownout(start):
+    start_time, vbod = start
+    return pytest.approx({"vbod": vbod, "hyst": VREL - vbod, "bod_delay": start_time - BOD_FALL}, rel=TOLERANCE)
+
+
+def split(values):
+    return {name: values.pop(name) for name in BROWNOUT if name in values}
+
+
+def test_brownout_on_falling_supply():
+    values = figures("bod_falling", "--bod")
+    assert split(values) == brownout(HIGHER_START)
+    assert values == first_pulse(2)
+
+
+def test_brownout_figures_need_the_option():
+    assert figures("bod_falling") == first_pulse(2)
+
+
+@pytest.mark.parametrize(
+    "case, start",
+    [
+        ("bod_flat", crossing((75, 76), (1.1, 1.1), (0.33, 0.88))),
+        ("bod_flat_dented", crossing((75, 76), (1.1, 1.098), (0.33, 0.8784))),
+    ],
+)
+def test_brownout_on_flat_floor(case, start):
+    fall = falls_through((61, 62), (2.2, 1.1), VREL)
+    values = figures(case, "--bod")
+    assert values.pop("bod_delay") == pytest.approx(start[0] - fall, rel=TOLERANCE)
+    assert values == first_pulse(2)
+
+
+def test_reassertion_on_rising_supply():
+    assert figures("bod_rising", "--bod") == first_pulse(2)
+
+
+def test_brownout_level_above_release():
+    start_time, vbod = crossing((70, 71), (2.8, 2.75), (0.84, 2.2))
+    values = figures("bod_above_vrel", "--bod")
+    assert values.pop("hyst") == pytest.approx(VREL - vbod, rel=TOLERANCE)
+    assert values.pop("vbod") == pytest.approx(vbod, rel=TOLERANCE)
+    assert values == first_pulse(2)
+
+
+def test_negative_hysteresis_printed_signed():
+    result = run("--file", str(CASES / "bod_above_vrel.dat"), "--bod")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1].startswith("hyst = -0.618")
+
+
+@pytest.mark.parametrize(
+    "case, start",
+    [
+        ("bod_rising_then_falling", HIGHER_START),
+        ("bod_falling_then_rising", HIGHER_START),
+        ("bod_higher_first", HIGHER_START),
+        ("bod_lower_first", LOWER_START),
+    ],
+)
+def test_first_brownout_candidate(case, start):
+    values = figures(case, "--bod")
+    assert split(values) == brownout(start)
+    assert values == first_pulse(3)
+
+
+def test_no_reassertion():
+    assert figures("bod_none", "--bod") == first_pulse(1)
+
+
+def test_run_ends_inside_brownout_pulse():
+    values = figures("bod_ends_inside", "--bod")
+    assert values.pop("vrel") == pytest.approx(VREL, rel=TOLERANCE)
+    assert values == brownout(HIGHER_START)
+
+
+def test_run_ends_inside_brownout_pulse_without_option():
+    result = run("--file", str(CASES / "bod_ends_inside.dat"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+
+
+def test_run_ends_inside_pulse_on_flat_supply():
+    assert figures("second_pulse_stuck", "--bod") == pytest.approx({"vrel": RELEASE_AT_2P0[1]}, rel=TOLERANCE)
+
+
+def test_first_pulse_never_releases_with_option():
+    result = run("--file", str(CASES / "never_releases.dat"), "--bod")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("case", ["clean_pulse", "two_pulses", "dip_two_pulses", "no_pulse"])
+def test_no_brownout_in_older_cases(case):
+    assert figures(case, "--bod") == figures(case)
+
+
 # Bad input
 def check_failure(result):
     assert result.returncode == 1
@@ -223,6 +339,15 @@ def test_bad_file(case):
 
 def test_missing_file(tmp_path):
     check_failure(run("--file", str(tmp_path / "wave.dat")))
+
+
+@pytest.mark.parametrize("case", ["garbled", "not_a_number", "missing_column", "header_only"])
+def test_bad_file_with_brownout(case):
+    check_failure(run("--file", str(CASES / f"{case}.dat"), "--bod"))
+
+
+def test_missing_file_with_brownout(tmp_path):
+    check_failure(run("--file", str(tmp_path / "wave.dat"), "--bod"))
 
 
 def test_zero_byte_file(tmp_path):

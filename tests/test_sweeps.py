@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "sweeps"))
 
+import brownout_dip  # noqa: E402
 import measure  # noqa: E402
 import rearm_level  # noqa: E402
 import record  # noqa: E402
@@ -353,6 +354,11 @@ def test_broken_call_fails_every_corner(code, stderr, reason):
     [
         ("ramp_1vns", 1e9, "1 V/ns"),
         ("ramp_1vus", 1e6, "1 V/us"),
+        ("ramp_500vms", 5e5, "500 V/ms"),
+        ("ramp_200vms", 2e5, "200 V/ms"),
+        ("ramp_100vms", 1e5, "100 V/ms"),
+        ("ramp_50vms", 5e4, "50 V/ms"),
+        ("ramp_20vms", 2e4, "20 V/ms"),
         ("ramp_10vms", 1e4, "10 V/ms"),
         ("power_up", 1e3, "1 V/ms"),
         ("ramp_slow", 250, "0.25 V/ms"),
@@ -367,6 +373,18 @@ def test_ramp_rate_of_each_deck(bench, rate, label):
 def test_ramp_rate_of_an_unknown_bench_fails():
     with pytest.raises(RuntimeError, match="0 benches"):
         record.ramp_rate("no_such_bench")
+
+
+def test_ramp_rate_of_a_bench_without_deck_fails():
+    with pytest.raises(RuntimeError, match="has no deck"):
+        record.ramp_rate("model")
+
+
+def test_ramp_sweep_runs_every_rate_fastest_first():
+    rates = [record.ramp_rate(bench) for bench in sweep_ramp.BENCHES]
+    assert rates == sorted(rates, reverse=True)
+    assert len(set(rates)) == len(rates)
+    assert {2e4, 5e4, 1e5, 2e5, 5e5} < set(rates)
 
 
 @pytest.mark.parametrize(
@@ -631,3 +649,439 @@ def test_bad_deck_parameter_fails(case):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(measure.SweepError, match="cannot read"):
         supply_dip.deck_parameter(tmp_path / "supply_dip.sp", "dwell")
+
+
+# Brown-out dip sweep
+DWELLS = brownout_dip.DWELLS
+EXTRACTED_DIP = "por, extracted by Magic"
+
+
+def dip_at(floor, dwell, pulses, status="measured", reason="", corner="tt"):
+    return brownout_dip.DipPoint(corner, 3.3, 27.0, floor, dwell, status, pulses, 0, reason, EXTRACTED_DIP)
+
+
+def search(outcome, floor=1.6):
+    """Run one floor's search against a synthetic outcome of the dwell, as (pulses, status, reason)."""
+    points = []
+    while (dwell := brownout_dip.next_dwell(points)) is not None:
+        assert len(points) < 40, "the search does not end"
+        pulses, status, reason = outcome(dwell)
+        points.append(dip_at(floor, dwell, pulses, status, reason))
+    return points
+
+
+def needs(least):
+    """A second pulse once the dwell reaches least."""
+    return lambda dwell: (2 if dwell >= least - 1e-12 else 1, "measured", "")
+
+
+@pytest.mark.parametrize(
+    "least, shortest, longest",
+    [(50e-6, 56e-6, 47e-6), (47e-6, 47e-6, 39e-6), (12e-6, 12e-6, 10e-6), (150e-6, 150e-6, 120e-6), (1.1e-6, 1.2e-6, 1e-6)],
+)
+def test_search_finds_a_known_dwell(least, shortest, longest):
+    points = search(needs(least))
+    found = brownout_dip.threshold(points)
+    assert found.outcome == brownout_dip.FOUND
+    assert (found.shortest, found.longest_without) == (pytest.approx(shortest), pytest.approx(longest))
+    assert found.longest_without < least <= found.shortest * (1 + 1e-9)
+    assert found.shortest / found.longest_without < 1.3
+    assert len(points) <= brownout_dip.most_runs(len(DWELLS))
+
+
+def test_search_first_runs_the_longest_dwell():
+    points = search(needs(50e-6))
+    assert points[0].dwell == DWELLS[-1]
+    assert [point.dwell * 1e6 for point in points] == pytest.approx([390, 18, 82, 39, 56, 47])
+
+
+@pytest.mark.parametrize("index", range(len(DWELLS)))
+def test_search_at_every_dwell_of_the_grid(index):
+    points = search(needs(DWELLS[index]))
+    found = brownout_dip.threshold(points)
+    assert found.shortest == DWELLS[index]
+    assert found.outcome == (brownout_dip.BELOW if index == 0 else brownout_dip.FOUND)
+    if index:
+        assert found.longest_without == DWELLS[index - 1]
+    assert len(points) <= brownout_dip.most_runs(len(DWELLS))
+
+
+def test_search_below_the_grid():
+    found = brownout_dip.threshold(search(needs(0.3e-6)))
+    assert (found.outcome, found.shortest, found.longest_without) == (brownout_dip.BELOW, 1e-6, None)
+
+
+@pytest.mark.parametrize("least", [math.inf, 400e-6, 391e-6])
+def test_floor_without_a_second_pulse_at_any_dwell(least):
+    points = search(needs(least))
+    found = brownout_dip.threshold(points)
+    assert (found.outcome, found.shortest, found.longest_without) == (brownout_dip.NONE, None, DWELLS[-1])
+    assert len(points) == 1
+    assert brownout_dip.dwell_cell(found) == "none up to 390 us"
+
+
+def test_search_of_the_longest_dwell_alone():
+    found = brownout_dip.threshold(search(needs(DWELLS[-1])))
+    assert (found.outcome, found.shortest, found.longest_without) == (brownout_dip.FOUND, DWELLS[-1], DWELLS[-2])
+
+
+def test_third_pulse_counts_as_a_second():
+    found = brownout_dip.threshold(search(lambda dwell: (3 if dwell >= 20e-6 else 1, "measured", "")))
+    assert (found.shortest, found.longest_without) == (pytest.approx(22e-6), pytest.approx(18e-6))
+
+
+@pytest.mark.parametrize("status", ["failed", "no figures"])
+def test_failed_run_stops_the_search(status):
+    def outcome(dwell):
+        if dwell < 100e-6:
+            return None, status, "Timestep too small"
+        return 2, "measured", ""
+
+    points = search(outcome)
+    assert len(points) == 2
+    found = brownout_dip.threshold(points)
+    assert found.outcome == brownout_dip.FAILED
+    assert found.reason == f"{status}: Timestep too small"
+    assert found.shortest == DWELLS[-1]
+    assert brownout_dip.dwell_cell(found) == "failed"
+
+
+def test_failed_longest_dwell_is_no_floor_without_pulse():
+    found = brownout_dip.threshold(search(lambda dwell: (None, "failed", "exit code 2")))
+    assert (found.outcome, found.shortest, found.longest_without, found.runs) == (brownout_dip.FAILED, None, None, 1)
+
+
+def test_dwells_out_of_order_are_failed():
+    points = [dip_at(1.6, DWELLS[20], 2), dip_at(1.6, DWELLS[21], 1)]
+    found = brownout_dip.threshold(points)
+    assert found.outcome == brownout_dip.FAILED
+    assert "not monotonic" in found.reason
+
+
+@pytest.mark.parametrize("points", [[], [dip_at(1.6, DWELLS[-1], 2)], [dip_at(1.6, DWELLS[-1], 2), dip_at(1.6, DWELLS[5], 1)]])
+def test_unfinished_search_fails(points):
+    with pytest.raises(measure.SweepError):
+        brownout_dip.threshold(points)
+
+
+def test_dwell_off_the_grid_fails():
+    with pytest.raises(measure.SweepError, match="not on the grid"):
+        brownout_dip.threshold([dip_at(1.6, 50e-6, 1)])
+
+
+def test_grid_and_run_budget():
+    assert len(DWELLS) == 32
+    assert (DWELLS[0], DWELLS[-1]) == (1e-6, 390e-6)
+    assert all(later / earlier < 1.26 for earlier, later in zip(DWELLS, DWELLS[1:]))
+    most = brownout_dip.most_runs(len(DWELLS))
+    assert most == 6
+    worst = max(len(search(needs(least))) for least in [*DWELLS, 0.5e-6, math.inf])
+    assert worst == most
+    runs = (len(brownout_dip.FLOORS) + 1) * len(brownout_dip.CORNERS) * most
+    assert runs <= brownout_dip.RUN_BUDGET
+
+
+def test_floors_of_the_sweep():
+    floors = brownout_dip.FLOORS
+    assert (floors[0], floors[-1]) == (0.5, 2.4)
+    assert all(0.1 - 1e-9 <= later - earlier <= 0.2 + 1e-9 for earlier, later in zip(floors, floors[1:]))
+
+
+# Outcome of one brown-out run from signoff's lines
+def bod_run(code=0):
+    return record.Run("signoff sim", code, printed("sweeps_bod_tt"), [], 1.0)
+
+
+def bod_point(floor, dwell, run=None, corner="tt"):
+    return brownout_dip.dip_point(run or bod_run(), corner, floor, dwell, (3.3, 27.0), EXTRACTED_DIP)
+
+
+def test_dip_point_known_answers():
+    assert bod_point(1.6, 390e-6) == brownout_dip.DipPoint(
+        "tt", 3.3, 27.0, 1.6, 390e-6, "measured", 2, 0, "", EXTRACTED_DIP,
+    )
+    assert bod_point(1.6, 18e-6)[5:7] == ("measured", 1)
+    assert bod_point(1.6, 47e-6)[5:7] == ("measured", 3)
+    assert bod_point(2.2, 390e-6)[5:7] == ("measured", 1)
+
+
+def test_dip_point_keeps_corners_floors_and_dwells_apart():
+    assert bod_point(1.6, 390e-6, corner="ss_cold")[5:7] == ("measured", 1)
+    assert bod_point(1.6, 39e-6).reason == "no run line"
+    assert bod_point(1.8, 390e-6).reason == "no run line"
+
+
+@pytest.mark.parametrize(
+    "floor, status, reason",
+    [
+        (1.0, "failed", "Timestep too small"),
+        (0.8, "no figures", "no line 'name = number' was printed"),
+        (1.2, "failed", "no whole pulse count"),
+        (1.4, "failed", "no vrel printed"),
+        (0.6, "failed", "vrel is not a number"),
+    ],
+)
+def test_dip_point_of_failed_and_garbled_runs(floor, status, reason):
+    point = bod_point(floor, 390e-6)
+    assert (point.status, point.pulses) == (status, None)
+    assert reason in point.reason
+
+
+@pytest.mark.parametrize(
+    "code, stderr, reason",
+    [
+        (None, ["cannot start signoff: no such file"], "cannot start signoff: no such file"),
+        (None, [], "signoff did not start"),
+        (2, [], "exit code 2"),
+        (1, [], "exit code 1, yet the run gave figures"),
+    ],
+)
+def test_broken_brownout_call_is_failed(code, stderr, reason):
+    run = record.Run("signoff sim", code, printed("sweeps_bod_tt") if code is not None else [], stderr, 1.0)
+    point = bod_point(1.6, 390e-6, run)
+    assert (point.status, point.pulses, point.reason, point.exit) == ("failed", None, reason, code)
+
+
+def test_dip_point_with_a_line_given_twice_is_failed():
+    line = "brownout_dip tt dwell=0.00039 vfloor=1.6: pulses=2, vrel=2.1541, width=1.1538e+05"
+    point = bod_point(1.6, 390e-6, record.Run("signoff sim", 0, [line, line], [], 1.0))
+    assert point.status == "failed"
+    assert "2 run lines" in point.reason
+
+
+def test_zero_pulses_with_figures_is_failed():
+    line = "brownout_dip tt dwell=0.00039 vfloor=1.6: pulses=0, vrel=2.1541, width=1.1538e+05"
+    point = bod_point(1.6, 390e-6, record.Run("signoff sim", 0, [line], [], 1.0))
+    assert (point.status, point.reason) == ("failed", "no power-up pulse")
+
+
+# V_bod from the floors
+def by_floor(**outcomes):
+    made = {"found": brownout_dip.Threshold(brownout_dip.FOUND, 56e-6, 47e-6, 6, ""),
+            "below": brownout_dip.Threshold(brownout_dip.BELOW, 1e-6, None, 6, ""),
+            "none": brownout_dip.Threshold(brownout_dip.NONE, None, 390e-6, 1, ""),
+            "failed": brownout_dip.Threshold(brownout_dip.FAILED, None, None, 1, "failed: exit code 2")}
+    return {float(name[1:].replace("_", ".")): made[kind] for name, kind in outcomes.items()}
+
+
+def test_brown_out_level_known_answer():
+    floors = by_floor(f0_5="below", f1_0="found", f1_6="found", f1_8="none", f2_0="none")
+    assert brownout_dip.brown_out_level(floors) == ((1.6, 1.8), "")
+    backwards = dict(reversed(list(floors.items())))
+    assert brownout_dip.brown_out_level(backwards) == ((1.6, 1.8), "")
+
+
+@pytest.mark.parametrize(
+    "floors, reason",
+    [
+        (by_floor(f1_6="found", f1_8="found"), "the highest floor, 1.8 V, gives a second pulse"),
+        (by_floor(f1_8="found", f1_6="found"), "the highest floor, 1.8 V, gives a second pulse"),
+        (by_floor(f1_6="none", f1_8="none"), "no floor gives a second pulse"),
+        (by_floor(f1_6="found", f1_8="none", f2_0="failed"), "the search failed at 2.0 V, above 1.6 V"),
+    ],
+)
+def test_floors_that_do_not_bracket_the_level(floors, reason):
+    assert brownout_dip.brown_out_level(floors) == (None, reason)
+
+
+def test_level_above_a_floor_without_pulse():
+    floors = by_floor(f0_5="found", f1_0="none", f1_6="found", f1_8="none")
+    assert brownout_dip.brown_out_level(floors) == ((1.6, 1.8), "")
+
+
+@pytest.mark.parametrize("level, finer", [((1.6, 1.8), 1.7), ((0.5, 0.6), None), ((2.2, 2.4), 2.3), ((0.6, 0.8), 0.7)])
+def test_finer_floor(level, finer):
+    assert brownout_dip.finer_floor(level) == finer
+
+
+# Table and record of the brown-out sweep
+def test_read_dip_table_known_answer():
+    points = brownout_dip.read_points(CASES / "sweeps_bod_table.csv")
+    assert len(points) == 8
+    assert points[0] == brownout_dip.DipPoint("tt", 3.3, 27.0, 1.6, pytest.approx(390e-6), "measured", 2, 0, "",
+                                              EXTRACTED_DIP)
+    assert (points[-1].status, points[-1].pulses, points[-1].exit) == ("failed", None, 1)
+    found = brownout_dip.thresholds(points)
+    assert (found["tt", 1.6].shortest, found["tt", 1.6].longest_without) == (pytest.approx(56e-6), pytest.approx(47e-6))
+    assert found["tt", 2.2].outcome == brownout_dip.NONE
+    assert found["ss_cold", 1.6].outcome == brownout_dip.FAILED
+
+
+def test_dip_table_survives_the_csv(tmp_path):
+    points = search(needs(50e-6)) + search(needs(math.inf), floor=2.2)
+    points.append(dip_at(1.0, DWELLS[-1], None, "failed", "exit code 2", corner="ff_hot"))
+    brownout_dip.write_points(tmp_path / "brownout_dip.csv", points)
+    again = brownout_dip.read_points(tmp_path / "brownout_dip.csv")
+    assert [point._replace(dwell=round(point.dwell, 12)) for point in again] == points
+
+
+@pytest.mark.parametrize(
+    "case",
+    [
+        "garbled", "not_a_number", "measured_without_pulses", "failed_with_pulses", "failed_without_reason",
+        "twice", "unknown_status", "floor_above_vdd", "no_pulse", "header_only",
+    ],
+)
+def test_bad_dip_table_fails(case):
+    with pytest.raises(measure.SweepError):
+        brownout_dip.read_points(CASES / f"sweeps_bod_table_{case}.csv")
+
+
+def test_missing_dip_table_fails(tmp_path):
+    with pytest.raises(measure.SweepError, match="no such file"):
+        brownout_dip.read_points(tmp_path / "brownout_dip.csv")
+
+
+def test_read_brown_out_known_answer():
+    levels = brownout_dip.read_brown_out(CASES / "sweeps_bod_record.txt")
+    assert levels == {"tt": (1.7, 1.8), "ss_cold": None, "ff_hot": (1.2, 1.4)}
+
+
+def test_record_without_level_table():
+    assert brownout_dip.read_brown_out(CASES / "sweeps_bod_record_no_level.txt") is None
+
+
+@pytest.mark.parametrize(
+    "case, reason",
+    [
+        ("garbled", "neither"),
+        ("short_line", "not a line of the V_bod table"),
+        ("empty_bracket", "is empty"),
+        ("twice", "given twice"),
+        ("wrong_header", "does not start with"),
+    ],
+)
+def test_bad_brown_out_record_fails(case, reason):
+    with pytest.raises(measure.SweepError, match=reason):
+        brownout_dip.read_brown_out(CASES / f"sweeps_bod_record_{case}.txt")
+
+
+def test_missing_brown_out_record_fails(tmp_path):
+    with pytest.raises(measure.SweepError, match="no such file"):
+        brownout_dip.read_brown_out(tmp_path / "brownout_dip.txt")
+
+
+def test_level_lines_read_back(tmp_path):
+    levels = {"tt": ((1.7, 1.8), ""), "ss_cold": (None, "the highest floor, 2.4 V, gives a second pulse")}
+    lines = brownout_dip.level_lines(levels, {"tt": 3.3, "ss_cold": 3.0})
+    (tmp_path / "record.txt").write_text("\n".join(["# Record", "", *lines, ""]))
+    assert brownout_dip.read_brown_out(tmp_path / "record.txt") == {"tt": (1.7, 1.8), "ss_cold": None}
+
+
+# Whole brown-out sweep against a synthetic macro
+BROWN_OUT = {"tt": (1.75, 50e-6), "ss_cold": (2.5, 150e-6), "ff_hot": (1.35, 12e-6)}
+
+
+def synthetic_signoff(arguments):
+    """signoff sim of a macro with V_bod and t_bod per corner, which re-arms below 0.55 V and fails at ff_hot, 0.8 V."""
+    corner = arguments[arguments.index("--corner") + 1]
+    settings = dict(arguments[index + 1].split("=") for index, word in enumerate(arguments) if word == "--at")
+    floor, dwell = float(settings["vfloor"]), float(settings["dwell"])
+    level, delay = BROWN_OUT[corner]
+    head = f"brownout_dip {corner} dwell={dwell!r} vfloor={floor!r}"
+    if corner == "ff_hot" and floor == 0.8 and dwell < 100e-6:
+        lines = [f"{head}: ngspice: doAnalyses: TRAN:  Timestep too small"]
+        return record.Run(" ".join(arguments), 1, [*lines, "Not a sign-off. Configured netlists; runs in x"], [], 0.0)
+    below = dwell + 2 * (level - floor) * 1e-6 if floor < level else 0.0
+    pulses = 2 if floor < 0.55 or below >= delay else 1
+    lines = [f"{head}: pulses={pulses}, vrel=2.1541, width=1.1538e+05, hold=0.99999"]
+    return record.Run(" ".join(arguments), 0, [*lines, "Not a sign-off. Configured netlists; runs in x"], [], 0.0)
+
+
+@pytest.fixture(scope="module")
+def synthetic_sweep(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("brownout")
+    patch = pytest.MonkeyPatch()
+    calls = []
+
+    def counted(arguments):
+        calls.append(arguments)
+        return synthetic_signoff(arguments)
+
+    patch.setattr(record, "signoff_sim", counted)
+    patch.setattr(sys, "argv", ["sweeps/brownout_dip.py", "--jobs", "2", "--output", str(folder / "brownout_dip.txt"),
+                                "--table", str(folder / "brownout_dip.csv")])
+    code = brownout_dip.main()
+    patch.undo()
+    return code, calls, folder
+
+
+def test_synthetic_sweep_fails_for_its_failed_run(synthetic_sweep):
+    code, calls, _ = synthetic_sweep
+    assert code == 1
+    assert len(calls) <= 216
+    assert all(call[call.index("-j") + 1] == "1" for call in calls)
+    assert len({call[call.index("--out") + 1] for call in calls}) == len(calls)
+
+
+def test_synthetic_sweep_finds_each_brown_out_level(synthetic_sweep):
+    _, _, folder = synthetic_sweep
+    levels = brownout_dip.read_brown_out(folder / "brownout_dip.txt")
+    assert levels == {"tt": (1.7, 1.8), "ss_cold": None, "ff_hot": (1.3, 1.4)}
+
+
+def test_synthetic_sweep_finds_each_shortest_dip(synthetic_sweep):
+    _, calls, folder = synthetic_sweep
+    points = brownout_dip.read_points(folder / "brownout_dip.csv")
+    assert len(points) == len(calls)
+    found = brownout_dip.thresholds(points)
+    assert (found["tt", 1.0].shortest, found["tt", 1.0].longest_without) == (pytest.approx(56e-6), pytest.approx(47e-6))
+    assert (found["ss_cold", 2.4].shortest, found["ss_cold", 2.4].longest_without) == (
+        pytest.approx(150e-6), pytest.approx(120e-6))
+    assert (found["ff_hot", 1.2].shortest, found["ff_hot", 1.2].longest_without) == (
+        pytest.approx(12e-6), pytest.approx(10e-6))
+    assert found["tt", 0.5].outcome == brownout_dip.BELOW
+    assert found["tt", 1.8].outcome == brownout_dip.NONE
+    assert found["tt", 1.7].outcome == brownout_dip.FOUND
+    assert ("ss_cold", 1.7) not in found
+    assert found["ff_hot", 0.8].outcome == brownout_dip.FAILED
+
+
+def test_synthetic_sweep_record(synthetic_sweep):
+    _, calls, folder = synthetic_sweep
+    text = (folder / "brownout_dip.txt").read_text()
+    assert "| Generator | sweeps/brownout_dip.py |" in text
+    assert "| 1.0 | 56 us (none at 47 us) | 150 us (none at 120 us) | 12 us (none at 10 us) |" in text
+    assert "| 0.5 | 1 us or less | 1 us or less | 1 us or less |" in text
+    assert "| 2.4 | none up to 390 us | 150 us (none at 120 us) | none up to 390 us |" in text
+    assert "| 0.8 | 56 us (none at 47 us) | 150 us (none at 120 us) | failed |" in text
+    assert "At ff_hot the search at 0.8 V stopped after 2 runs: failed: ngspice: doAnalyses" in text
+    assert text.count("\n$ sweeps/sweeps.toml brownout_dip --corner ") == len(calls)
+    assert text.count("\nexit code ") == len(calls)
+
+
+# Brown-out plot
+sys.path.insert(0, str(ROOT / "doc"))
+import plots  # noqa: E402
+
+
+def test_brownout_plot_marks_each_level(synthetic_sweep, tmp_path, monkeypatch):
+    _, _, folder = synthetic_sweep
+    monkeypatch.setattr(plots, "DOC", tmp_path)
+    monkeypatch.setattr(plots, "ROOT", tmp_path)
+    points = brownout_dip.read_points(folder / "brownout_dip.csv")
+    labels = plots.brownout(points, brownout_dip.read_brown_out(folder / "brownout_dip.txt"), "synthetic")
+    assert labels[:6] == [
+        "tt", "tt: V_bod 1.7 to 1.8 V", "ss_cold", "ss_cold: V_bod not in the record",
+        "ff_hot", "ff_hot: V_bod 1.3 to 1.4 V",
+    ]
+    assert (tmp_path / "brownout_dip.png").stat().st_size > 1000
+
+
+def test_brownout_plot_without_levels(synthetic_sweep, tmp_path, monkeypatch):
+    _, _, folder = synthetic_sweep
+    monkeypatch.setattr(plots, "DOC", tmp_path)
+    monkeypatch.setattr(plots, "ROOT", tmp_path)
+    points = brownout_dip.read_points(folder / "brownout_dip.csv")
+    labels = plots.brownout(points, None, "synthetic")
+    assert [label for label in labels if "V_bod" in label] == [
+        f"{corner}: V_bod not in the record" for corner in ("tt", "ss_cold", "ff_hot")
+    ]
+
+
+def test_brownout_plot_of_a_missing_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "DOC", tmp_path)
+    monkeypatch.setattr(plots, "ROOT", tmp_path)
+    points = brownout_dip.read_points(CASES / "sweeps_bod_table.csv")
+    with pytest.raises(plots.PlotError, match="no run at ff_hot"):
+        plots.brownout(points, None, "synthetic")

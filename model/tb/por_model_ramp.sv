@@ -2,14 +2,16 @@
 `timescale 1ns / 1ps
 
 module por_model_ramp #(
-    parameter real vth = 2.15,       // supply level at which the detector trips, V
-    parameter real t_rel = 740e-9,   // buffer delay from trip to release, s
-    parameter real v_hold = 0.3,     // a released latch is lost below this supply, V
-    parameter real v_rearm = 0.6,    // a supply below this level for t_rearm re-arms, V
-    parameter real t_rearm = 100e-6, // time below v_rearm that re-arms, s
-    parameter real v_drive = 0.5,    // below this supply the output does not drive and reads low, V
-    parameter real slew = 1e3,       // supply ramp rate, V/s
-    parameter real v_final = 3.3     // supply level after the ramp, V
+    parameter real vth = 2.15,        // supply level at which the detector trips, V
+    parameter real t_rel = 740e-9,    // buffer delay from trip to release, s
+    parameter real v_hold = 0.3,      // a released latch is lost below this supply, V
+    parameter real v_rearm = 0.6,     // a supply below this level for t_rearm re-arms, V
+    parameter real t_rearm = 100e-6,  // time below v_rearm that re-arms, s
+    parameter real v_drive = 0.5,     // below this supply the output does not drive and reads low, V
+    parameter real v_bod = vth - 0.2, // after release, a supply below this level for t_bod re-asserts rst, V
+    parameter real t_bod = 50e-6,     // time below v_bod that re-asserts rst, s
+    parameter real slew = 1e3,        // supply ramp rate, V/s
+    parameter real v_final = 3.3      // supply level after the ramp, V
 );
 
   localparam real NS = 1e9;
@@ -25,7 +27,9 @@ module por_model_ramp #(
       .v_hold(v_hold),
       .v_rearm(v_rearm),
       .t_rearm(t_rearm),
-      .v_drive(v_drive)
+      .v_drive(v_drive),
+      .v_bod(v_bod),
+      .t_bod(t_bod)
   ) dut (
       .vdd(vdd),
       .rst(rst)

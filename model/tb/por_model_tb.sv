@@ -3,7 +3,9 @@
 
 module por_model_tb;
 
-  localparam int CASES = 11;
+  localparam int CASES = 14;
+  localparam real V_BOD = 1.9;
+  localparam real T_BOD = 40e-6;
   localparam real V_FINAL = 3.3;
 
   int finished;
@@ -18,9 +20,14 @@ module por_model_tb;
   por_probe #(.NAME("collapse")) collapse ();
   por_probe #(.NAME("by_hand"), .vth(2.0), .t_rel(1e-6)) by_hand ();
   por_probe #(.NAME("cancel")) cancel ();
-  por_probe #(.NAME("dip_short")) dip_short ();
-  por_probe #(.NAME("dip_long")) dip_long ();
-  por_probe #(.NAME("dip_shallow")) dip_shallow ();
+  // Switch the brown-out detector off in the re-arm cases, with v_bod at 0 V, because
+  // each of their dips stays below the default v_bod for longer than t_bod.
+  por_probe #(.NAME("dip_short"), .v_bod(0.0)) dip_short ();
+  por_probe #(.NAME("dip_long"), .v_bod(0.0)) dip_long ();
+  por_probe #(.NAME("dip_shallow"), .v_bod(0.0)) dip_shallow ();
+  por_probe #(.NAME("bod_dip"), .v_bod(V_BOD), .t_bod(T_BOD)) bod_dip ();
+  por_probe #(.NAME("bod_short"), .v_bod(V_BOD), .t_bod(T_BOD)) bod_short ();
+  por_probe #(.NAME("bod_chatter"), .v_bod(V_BOD), .t_bod(T_BOD)) bod_chatter ();
 
   task automatic finish_case(input int case_failures);
     finished = finished + 1;
@@ -141,6 +148,53 @@ module por_model_tb;
     dip_shallow.expect_ramp_release(0, 0.0, 0.0, 1e4, V_FINAL);
     dip_shallow.report();
     finish_case(dip_shallow.failures);
+
+    // Brown out to 1.5 V for longer than t_bod
+    // VDD falls at 1 V/us from 380 us and passes 1.9 V at 381.4 us, so rst rises again
+    // at 421.4 us. Twice or half t_bod moves that by 20 us, far outside 5 ns.
+    bod_dip.ramp(V_FINAL, 1e4);
+    bod_dip.hold(50e-6);
+    bod_dip.ramp(1.5, 1e6);
+    bod_dip.hold(100e-6);
+    t_start = bod_dip.now();
+    bod_dip.ramp(V_FINAL, 1e4);
+    bod_dip.hold(50e-6);
+    bod_dip.expect_pulses(2);
+    bod_dip.expect_ramp_release(0, 0.0, 0.0, 1e4, V_FINAL);
+    bod_dip.expect_pulse_start(1, 421.4e-6, 5e-9);
+    bod_dip.expect_ramp_release(1, t_start, 1.5, 1e4, V_FINAL);
+    bod_dip.report();
+    finish_case(bod_dip.failures);
+
+    // Brown out to 1.5 V for 38.8 us, just short of t_bod
+    bod_short.ramp(V_FINAL, 1e4);
+    bod_short.hold(50e-6);
+    bod_short.ramp(1.5, 1e6);
+    bod_short.hold(38e-6);
+    bod_short.ramp(V_FINAL, 1e6);
+    bod_short.hold(50e-6);
+    bod_short.expect_pulses(1);
+    bod_short.expect_ramp_release(0, 0.0, 0.0, 1e4, V_FINAL);
+    bod_short.report();
+    finish_case(bod_short.failures);
+
+    // Cross v_bod five times, each time for 25.55 us
+    // The supply comes back only to 2.05 V, below vth, for 3.3 us between stays, so the
+    // timer of the first stay runs out inside the second one.
+    bod_chatter.ramp(V_FINAL, 1e4);
+    bod_chatter.hold(50e-6);
+    repeat (5) begin
+      bod_chatter.ramp(1.5, 1e6);
+      bod_chatter.hold(25e-6);
+      bod_chatter.ramp(2.05, 1e6);
+      bod_chatter.hold(3e-6);
+    end
+    bod_chatter.ramp(V_FINAL, 1e4);
+    bod_chatter.hold(50e-6);
+    bod_chatter.expect_pulses(1);
+    bod_chatter.expect_ramp_release(0, 0.0, 0.0, 1e4, V_FINAL);
+    bod_chatter.report();
+    finish_case(bod_chatter.failures);
 
     // Count the cases
     if (finished != CASES) $display("por_model_tb: FAIL %0d of %0d cases finished", finished, CASES);

@@ -8,7 +8,9 @@ module por_probe #(
     parameter real v_hold = 0.3,
     parameter real v_rearm = 0.6,
     parameter real t_rearm = 100e-6,
-    parameter real v_drive = 0.5
+    parameter real v_drive = 0.5,
+    parameter real v_bod = vth - 0.2,
+    parameter real t_bod = 50e-6
 );
 
   localparam real NS = 1e9;
@@ -33,6 +35,7 @@ module por_probe #(
   real origin;
   real first_trip;
   real last_trip;
+  real pulse_time[MOST];
   real release_time[MOST];
   real release_vdd[MOST];
   real release_delay[MOST];
@@ -43,7 +46,9 @@ module por_probe #(
       .v_hold(v_hold),
       .v_rearm(v_rearm),
       .t_rearm(t_rearm),
-      .v_drive(v_drive)
+      .v_drive(v_drive),
+      .v_bod(v_bod),
+      .t_bod(t_bod)
   ) dut (
       .vdd(vdd),
       .rst(rst)
@@ -104,6 +109,7 @@ module por_probe #(
     if (vdd >= VDD_READ && !$isunknown(rst)) begin
       if (!high && rst) begin
         high = 1'b1;
+        if (pulses < MOST) pulse_time[pulses] = now();
         pulses = pulses + 1;
       end else if (high && !rst) begin
         high = 1'b0;
@@ -177,6 +183,16 @@ module por_probe #(
       if (magnitude(release_delay[index] - t_rel) > DELAY_TOLERANCE)
         fail($sformatf("release %0d %.6g ns after the trip, expected %.6g ns", index + 1,
                        release_delay[index] * 1e9, t_rel * 1e9));
+    end
+  endtask
+
+  // Check the start of one pulse
+  task automatic expect_pulse_start(input int index, input real at_time, input real time_tolerance);
+    if (index >= pulses || index >= MOST) begin
+      fail($sformatf("no pulse %0d", index + 1));
+    end else if (magnitude(pulse_time[index] - at_time) > time_tolerance) begin
+      fail($sformatf("pulse %0d starts at %.6g us, expected %.6g us", index + 1,
+                     pulse_time[index] * 1e6, at_time * 1e6));
     end
   endtask
 

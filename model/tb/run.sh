@@ -92,6 +92,12 @@ echo "== ramp bench, vth 2.0 V and t_rel 1 us at 1 V/us"
 run_ramp ramp_override 3.0 3.0e-6 -Ppor_model_ramp.vth=2.0 -Ppor_model_ramp.t_rel=1e-6 \
   -Ppor_model_ramp.slew=1e6 || failed=$((failed + 1))
 
+# Check the ramp bench with brown-out overrides
+# A power-up never falls below v_bod after the release, so the release stays at 2.89 V.
+echo "== ramp bench, v_bod 1.9 V and t_bod 40 us at 1 V/us"
+run_ramp ramp_brown_out 2.89 2.89e-6 -Ppor_model_ramp.v_bod=1.9 -Ppor_model_ramp.t_bod=40e-6 \
+  -Ppor_model_ramp.slew=1e6 || failed=$((failed + 1))
+
 # Check that a ramp that never reaches vth fails
 echo "== ramp bench, vth above the final supply"
 if run_ramp ramp_none 0 0 -Ppor_model_ramp.vth=3.5 2>/dev/null; then

@@ -1,0 +1,27 @@
+Power-up, then a brown-out dip with 1 V/us edges
+
+* floor of the dip and how long it is held there
+.param vfloor=1.5 dwell=10u
+
+* supply and load
+* up at 10 V/ms, 100 us settled, down at 1 V/us to the floor, held, up at 1 V/us, 50 us settled
+.param fall_start={vdd*0.1m+100u}
+.param fall_end={fall_start+(vdd-vfloor)*1u}
+.param rise_end={fall_end+dwell+(vdd-vfloor)*1u}
+* the stop time follows the dwell, so .csparam hands it to tran
+.csparam stop_time={rise_end+50u}
+vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {fall_start} {vdd} {fall_end} {vfloor}
++ {fall_end+dwell} {vfloor} {rise_end} {vdd})
+rsrc src vdd 1
+vgnd vss 0 0
+xdut vdd vss rst por
+cload rst vss 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst)
+tran 0.1u $&stop_time
+wrdata wave.dat v(vdd) v(rst)
+.endc
+.end

@@ -1,0 +1,21 @@
+Slow brown-out to 0.9 V
+
+* supply and load
+* up at 10 V/ms, 100 us settled, down at 0.25 V/ms to 0.9 V, 100 us there
+.param dip=0.9
+.param fall={vdd*0.1m+100u}
+.param low={fall+(vdd-dip)*4m}
+vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {fall} {vdd} {low} {dip} {low+100u} {dip})
+rsrc src vdd 1
+vgnd vss 0 0
+xdut vdd vss rst por
+cload rst vss 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst)
+tran 2u 11.4m
+wrdata wave.dat v(vdd) v(rst)
+.endc
+.end
