@@ -6,7 +6,7 @@
 .include por_buffer.spice
 
 .subckt por vdd vss rst
-xclamp vdd vss a x por_clamp
-xdetect vdd vss a x fb por_detect
-xbuffer vdd vss x rst fb slow por_buffer
+xclamp vdd vss a x fb n2 xr por_clamp
+xdetect vdd vss a x fb g xb xr n2 por_detect
+xbuffer vdd vss x rst fb slow n2 g xb xr por_buffer
 .ends por

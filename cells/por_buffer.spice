@@ -1,6 +1,6 @@
 * Power-on reset buffer chain
 
-.subckt por_buffer vdd vss x rst fb slow
+.subckt por_buffer vdd vss x rst fb slow n2 g xb xr
 
 * starved pull-up, always on
 * 48 um of channel in 2 um devices, because a longer device on a 5 ns edge pumps its
@@ -11,18 +11,31 @@ xchain vdd s1 vss por_chain
 
 * release switch, at the foot of the chain
 * every chain node then sits at vdd until release, with a DC path through the chain
-xps0 slow x s1 vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xps0 slow xr s1 vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* fast pull-down of the reset edge
-xns slow x vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* keeper, bypasses the chain once released
+* completes a release that falls on a supply crest before the next trough; it acts
+* through the release switch, so it lets go of slow as soon as x rises
+xkp s1 n2 vdd vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* fast pull-down while in reset
+* the n2 device on slow; in the other order ngspice stalled at the assert edge
+xnsn slow n2 nsm vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xns nsm x vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* assert path, the brown-out delay
+* gate held at the level of a when x rose; about 1/90 of m5 by size
+xsw slow xr am vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xma am g vss vss sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* clamp of the assert path while x is low
+* without it the long device's moving gate pumps its quasi-static channel charge into am,
+* volts beyond the rails, while the switch is open
+xam am xb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * slow node load, gate to vss
 * 120 um2 of gate, about 0.23 pF once inverted
 xmcs vss slow vss vss sg13_hv_nmos w=12u l=10u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-
-* keeper, regenerates the first crossing
-* weak, so that xns wins when x rises on the next power-up
-xmk slow n2 vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * second stage
 xp2 n2 slow vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
