@@ -247,3 +247,113 @@ builds at once, ten times over on this machine, broke six builds of thirty. The 
 script now gives the kit a temporary folder of its own and removes it at exit; 45
 builds at once then all passed, and a unit test builds three copies at once four
 times over.
+
+Brown-out detector
+------------------
+
+The entries below were met while the brown-out detector was designed. Unless an entry
+says otherwise, the figures come from one-off ngspice runs of the project's benches on
+copies of the schematic, with the kit's corner libraries and estimated wire loads (1 to
+4 fF on each inner net and 15 fF from vdd to vss); those copies and runs are not kept.
+
+Foot bias from a current source needed millimetres of channel
+-------------------------------------------------------------
+
+The plan fed the foot bias from FB through a starved device into a diode-connected
+NMOS. For 50 to 100 nA from a 3.3 V gate drive an sg13_hv PMOS needs a W/L near 1/1000,
+about ten times the channel of the whole release chain, and its current at the
+brown-out level would still fall as (VDD - Vt) squared, by a factor of about 12 at
+ff_hot. The foot bias is instead mf1, a small NMOS with its gate on node a, switched by
+FB. With m6 it forms a source-degenerated diode, so that m5, which sees the whole gate
+voltage of a, carries the stack current divided by about the ratio of the two sizes.
+The hysteresis is then two PMOS drops taken at two currents in a fixed ratio, and it
+scales with absolute temperature like the plan's. The cost is the standing current:
+above the brown-out level nothing limits the stack current, so the macro draws 7.8 uA at
+3.3 V, 27 C and tt against 3.8 uA before (the plan's target was 5 uA, the
+specification's limit is 20 uA).
+
+Second foot device switched the wrong way
+-----------------------------------------
+
+A second foot device was first dropped when x rose, meant to regenerate the brown-out
+edge. Less degeneration current at the foot raises m5's share of the stack current, so
+dropping it pulled x back down: the feedback was negative and x crept up over about
+0.3 V of supply, with the slow node fighting the chain for hundreds of microseconds. The
+second device mf2 is now added when x rises, which lowers m5's share and makes the edge
+regenerate. x then falls again only at a supply a few tens of millivolts higher.
+
+Release on a supply crest lost to the next trough
+-------------------------------------------------
+
+At ff_hot the glitch bench releases near 1.55 V on a crest, and the following trough
+reaches 0.8 V. The chain had charged the slow node only to about 0.85 V when x rose in
+the trough, the assert path took some of that, and as the supply rose again the
+threshold of the second stage passed above the slow node: a second pulse. A keeper from
+vdd to the foot of the chain, gated by n2, now completes the release through the
+release switch, and lets go as soon as x rises because the switch opens. Without it
+the glitch bench gives two pulses at ff_hot; the planted fault no_keeper leaves it out.
+
+The old keeper on the slow node defeated the assert path
+--------------------------------------------------------
+
+The weak PMOS from vdd to the slow node, gated by n2, that held the released state
+before, supplies microamperes at VDD = 1.1 V, against the assert path's tens of
+nanoamperes. With it added back to the new circuit, the brownout bench gives one pulse
+at tt, ss_cold and ff_hot: the dip to 1.1 V never asserts the reset. It was removed, and
+the fault that left it out went with it.
+
+Assert current sampled after a pulls down
+-----------------------------------------
+
+The assert device's gate g samples node a while x is low and holds it once x rises. The
+first sample was taken by a switch on xb while mf2 was already pulling a down, so g held
+about 85 mV less than a at the edge, and the brown-out delay at 1.1 V was 200 to over
+300 us. Both inverters on x now have a low threshold: xb cuts the sample off first, and
+xr adds mf2 only afterwards.
+
+Narrow assert device did not track temperature
+----------------------------------------------
+
+With a 0.3 um wide assert device the brown-out delay for a dip to 1.1 V was 75 us at
+ff_hot and over 300 us at ss_cold, because the narrow device's threshold differs from
+m5's and the difference counts for more in subthreshold at -40 C. With a 1 um by 12 um device
+the spread over the corners was about 2 to 1, and with 0.5 um by 20 um about 1.6 to 1:
+32, 49 and 55 us at ff_hot, ss_cold and tt.
+
+Long assert device pumped its drain beyond the rails
+----------------------------------------------------
+
+At 1 V/ns the gate g jumps when the detector trips, and the long assert device handed
+its quasi-static channel charge to its drain while the switch above it was open: am
+reached VDD + 5 V. Splitting the device into four in series moved the problem to the
+inner nodes. A small clamp from am to vss, gated by xb, now holds the drain while x is
+low, and every inner node stays within 0.3 V of the rails at 1 V/ns.
+
+Detector tripped again as the reset was asserted
+------------------------------------------------
+
+On a slow fall the reset is asserted at a supply only a little below the brown-out
+level. x then sits about one PMOS threshold below vdd, and the boost M7, enabled at once
+by FB, tripped the detector again: the power_cycle bench gave three to sixteen pulses at
+tt and ff_hot. Neither a stronger regeneration of x (the brown-out edge then stayed up
+through the next crest of the glitch bench) nor a pull-up of x solved it. The boost's
+switch now has its own gate, m7g, pulled up at once on release but pulled down after a
+reset only through a long device gated by a, which holds M7 off for microseconds while x
+rises. M7 was also made smaller (1 um by 1 um), which raised the release threshold, and
+the trip path was shortened from 2 um to 1.7 um to centre it again.
+
+Timestep too small at the regenerative edges
+--------------------------------------------
+
+On the bare schematic, without wire loads, about one run in five stopped with "timestep
+too small" (trouble with node vdd) at the release or at the assertion, and any change
+of the circuit moved the failing point. An estimated 15 fF from vdd to vss, with 1 fF on
+each small inner net, removed most of them; the extracted layout has far more supply
+capacitance.
+
+Deck parameter named floor
+--------------------------
+
+The first brown-out decks named the dip level floor. ngspice reads floor as its
+built-in function, so the expression failed to parse and no run started. The parameter
+is now dip.

@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed by hand calculation before design work started, and read
 once more after its revision. A second reading of the plan followed, whose case is
 entered as SR1, and a review of the first cut, whose cases are entered as RV1 to RV7.
-Each row gives the failing case, its severity, the fix in the design and the test or run
+The plan for the brown-out detector was read once more in the same way, and its cases are
+entered as BR1 to BR4. Each row gives the failing case, its severity, the fix in the design and the test or run
 that covers it. Rows marked pending are not covered yet.
 
 .. list-table::
@@ -168,3 +169,47 @@ that covers it. Rows marked pending are not covered yet.
        0.30 V at tt, 0.26 V at ss_cold and 0.35 V at ff_hot, within the 0.4 V target,
        so the coupling device is unchanged.
      - x_lag printed by ramp_1vns at every corner.
+   * - BR1
+     - A foot bias gated by FB acts as a resistor at the brown-out level, the stack then
+       carries about 25 times less than its settled current, and V_bod at ff_hot lands
+       on the 1.1 V floor of the brownout bench.
+     - Serious
+     - The foot bias mf1 has its gate on node a, not on FB or VDD, so with m6 it forms
+       a source-degenerated diode and m5 carries the stack current over a fixed size
+       ratio. The hysteresis is two PMOS drops at two currents in that ratio.
+     - bod_function, bod_level and bod_hysteresis at every corner, and the crossings of
+       runs/crossings.txt.
+   * - BR2
+     - With the cut device on x alone, x falls again only at the release level, so the
+       sine troughs add up to a second pulse, and an assert current from a device gated
+       by VDD changes about 12 times between a trough and the 1.1 V dip.
+     - Serious
+     - The cut path has a second device on n2, so the stack stays on its foot bias
+       through a short dip. The assert current comes from a device whose gate holds a
+       sample of a, taken while x is low.
+     - glitch_pulses and glitch_phases at every corner, bod_function and bod_delay at
+       every corner, and runs/brownout_dip.txt.
+   * - BR3
+     - The area target of the plan sat below the area of the drawn macro, and long
+       devices gated by VDD for the brown-out currents would need about 3,000 um2.
+     - Moderate
+     - Every small current comes from a biased device of ordinary size (mf1 by its
+       ratio to m6, the assert device by the sample of a), and the area target is
+       2,000 um2 with both additions.
+     - The area row of the extracted cell.
+   * - BR4
+     - hold_lv read from time zero reads near 0 for any circuit, since no output stage
+       lifts 1 pF from VDD_LV below about 0.4 V.
+     - Moderate
+     - hold_lv is read while VDD_LV is at 1.0 V or more, up to 1 us before release.
+     - Pending: the low-voltage output is not built yet.
+   * - BR5
+     - On a slow fall the reset is asserted just below the brown-out level, where x
+       sits about a PMOS threshold below vdd. The boost M7, enabled at once by FB, trips
+       the detector again, and the slow power cycle gave three to sixteen pulses.
+     - Serious
+     - The boost's switch has its own gate, pulled up at once on release and pulled
+       down after an assertion only through a long device gated by a, so M7 waits
+       microseconds while x rises. M7 is smaller, and the trip path was shortened to
+       centre the release threshold again.
+     - power_cycle_pulses and bod_function at every corner.
