@@ -203,13 +203,3 @@ that covers it. Rows marked pending are not covered yet.
      - Moderate
      - hold_lv is read while VDD_LV is at 1.0 V or more, up to 1 us before release.
      - Pending: the low-voltage output is not built yet.
-   * - BR5
-     - On a slow fall the reset is asserted just below the brown-out level, where x
-       sits about a PMOS threshold below vdd. The boost M7, enabled at once by FB, trips
-       the detector again, and the slow power cycle gave three to sixteen pulses.
-     - Serious
-     - The boost's switch has its own gate, pulled up at once on release and pulled
-       down after an assertion only through a long device gated by a, so M7 waits
-       microseconds while x rises. M7 is smaller, and the trip path was shortened to
-       centre the release threshold again.
-     - power_cycle_pulses and bod_function at every corner.
