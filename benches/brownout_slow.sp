@@ -15,7 +15,9 @@ cload rst vss 1p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst)
-tran 2u 11.4m
+* cap the step at 0.5 us; with 2 us steps ngspice jumped to the tripped state just
+* after a slow brown-out in some runs, which runs with 50 ns steps do not show
+tran 2u 11.4m 0 0.5u
 wrdata wave.dat v(vdd) v(rst)
 .endc
 .end

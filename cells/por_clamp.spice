@@ -23,7 +23,7 @@ xmfs bias fb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * second foot device, added once x has risen
 * less degeneration lowers m5's share, so the brown-out edge of x regenerates
-xmf2 foot a drop vss sg13_hv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmf2 foot a drop vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmf2s drop xr bias vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends por_clamp
