@@ -305,8 +305,9 @@ def characterise(folder, header, netlist, vdd):
 
     # Brown-out level and delay
     points, slow_fall, _ = brown_out_schedule(vdd, BOD_SLOW_FLOOR, SLEW_BOD, BOD_SLOW_HOLD)
+    # Steps of 0.5 us at most, as in the slow-fall decks
     slow = simulate(folder, "brownout_1vms", deck("Brown-out at 1 V per ms to 0.9 V", header, netlist,
-                                                  points, points[-1][0], 1e-6))
+                                                  points, points[-1][0], 0.5e-6))
     points, dip_fall, dip_rise = brown_out_schedule(vdd, BOD_DIP_FLOOR, SLEW_DIP, BOD_DIP_DWELL, SLEW_DIP)
     dip = simulate(folder, "brownout_dip", deck("Brown-out at 1 V per us to 1.1 V and back", header, netlist,
                                                 points, points[-1][0], 0.1e-6))
