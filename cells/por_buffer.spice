@@ -25,17 +25,20 @@ xnsn slow n2 nsm vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1
 xns nsm x vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * assert path, the brown-out delay
-* gate held at the level of a when x rose; about 1/90 of m5 by size
+* gate held at the level of a when x rose; 20 um of channel, about 1/90 of m5 by size,
+* in two devices because the kit's models stop at 10 um
 xsw slow xr am vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xma am g vss vss sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xma1 am g am1 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xma2 am1 g vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* clamp of the assert path while x is low
-* without it the long device's moving gate pumps its quasi-static channel charge into am,
-* volts beyond the rails, while the switch is open
+* clamps of the assert path while x is low
+* without them the long devices' moving gate pumps its quasi-static channel charge into
+* am and am1, volts beyond the rails, while the switch is open
 xam am xb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xam1 am1 xb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * slow node load, gate to vss
-* 120 um2 of gate, about 0.23 pF once inverted
+* 120 um2 of gate, about 0.5 pF once inverted
 xmcs vss slow vss vss sg13_hv_nmos w=12u l=10u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * second stage

@@ -3,7 +3,7 @@
 .subckt por_detect vdd vss a x fb g xb xr n2
 
 * threshold load, over an n-well at vdd
-* 1360 ohm/sq at typical; 31 stripes of 8.055 um with 30 bends, 270 um in the model, about 800 kohm
+* 1360 ohm/sq at typical; 31 stripes of 8.055 um with 30 bends, 270 um in the model, about 870 kohm
 xr3 vdd x vdd rhigh w=0.5u l=8.055u b=30
 
 * mirror of m6
@@ -20,7 +20,7 @@ xm7 a x boost vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * m7 off for microseconds while x rises
 xmu m7g n2 vdd vdd sg13_hv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmd1 m7g n2 md vss sg13_hv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmd2 md a vss vss sg13_hv_nmos w=0.3u l=20u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xmd2 md a vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * inverse of x, low threshold
 * xb falls as x passes the nmos threshold, before xr adds mf2
