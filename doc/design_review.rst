@@ -5,7 +5,9 @@ The architecture was reviewed by hand calculation before design work started, an
 once more after its revision. A second reading of the plan followed, whose case is
 entered as SR1, and a review of the first cut, whose cases are entered as RV1 to RV7.
 The plan for the brown-out detector was read once more in the same way, and its cases are
-entered as BR1 to BR4. Each row gives the failing case, its severity, the fix in the design and the test or run
+entered as BR1 to BR4. The brown-out circuit as built departs from that plan in its foot
+bias, assert path and boost enable, so its schematic was read once more, by hand calculation
+and by a reader that had no part in it, and its cases are entered as BC1 to BC5. Each row gives the failing case, its severity, the fix in the design and the test or run
 that covers it. Rows marked pending are not covered yet.
 
 .. list-table::
@@ -203,3 +205,36 @@ that covers it. Rows marked pending are not covered yet.
      - Moderate
      - hold_lv is read while VDD_LV is at 1.0 V or more, up to 1 us before release.
      - Pending: the low-voltage output is not built yet.
+   * - BC1
+     - The stack carries about 4 uA after release at 3.3 V, 27 C, so the standing current
+       is 7.8 uA against the plan's 5 uA, and about 12 uA at ff_hot.
+     - Minor
+     - None in the circuit: a limiter gated by VDD would act as a resistor at the
+       brown-out level, as in BR1. The specification's 20 uA holds.
+     - idle_current at tt; the datasheet gives the figure.
+   * - BC2
+     - mf1 at 0.3 um by 2 um has a threshold sigma near 9 mV, which moves the brown-out
+       level about twice over, so the hysteresis of a 3-sigma die could fall below 0.1 V.
+     - Minor
+     - mf1 is 0.6 um by 4 um, the same ratio with four times the area.
+     - The 40-sample mismatch set of brownout_slow at tt, ss_cold and ff_hot in
+       runs/mismatch.txt.
+   * - BC3
+     - The assert device (0.5 um by 20 um) and the boost-enable device (0.3 um by 20 um)
+       were longer than the 10 um up to which the kit's models are fitted.
+     - Minor
+     - The assert device is two 0.5 um by 10 um devices in series, each node clamped
+       while x is low, and the boost-enable device is 0.3 um by 10 um.
+     - bod_delay, nodes_low_1vns and nodes_high_1vns at every corner.
+   * - BC4
+     - Comments gave 0.23 pF for the slow node's load (0.5 pF once inverted), 800 kohm
+       for R3 (870 kohm) and the cut path's state the wrong way round.
+     - Minor
+     - The comments were corrected.
+     - Read in cells/.
+   * - BC5
+     - Not settled by hand: dips to 0.4 V to 0.7 V at ss_cold, where the assert switch's
+       gate at VDD is below its threshold and the assert current falls to about 1 nA.
+     - Open
+     - Measured rather than argued.
+     - runs/brownout_dip.txt, which starts at 0.5 V.
