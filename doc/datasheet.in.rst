@@ -5,14 +5,22 @@ The macro ``por`` holds its active-high output RST at the supply while VDD rises
 releases it once, at a supply level between 1.4 V and 2.7 V. It serves a 3.3 V supply of a
 power-management chip on IHP SG13G2 that settles between 3.0 V and 3.6 V, for ramps from
 1 V/ns to 0.25 V/ms and from -40 C to 125 C. It needs no capacitor, no bias and no clock,
-and it has no trim.
+and it has no trim. After the release it keeps watching the supply, and it asserts RST
+again once VDD has stayed below a lower brown-out level V_bod for the brown-out delay t_bod.
 
 A three-device stack (P1, P2 and M6) across the supply sets the trip point. M5 mirrors the
 stack current into the rhigh load R3, so that the detector node X falls once VDD exceeds
 about three device drops. A starved chain of 24 PMOS devices then charges the slow node
-before the output stage releases RST, which sets the pulse width on a fast ramp. A latch
-holds the released state through supply noise, and a supply that collapses to a few
-hundred millivolts re-arms the macro for the next power-up.
+before the output stage releases RST, which sets the pulse width on a fast ramp.
+
+Once RST is released, the stack is not cut off but stays on a small foot bias, and M5 then
+needs only a fraction of the stack current of the trip to hold X low. X therefore rises
+again only at V_bod, which the same three device drops set at a smaller current, so V_bod
+follows the release threshold V_rel over process and temperature with a hysteresis
+V_rel - V_bod. A rising X starts a slow assert path on the slow node, so RST is asserted
+only if VDD stays below V_bod for t_bod. Troughs of supply noise and short dips give no
+second pulse, and after a brown-out RST is released at V_rel on the next rise, as on
+power-up.
 
 .. image:: por_layout.png
    :width: 45%
@@ -52,8 +60,9 @@ The figures come from ngspice on the netlist extracted from the drawn layout, at
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh at its lowest sheet resistance) and
 ff_hot (3.6 V, 125 C, rhigh at its highest), without mismatch unless the row says so.
 The minimum and maximum are taken over those three corners and, for the two rows that the
-temperature sweep covers, over -40 C to 125 C at tt as well. The last column names the
-record under runs/ that holds the run.
+temperature sweep covers, over -40 C to 125 C at tt as well. The limit column gives the
+specification's limit, or the design's own target where it is marked own. The last column
+names the record under runs/ that holds the run.
 
 @characteristics@
 
@@ -94,16 +103,51 @@ Temperature
 .. image:: threshold_temp.png
    :width: 70%
 
+Brown-out detection
+-------------------
+
+After the release the detector keeps watching the supply. Once VDD has stayed below V_bod
+for t_bod, RST is asserted, and it is released again on the next rise through V_rel, as on
+power-up. A dip that returns above V_bod sooner gives no pulse.
+
+The table gives, at each corner, V_rel on a 10 V/ms ramp and V_bod on a fall at 0.25 V/ms
+to 0.9 V (bench brownout_slow), and their difference. t_bod comes from a 300 us dip to
+1.1 V with 1 V/us edges (bench brownout) and is counted from VDD falling through V_rel to
+RST rising through VDD/2. The last column gives the pulse count of that dip.
+
+@brown_out@
+
+The standing supply current after release is @standing_current@ uA at 3.3 V, 27 C and tt
+(bench idle on the extracted layout, runs/characteristics.txt). It includes the foot bias
+of the stack, which flows for as long as RST is released.
+
+Dip immunity
+~~~~~~~~~~~~
+
+A dip asserts RST only if it is both deep and long enough. Each point of the plot is the
+shortest time at that floor that gives a second reset pulse, for a dip from the settled
+supply with 1 V/us edges, and the next shorter time on the grid gives none.
+
+.. image:: brownout_dip.png
+   :width: 70%
+
+@brown_out_dips@
+
+A floor without a second pulse at the longest time lies above V_bod at that corner. A cell
+reads not run where the sweep added a floor between two others at another corner only.
+
 Supply noise, collapse and re-arm
 ---------------------------------
 
-Once released, RST stays low through supply noise as long as VDD stays above the hold
-level v_hold. A supply that stays below the re-arm level v_rearm for 100 us re-arms the
-macro, so the next power-up gives a new pulse, while a shorter dip, or one that stays
-above that level, gives none. The table gives the pulse count under the 800 mVpp, 100 kHz
+Once released, RST stays low through supply noise as long as VDD does not stay below V_bod
+for t_bod. Each trough of the 800 mVpp, 100 kHz sine stays below V_bod for less than the
+10 us period of the sine, which is shorter than t_bod, so the sine gives one pulse. A
+collapse to 0 V and a slow power cycle give a new pulse on the next power-up. A deep dip
+can give a second pulse sooner than t_bod. The real-number model describes this with two
+levels: a dip with 1 V/us edges gives a second pulse below v_hold even without time at the
+floor, and below v_rearm after 100 us there. The table gives the pulse count under the
 sine on a 10 V/ms ramp, after 50 us at 0 V, and through a slow power cycle, with both
-levels at each corner. runs/rearm_level.txt holds a finer sweep of the re-arm level for
-single dips of 100 us and 1 ms.
+levels at each corner.
 
 @supply_events@
 
@@ -124,26 +168,34 @@ Parameter     Unit    Meaning
 ============  ======  =====================================================================
 ``vth``       V       supply level at which the detector trips
 ``t_rel``     s       delay from the trip to the release
-``v_hold``    V       a released latch is lost below this supply
+``v_hold``    V       the released state is lost below this supply
 ``v_rearm``   V       a supply below this level for t_rearm re-arms the next power-up
 ``t_rearm``   s       see v_rearm
+``v_bod``     V       after the release, a supply below this level for t_bod asserts RST again
+``t_bod``     s       see v_bod
 ``v_drive``   V       below this supply the output does not drive and reads low
 ============  ======  =====================================================================
 
 The model follows these rules. RST follows VDD (reads 1) while VDD is above v_drive and
-the latch is clear. The detector trips when VDD first rises through vth, and RST is
+the macro is not released. The detector trips when VDD rises through vth, and RST is
 released t_rel later, so a slow ramp releases at vth plus the ramp rate times t_rel and a
 fast one gives a pulse of about t_rel. A fall below v_hold before the release cancels it.
-Once released, the latch holds until VDD falls below v_hold, or stays below v_rearm for
-t_rearm.
+Once released, RST stays low until VDD stays below v_bod for t_bod, falls below v_hold, or
+stays below v_rearm for t_rearm. RST then follows VDD again, and the next rise through vth
+releases it as on power-up.
 
 The bench ``model`` of signoff/por.toml takes the parameters from the extracted transistors
 at each corner. vth is the release on a 10 V/ms ramp less 10 V/ms times t_rel, and t_rel is
 the delay from VDD crossing vth to the release on a 1 V/ns ramp. v_hold and v_rearm lie
-midway between the lowest dip level that left the latch released and the highest one
-that re-armed it, in steps of 50 mV. For v_hold the supply falls and returns at 1 V/us
+midway between the lowest dip level that left RST released and the highest one that
+re-armed it, in steps of 50 mV. For v_hold the supply falls and returns at 1 V/us
 with no dwell. For v_rearm it falls at 1 V/us, stays 100 us and returns at 10 V/ms, as in
 the re-arm bench, because at ss_cold a faster return re-arms the macro from a higher dip.
+v_bod is the supply at which RST rises on a fall at 1 V/ms to 0.9 V, raised by 1 V/ms
+times t_bod, because the supply goes on falling while the delay runs. t_bod is the delay
+from VDD falling through v_bod to the rise of RST in a 300 us dip to 1.1 V with 1 V/us
+edges. v_bod therefore need not equal the V_bod of the brown-out table, which is the
+supply at which RST rises on the 0.25 V/ms fall.
 The bench then runs the model in Icarus and the transistors on the same 1 V/ms
 ramp, and compares the two releases. The specification holds that error to 0.1 V at tt.
 v_drive is not characterised, because no pulse is counted below VDD = 1.0 V.
@@ -153,7 +205,9 @@ v_drive is not characterised, because no pulse is counted below VDD = 1.0 V.
 The model does not reproduce the longer delay at 1 V/us, where the transistors release
 later than t_rel after the trip (see the pulse width table). Nor does it follow dips with
 edges faster than 1 V/us, because v_hold comes from dips with 1 V/us edges, so it gives no
-second pulse for the fast dips of the dip table. Use the transistors for those cases.
+second pulse for the fast dips of the dip table. It also asserts RST after the same t_bod
+below v_bod at any floor, while in the transistors the shortest dip that asserts RST
+depends on the floor (see the dip immunity table). Use the transistors for those cases.
 
 Using the model
 ~~~~~~~~~~~~~~~
@@ -179,11 +233,13 @@ An instance at ff_hot, for example, is
 .. code-block:: systemverilog
 
    por_model #(.vth(@ff_hot_vth@), .t_rel(@ff_hot_t_rel@), .v_hold(@ff_hot_v_hold@),
-               .v_rearm(@ff_hot_v_rearm@), .t_rearm(@ff_hot_t_rearm@)) u_por (.vdd(vdd), .rst(rst));
+               .v_rearm(@ff_hot_v_rearm@), .t_rearm(@ff_hot_t_rearm@),
+               .v_bod(@ff_hot_v_bod@), .t_bod(@ff_hot_t_bod@)) u_por (.vdd(vdd), .rst(rst));
 
 ``make model-test`` runs the model's own testbench (model/tb/) in both simulators: the four
 ramps of the specification, the supply sine, a collapse and second power-up, dips above and
-below the re-arm level, and a release worked out by hand.
+below the re-arm level, brown-outs longer and shorter than t_bod, a supply that crosses
+v_bod five times, and a release worked out by hand.
 
 Layout
 ------

@@ -6,17 +6,20 @@ import math
 import re
 import sys
 import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sweeps"))
 
+import brownout_dip  # noqa: E402
 import measure  # noqa: E402
 
 TEMPLATE = ROOT / "doc" / "datasheet.in.rst"
 OUTPUT = ROOT / "doc" / "datasheet.rst"
 RUNS = ROOT / "runs"
 LIMITS = ROOT / "signoff" / "por.limits.toml"
+CONFIG = ROOT / "signoff" / "por.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TYPICAL = "tt"
 ROOM = 27.0
@@ -42,10 +45,15 @@ MODEL_FIGURES = (
     ("v_hold", "v_hold (V)", "{:.3f}"),
     ("v_rearm", "v_rearm (V)", "{:.3f}"),
     ("t_rearm_us", "t_rearm (us)", "{:.0f}"),
+    ("v_bod", "v_bod (V)", "{:.3f}"),
+    ("t_bod_us", "t_bod (us)", "{:.1f}"),
     ("release_transistors", "Release, transistors (V)", "{:.3f}"),
     ("release_model", "Release, model (V)", "{:.3f}"),
     ("error", "Error (mV)", None),
 )
+HYSTERESIS_TOLERANCE = 2e-3
+
+Limit = namedtuple("Limit", "spec own")
 
 
 class DatasheetError(Exception):
@@ -136,8 +144,23 @@ def read_dips(path):
 
 
 def limits():
-    with open(LIMITS, "rb") as handle:
-        return {spec["name"]: spec for spec in tomllib.load(handle).get("spec", [])}
+    """Every row as {name: Limit}, the locked ones and the project's own."""
+    found = {}
+    for path, own in ((LIMITS, False), (CONFIG, True)):
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                if spec["name"] in found:
+                    raise DatasheetError(f"{path}: row {spec['name']} given twice")
+                found[spec["name"]] = Limit(spec, own)
+    return found
+
+
+def read_brown_out_dips(path):
+    """Shortest dip with a second pulse of each (corner, floor) of the brown-out dip sweep."""
+    try:
+        return brownout_dip.thresholds(brownout_dip.read_points(path))
+    except measure.SweepError as error:
+        raise DatasheetError(str(error))
 
 
 # Picking figures
@@ -215,8 +238,8 @@ def scaled(value):
     return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
-def limit_text(spec, unit):
-    low, high = spec.get("min"), spec.get("max")
+def limit_text(spec, unit, scale=1):
+    low, high = (None if spec.get(end) is None else spec[end] * scale for end in ("min", "max"))
     if low is not None and high is not None:
         return f"{low:g} to {high:g} {unit}" if low != high else f"exactly {low:g}"
     if low is not None:
@@ -224,6 +247,51 @@ def limit_text(spec, unit):
     if high is not None:
         return f"at most {high:g} {unit}".rstrip()
     return "reported"
+
+
+def limit_cell(specs, row, unit, scale=1):
+    """The limit of a row in the unit of its table, marked where it is the project's own."""
+    if row not in specs:
+        raise DatasheetError(f"{CONFIG.relative_to(ROOT)}: no row {row}, here or in {LIMITS.relative_to(ROOT)}")
+    text = limit_text(specs[row].spec, unit, scale)
+    return text + " (own)" if specs[row].own else text
+
+
+def corner_rows(values, specs, cases):
+    """Min, typical and max over the corners of characterisation figures, one row a case."""
+    rows = []
+    for name, condition, bench, what, form, unit, row in cases:
+        found = [(figure(values, bench, corner, what), corner) for corner in CORNERS]
+        (low, low_where), (high, high_where) = extremes(found)
+        typical = figure(values, bench, TYPICAL, what)
+        rows.append([name, condition, *span(low, low_where, high, high_where, form, typical), unit,
+                     limit_cell(specs, row, unit), "extracted", "runs/characteristics.txt"])
+    return rows
+
+
+def hysteresis(values, corner):
+    """V_rel less V_bod of the slow brown-out at a corner, checked against its own two levels."""
+    vrel = figure(values, "brownout_slow", corner, "vrel")
+    vbod = figure(values, "brownout_slow", corner, "vbod")
+    hyst = figure(values, "brownout_slow", corner, "hyst")
+    if abs(vrel - vbod - hyst) > HYSTERESIS_TOLERANCE:
+        raise DatasheetError(f"runs/characteristics.csv: brownout_slow at {corner}: hyst {hyst:g} V is not "
+                             f"vrel {vrel:g} V less vbod {vbod:g} V")
+    return hyst
+
+
+def brown_out_rows(values, specs):
+    # Check each corner's hysteresis
+    for corner in CORNERS:
+        hysteresis(values, corner)
+
+    return corner_rows(values, specs, (
+        ("Reset pulses", "300 us dip to 1.1 V, 1 V/us edges", "brownout", "pulses", "{:.0f}", "", "bod_function"),
+        ("Brown-out level", "falling at 0.25 V/ms", "brownout_slow", "vbod", "{:.3f}", "V", "bod_level"),
+        ("Brown-out hysteresis", "V_rel at 10 V/ms less V_bod", "brownout_slow", "hyst", "{:.3f}", "V",
+         "bod_hysteresis"),
+        ("Brown-out delay", "1 V/us dip to 1.1 V, from V_rel", "brownout", "bod_delay", "{:.1f}", "us", "bod_delay"),
+    ))
 
 
 def characteristic_rows(ramp_sweep, temp_sweep, values, specs):
@@ -234,7 +302,7 @@ def characteristic_rows(ramp_sweep, temp_sweep, values, specs):
         (low, low_where), (high, high_where) = extremes(found)
         typical = measured(ramp_sweep, ramp, TYPICAL, temp_of(ramp_sweep, ramp, TYPICAL, record), what, record) * scale
         rows.append([name, condition, *span(low, low_where, high, high_where, form, typical), unit,
-                     limit_text(specs[row], unit) if row else "", "extracted", record])
+                     limit_cell(specs, row, unit) if row else "", "extracted", record])
 
     ramps = "runs/sweep_ramp.txt"
     both = "runs/sweep_ramp.txt, runs/sweep_temp.txt"
@@ -248,22 +316,20 @@ def characteristic_rows(ramp_sweep, temp_sweep, values, specs):
 
     # Corner figures of the characterisation run
     record = "runs/characteristics.txt"
-    for name, condition, bench, what, form, unit, row in (
+    rows += corner_rows(values, specs, (
         ("Reset pulses", "800 mVpp, 100 kHz sine on 10 V/ms", "glitch", "pulses", "{:.0f}", "", "glitch_pulses"),
         ("Reset pulses", "50 us at 0 V, second power-up", "rearm", "pulses", "{:.0f}", "", "rearm"),
-        ("Reset pulses", "down and up at 0.25 V/ms, 100 us at 0 V", "power_cycle", "pulses", "{:.0f}", "", None),
-    ):
-        found = [(figure(values, bench, corner, what), corner) for corner in CORNERS]
-        (low, low_where), (high, high_where) = extremes(found)
-        rows.append([name, condition, *span(low, low_where, high, high_where, form, figure(values, bench, TYPICAL, what)),
-                     unit, limit_text(specs[row], unit) if row else "exactly 2", "extracted", record])
+        ("Reset pulses", "down and up at 0.25 V/ms, 100 us at 0 V", "power_cycle", "pulses", "{:.0f}", "",
+         "power_cycle_pulses"),
+    ))
+    rows += brown_out_rows(values, specs)
 
     sigma = figure(values, "ramp_10vms", TYPICAL, "vrel_sigma")
     rows.append(["Release threshold sigma", "10 V/ms, 40 mismatch samples", "", f"{sigma * 1e3:.1f}", "", "mV",
-                 f"at most {specs['threshold_sigma']['max'] * 1e3:g} mV", "extracted", record])
+                 limit_cell(specs, "threshold_sigma", "mV", 1e3), "extracted", record])
     current = figure(values, "idle", TYPICAL, "idd")
     rows.append(["Standing supply current", "3.3 V, 27 C, after release", "", f"{current:.2f}", "", "uA",
-                 limit_text(specs["idle_current"], "uA"), "extracted", record])
+                 limit_cell(specs, "idle_current", "uA"), "extracted", record])
     area = figure(values, "layout", "none", "area_um2")
     rows.append(["Area", "bounding box", "", f"{area:.0f}", "", "um2", "reported", "drawn layout", record])
     return rows
@@ -334,6 +400,47 @@ def dip_table(cases):
     return table(header, rows) + "\n\nSource: extracted layout, no mismatch, runs/supply_dip.txt."
 
 
+def brown_out_table(values):
+    rows = []
+    for corner in CORNERS:
+        rows.append([corner, volts(figure(values, "brownout_slow", corner, "vrel")),
+                     volts(figure(values, "brownout_slow", corner, "vbod")),
+                     f"{hysteresis(values, corner) * 1e3:.0f}",
+                     f"{figure(values, 'brownout', corner, 'bod_delay'):.1f}",
+                     f"{figure(values, 'brownout', corner, 'pulses'):.0f}"])
+    header = ["Corner", "V_rel, 10 V/ms (V)", "V_bod, 0.25 V/ms (V)", "Hysteresis (mV)", "t_bod, dip to 1.1 V (us)",
+              "Pulses, dip to 1.1 V"]
+    return table(header, rows) + "\n\nSource: extracted layout, no mismatch, runs/characteristics.txt."
+
+
+def dwell_cell(found):
+    if found.outcome == brownout_dip.FOUND:
+        return f"{found.shortest * 1e6:g}"
+    if found.outcome == brownout_dip.BELOW:
+        return f"{found.shortest * 1e6:g} or less"
+    return f"none up to {found.longest_without * 1e6:g}"
+
+
+def brown_out_dip_table(found):
+    """Shortest dip with a second pulse, floors down and corners across; every search must have finished."""
+    record = "runs/brownout_dip.csv"
+    for corner in CORNERS:
+        if not any(where == corner for where, _ in found):
+            raise DatasheetError(f"{record}: no runs at {corner}")
+    for (corner, floor), result in sorted(found.items()):
+        if result.outcome == brownout_dip.FAILED:
+            raise DatasheetError(f"{record}: {corner}, floor {floor:g} V: {result.reason}")
+    rows = []
+    for floor in sorted({floor for _, floor in found}):
+        rows.append([f"{floor:.1f}", *[dwell_cell(found[corner, floor]) if (corner, floor) in found else "not run"
+                                        for corner in CORNERS]])
+    grid = brownout_dip.DWELLS
+    text = table(["Floor (V)", *[f"{corner} (us)" for corner in CORNERS]], rows)
+    return text + (f"\n\nSource: extracted layout, no mismatch, runs/brownout_dip.txt. The dips have "
+                   f"{brownout_dip.EDGE} edges, and their times at the floor lie on the E12 series from "
+                   f"{grid[0] * 1e6:g} us to {grid[-1] * 1e6:g} us.")
+
+
 def model_table(values):
     rows = []
     for name, label, form in MODEL_FIGURES:
@@ -354,6 +461,8 @@ def model_values(values, corner):
         f"{corner}_v_hold": f"{figure(values, 'model', corner, 'v_hold'):.3f}",
         f"{corner}_v_rearm": f"{figure(values, 'model', corner, 'v_rearm'):.3f}",
         f"{corner}_t_rearm": f"{figure(values, 'model', corner, 't_rearm_us') * 1e-6:.4g}",
+        f"{corner}_v_bod": f"{figure(values, 'model', corner, 'v_bod'):.3f}",
+        f"{corner}_t_bod": f"{figure(values, 'model', corner, 't_bod_us') * 1e-6:.4g}",
     }
 
 
@@ -377,12 +486,13 @@ def render(template):
     temp_sweep = read_sweep(RUNS / "sweep_temp.csv")
     values = read_characteristics(RUNS / "characteristics.csv")
     dips = read_dips(RUNS / "supply_dip.csv")
+    brown_out_dips = read_brown_out_dips(RUNS / "brownout_dip.csv")
     specs = limits()
 
     temperature, temps = temperature_table(temp_sweep)
     filled = {
         "characteristics": table(
-            ["Parameter", "Condition", "Min", "Typ (tt)", "Max", "Unit", "Specification", "Source", "Record"],
+            ["Parameter", "Condition", "Min", "Typ (tt)", "Max", "Unit", "Limit", "Source", "Record"],
             characteristic_rows(ramp_sweep, temp_sweep, values, specs)),
         "threshold_ramp": ramp_table(ramp_sweep, "vrel", 1, "{:.3f}", "V"),
         "width_ramp": ramp_table(ramp_sweep, "width", 1e-3, scaled, "us"),
@@ -390,9 +500,13 @@ def render(template):
         "temperature_slope": temperature_slope(temp_sweep, temps),
         "supply_events": supply_table(values),
         "supply_dips": dip_table(dips),
+        "brown_out": brown_out_table(values),
+        "standing_current": f"{figure(values, 'idle', TYPICAL, 'idd'):.2f}",
+        "brown_out_dips": brown_out_dip_table(brown_out_dips),
         "model": model_table(values),
         "layout": layout_table(values),
-        "records": records_table(["sweep_ramp.txt", "sweep_temp.txt", "supply_dip.txt", "characteristics.txt"]),
+        "records": records_table(["sweep_ramp.txt", "sweep_temp.txt", "supply_dip.txt", "brownout_dip.txt",
+                                  "characteristics.txt"]),
     }
     filled.update(model_values(values, "ff_hot"))
 

@@ -6,6 +6,7 @@ import csv
 import io
 import re
 import sys
+from pathlib import Path
 
 import record
 
@@ -19,11 +20,13 @@ SIGMA_SAMPLES = 40
 
 # Bench, corners and the figures that the datasheet reads
 CASES = (
-    ("model", CORNERS, ("vth", "t_rel_ns", "v_hold", "v_rearm", "t_rearm_us", "release_transistors",
-                        "release_model", "error")),
+    ("model", CORNERS, ("vth", "t_rel_ns", "v_hold", "v_rearm", "t_rearm_us", "v_bod", "t_bod_us",
+                        "release_transistors", "release_model", "error")),
     ("glitch", CORNERS, ("pulses",)),
     ("rearm", CORNERS, ("pulses", "vrel")),
     ("power_cycle", CORNERS, ("pulses",)),
+    ("brownout", CORNERS, ("pulses", "bod_delay")),
+    ("brownout_slow", CORNERS, ("vrel", "vbod", "hyst")),
     ("idle", "tt", ("idd",)),
 )
 ROW_VALUE = re.compile(r"row (\S+), (?:met|missed)(?: on [^:]+)?: (\S+) ")
@@ -109,6 +112,8 @@ def table_text(rows):
 def main():
     parser = argparse.ArgumentParser(description="Run the datasheet's figures and record them")
     parser.add_argument("--jobs", type=int, default=3, help="simulations at a time (default 3)")
+    parser.add_argument("--output", default=str(OUTPUT), help="record file (default runs/characteristics.txt)")
+    parser.add_argument("--table", default=str(TABLE), help="figures as CSV (default runs/characteristics.csv)")
     options = parser.parse_args()
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -168,9 +173,9 @@ def main():
     lines = record.header("# Datasheet characterisation of the power-on reset", command, start, runs, notes)
     for run in runs:
         lines += record.transcript(run) + [""]
-    record.write(OUTPUT, lines)
-    TABLE.write_text(table_text(rows), encoding="utf-8")
-    record.log(PROGRAM, f"wrote {OUTPUT.relative_to(record.ROOT)} and {TABLE.relative_to(record.ROOT)}")
+    record.write(Path(options.output), lines)
+    Path(options.table).write_text(table_text(rows), encoding="utf-8")
+    record.log(PROGRAM, f"wrote {options.output} and {options.table}")
     if failures:
         record.log(PROGRAM, f"{len(failures)} failures")
         return 1

@@ -21,7 +21,8 @@ def test_committed_datasheet_matches_records():
     assert datasheet.OUTPUT.read_text(encoding="utf-8") == text
 
 
-def test_unknown_placeholder_fails():
+def test_unknown_placeholder_fails(tmp_path, monkeypatch):
+    synthetic_runs(tmp_path, monkeypatch)
     with pytest.raises(datasheet.DatasheetError, match="unknown placeholder"):
         datasheet.render("Title\n=====\n\n@no_such_table@\n")
 
@@ -133,3 +134,200 @@ def test_dips_bad_input_fails(name, message):
 def test_dip_table_not_monotonic_fails():
     with pytest.raises(datasheet.DatasheetError, match="not monotonic"):
         datasheet.dip_table(datasheet.read_dips(CASES / "datasheet_dips_not_monotonic.csv"))
+
+
+# Rows of the configuration
+def test_limits_tell_locked_rows_from_own_ones():
+    specs = datasheet.limits()
+    assert specs["bod_function"].own is False
+    assert (specs["bod_function"].spec["min"], specs["bod_function"].spec["max"]) == (2, 2)
+    assert all(specs[row].own for row in ("bod_level", "bod_hysteresis", "bod_delay", "power_cycle_pulses"))
+    assert specs["threshold_10vms"].own is False
+
+
+def test_limit_cell_marks_own_rows():
+    specs = {"locked": datasheet.Limit({"min": 2, "max": 2}, False),
+             "own": datasheet.Limit({"min": 1.25, "max": 2.5}, True),
+             "sigma": datasheet.Limit({"max": 0.060}, False)}
+    assert datasheet.limit_cell(specs, "locked", "") == "exactly 2"
+    assert datasheet.limit_cell(specs, "own", "V") == "1.25 to 2.5 V (own)"
+    assert datasheet.limit_cell(specs, "sigma", "mV", 1e3) == "at most 60 mV"
+
+
+def test_limit_cell_of_an_unknown_row_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no row bod_nothing"):
+        datasheet.limit_cell(datasheet.limits(), "bod_nothing", "V")
+
+
+# Brown-out figures
+def brown_out_values():
+    return datasheet.read_characteristics(CASES / "datasheet_characteristics.csv")
+
+
+def cells(row):
+    return row[:7]
+
+
+def test_brown_out_rows_known_answer():
+    rows = datasheet.brown_out_rows(brown_out_values(), datasheet.limits())
+    assert [cells(row) for row in rows] == [
+        ["Reset pulses", "300 us dip to 1.1 V, 1 V/us edges", "2", "2", "2", "", "exactly 2"],
+        ["Brown-out level", "falling at 0.25 V/ms", "1.422 (ff_hot)", "1.972", "2.331 (ss_cold)", "V",
+         "1.25 to 2.5 V (own)"],
+        ["Brown-out hysteresis", "V_rel at 10 V/ms less V_bod", "0.147 (ff_hot)", "0.182", "0.229 (ss_cold)", "V",
+         "0.1 to 0.3 V (own)"],
+        ["Brown-out delay", "1 V/us dip to 1.1 V, from V_rel", "31.6 (ff_hot)", "55.3", "55.3 (tt)", "us",
+         "12 to 150 us (own)"],
+    ]
+    assert all(row[7:] == ["extracted", "runs/characteristics.txt"] for row in rows)
+
+
+def test_brown_out_rows_pick_the_extremes_in_both_orders():
+    values = brown_out_values()
+    swapped = dict(values)
+    for bench, figure in (("brownout_slow", "vrel"), ("brownout_slow", "vbod"), ("brownout_slow", "hyst"),
+                          ("brownout", "bod_delay")):
+        swapped[bench, "ss_cold", figure] = values[bench, "ff_hot", figure]
+        swapped[bench, "ff_hot", figure] = values[bench, "ss_cold", figure]
+    rows = datasheet.brown_out_rows(swapped, datasheet.limits())
+    assert rows[1][2:5] == ["1.422 (ss_cold)", "1.972", "2.331 (ff_hot)"]
+    assert rows[2][2:5] == ["0.147 (ss_cold)", "0.182", "0.229 (ff_hot)"]
+    assert rows[3][2:5] == ["31.6 (ss_cold)", "55.3", "55.3 (tt)"]
+
+
+def test_brown_out_table_known_answer():
+    lines = [line.split("  ") for line in datasheet.brown_out_table(brown_out_values()).splitlines()]
+    lines = [[cell.strip() for cell in line if cell.strip()] for line in lines]
+    assert ["tt", "2.154", "1.972", "182", "55.3", "2"] in lines
+    assert ["ss_cold", "2.560", "2.331", "229", "48.9", "2"] in lines
+    assert ["ff_hot", "1.569", "1.422", "147", "31.6", "2"] in lines
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_swapped_brown_out_levels_fail(corner):
+    values = brown_out_values()
+    values["brownout_slow", corner, "vrel"], values["brownout_slow", corner, "vbod"] = (
+        values["brownout_slow", corner, "vbod"], values["brownout_slow", corner, "vrel"])
+    with pytest.raises(datasheet.DatasheetError, match=f"brownout_slow at {corner}: hyst .* is not vrel"):
+        datasheet.brown_out_table(values)
+    with pytest.raises(datasheet.DatasheetError, match="is not vrel"):
+        datasheet.brown_out_rows(values, datasheet.limits())
+
+
+def test_model_table_and_instance_carry_the_brown_out_parameters():
+    values = brown_out_values()
+    lines = [" ".join(line.split()) for line in datasheet.model_table(values).splitlines()]
+    assert "v_bod (V) 1.986 2.345 1.431" in lines
+    assert "t_bod (us) 52.4 46.1 29.8" in lines
+    filled = datasheet.model_values(values, "ff_hot")
+    assert (filled["ff_hot_v_bod"], filled["ff_hot_t_bod"]) == ("1.431", "2.983e-05")
+
+
+# Brown-out dip sweep
+def dip_rows(name):
+    text = datasheet.brown_out_dip_table(datasheet.read_brown_out_dips(CASES / name))
+    return [" ".join(line.split()) for line in text.splitlines()]
+
+
+def test_brown_out_dip_table_known_answer():
+    rows = dip_rows("datasheet_bod_dips.csv")
+    assert rows[1] == "Floor (V) tt (us) ss_cold (us) ff_hot (us)"
+    assert rows[3:9] == [
+        "0.5 1 or less 1.2 1 or less",
+        "1.0 56 82 12",
+        "1.6 150 100 none up to 390",
+        "1.7 none up to 390 not run not run",
+        "1.8 none up to 390 270 none up to 390",
+        "2.4 none up to 390 none up to 390 none up to 390",
+    ]
+    assert "on the E12 series from 1 us to 390 us." in rows[-1]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("datasheet_bod_dips_failed.csv", "ff_hot, floor 1 V: failed: ngspice: doAnalyses"),
+    ("datasheet_bod_dips_not_monotonic.csv", "tt, floor 1 V: not monotonic"),
+    ("datasheet_bod_dips_unfinished.csv", "ss_cold, floor 1.8 V: search not finished"),
+    ("datasheet_bod_dips_no_corner.csv", "no runs at ff_hot"),
+    ("datasheet_values.csv", "no column vdd"),
+    ("datasheet_missing.csv", "no such file"),
+])
+def test_brown_out_dip_table_bad_input_fails(name, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.brown_out_dip_table(datasheet.read_brown_out_dips(CASES / name))
+
+
+# Whole datasheet from synthetic records
+RECORDS = {
+    "sweep_ramp.csv": "datasheet_ramp.csv",
+    "sweep_temp.csv": "datasheet_temp.csv",
+    "supply_dip.csv": "datasheet_dips.csv",
+    "brownout_dip.csv": "datasheet_bod_dips.csv",
+    "characteristics.csv": "datasheet_characteristics.csv",
+}
+HEADERS = ("sweep_ramp.txt", "sweep_temp.txt", "supply_dip.txt", "brownout_dip.txt", "characteristics.txt")
+
+
+def synthetic_runs(folder, monkeypatch, leave_out=()):
+    for name, case in RECORDS.items():
+        (folder / name).write_text((CASES / case).read_text())
+    for name in HEADERS:
+        (folder / name).write_text(f"# Synthetic {name}\n\n| Item | Value |\n|---|---|\n| Commit | 0123abc |\n"
+                                   "| Started | 2026-12-25 12:00 UTC |\n| Command | synthetic |\n")
+    for name in leave_out:
+        (folder / name).unlink()
+    monkeypatch.setattr(datasheet, "RUNS", folder)
+
+
+def rendered(folder, monkeypatch, leave_out=()):
+    synthetic_runs(folder, monkeypatch, leave_out)
+    text = datasheet.render(datasheet.TEMPLATE.read_text(encoding="utf-8"))
+    return [" ".join(line.split()) for line in text.splitlines()], text
+
+
+def test_synthetic_datasheet_has_the_brown_out_rows(tmp_path, monkeypatch):
+    lines, text = rendered(tmp_path, monkeypatch)
+    assert not datasheet.PLACEHOLDER.search(text)
+    for line in [
+        "Reset pulses 300 us dip to 1.1 V, 1 V/us edges 2 2 2 exactly 2 extracted runs/characteristics.txt",
+        "Brown-out level falling at 0.25 V/ms 1.422 (ff_hot) 1.972 2.331 (ss_cold) V 1.25 to 2.5 V (own) extracted "
+        "runs/characteristics.txt",
+        "Brown-out delay 1 V/us dip to 1.1 V, from V_rel 31.6 (ff_hot) 55.3 55.3 (tt) us 12 to 150 us (own) extracted "
+        "runs/characteristics.txt",
+        "Reset pulses down and up at 0.25 V/ms, 100 us at 0 V 2 2 2 exactly 2 (own) extracted runs/characteristics.txt",
+        "Release threshold sigma 10 V/ms, 40 mismatch samples 13.0 mV at most 60 mV extracted runs/characteristics.txt",
+        "Standing supply current 3.3 V, 27 C, after release 7.81 uA at most 20 uA extracted runs/characteristics.txt",
+        "ff_hot 1.569 1.422 147 31.6 2",
+        "1.0 56 82 12",
+        ".v_bod(1.431), .t_bod(2.983e-05)) u_por (.vdd(vdd), .rst(rst));",
+        "runs/brownout_dip.txt 0123abc 2026-12-25 12:00 UTC synthetic",
+    ]:
+        assert line in lines, line
+    assert "The standing supply current after release is 7.81 uA at 3.3 V, 27 C and tt" in " ".join(lines)
+    sections = [lines[number - 1] for number, line in enumerate(lines) if line and set(line) == {"-"}]
+    assert sections.index("Brown-out detection") == sections.index("Electrical characteristics") + 1
+
+
+@pytest.mark.parametrize("bench, corner, name", [
+    ("brownout", "ff_hot", "bod_delay"),
+    ("brownout", "tt", "pulses"),
+    ("brownout_slow", "ss_cold", "vbod"),
+    ("brownout_slow", "tt", "hyst"),
+    ("brownout_slow", "ff_hot", "vrel"),
+    ("model", "ff_hot", "v_bod"),
+    ("model", "tt", "t_bod_us"),
+    ("idle", "tt", "idd"),
+])
+def test_synthetic_datasheet_without_a_brown_out_figure_fails(tmp_path, monkeypatch, bench, corner, name):
+    synthetic_runs(tmp_path, monkeypatch)
+    path = tmp_path / "characteristics.csv"
+    kept = [line for line in path.read_text().splitlines() if not line.startswith(f"{bench},{corner},{name},")]
+    assert len(kept) == len(path.read_text().splitlines()) - 1
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match=f"no {name} of {bench} at {corner}"):
+        datasheet.render(datasheet.TEMPLATE.read_text(encoding="utf-8"))
+
+
+@pytest.mark.parametrize("name", ["brownout_dip.csv", "brownout_dip.txt", "characteristics.csv"])
+def test_synthetic_datasheet_without_a_record_fails(tmp_path, monkeypatch, name):
+    with pytest.raises(datasheet.DatasheetError, match=f"{name}: no such file"):
+        rendered(tmp_path, monkeypatch, leave_out=[name])

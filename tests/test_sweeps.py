@@ -1085,3 +1085,188 @@ def test_brownout_plot_of_a_missing_corner_fails(tmp_path, monkeypatch):
     points = brownout_dip.read_points(CASES / "sweeps_bod_table.csv")
     with pytest.raises(plots.PlotError, match="no run at ff_hot"):
         plots.brownout(points, None, "synthetic")
+
+
+# Datasheet characterisation
+import characterise  # noqa: E402
+
+BROWN_OUT_FIGURES = {
+    "brownout": {
+        "tt": "pulses=2, vrel=2.1541, width=1.1538e+05, hold=0.99999, vbod=1.0712, hyst=1.0829, bod_delay=55.3",
+        "ss_cold": "pulses=2, vrel=2.5604, width=1.5601e+05, hold=0.99998, vbod=1.1034, hyst=1.457, bod_delay=48.9",
+        "ff_hot": "pulses=2, vrel=1.5691, width=56883, hold=0.99993, vbod=1.1187, hyst=0.4504, bod_delay=31.6",
+    },
+    "brownout_slow": {
+        "tt": "vrel=2.1541, vbod=1.9723, hyst=0.1818",
+        "ss_cold": "vrel=2.5604, vbod=2.3311, hyst=0.2293",
+        "ff_hot": "vrel=1.5691, vbod=1.4218, hyst=0.1473",
+    },
+}
+CHARACTERISATION = {
+    **BROWN_OUT_FIGURES,
+    "model": {
+        corner: f"vth={vth}, t_rel_ns=757.92, v_hold=0.175, v_rearm=0.625, t_rearm_us=100, v_bod={v_bod}, "
+                f"t_bod_us={t_bod}, release_10vms=2.1569, release_transistors=2.1415, release_model=2.15, error=0.0085"
+        for corner, vth, v_bod, t_bod in (("tt", 2.1493, 1.9861, 52.4), ("ss_cold", 2.5537, 2.3452, 46.1),
+                                          ("ff_hot", 1.5596, 1.4309, 29.8))
+    },
+    "glitch": {corner: "pulses=1, vrel=2.2236, width=1.2062e+05, hold=0.99966" for corner in CORNERS},
+    "rearm": {corner: "pulses=2, vrel=2.1541, width=1.1538e+05, hold=0.99999" for corner in CORNERS},
+    "power_cycle": {corner: "pulses=2, vrel=2.1412, width=1.1278e+05, hold=0.99999" for corner in CORNERS},
+    "idle": {"tt": "isupply=-7.8123e-06, idd=7.8123"},
+}
+SIGMA_LINE = "row threshold_sigma, met: 0.0129778 V (at most 0.06) at tt, sigma of 40 samples"
+
+
+def printed_run(bench, figures, corners=CORNERS, code=0):
+    lines = [f"{bench} {corner}: {figures[corner]}" for corner in corners if corner in figures]
+    return record.Run("signoff sim", code, [*lines, "Not a sign-off. Configured netlists; runs in x"], [], 1.0)
+
+
+def test_characterise_runs_the_brown_out_figures():
+    cases = {bench: (corners, names) for bench, corners, names in characterise.CASES}
+    assert cases["brownout"] == ("tt,ss_cold,ff_hot", ("pulses", "bod_delay"))
+    assert cases["brownout_slow"] == ("tt,ss_cold,ff_hot", ("vrel", "vbod", "hyst"))
+    assert cases["model"][0] == "tt,ss_cold,ff_hot"
+    model_figures = {"vth", "t_rel_ns", "v_hold", "v_rearm", "t_rearm_us", "v_bod", "t_bod_us", "error"}
+    assert model_figures <= set(cases["model"][1])
+    assert cases["idle"] == ("tt", ("idd",))
+
+
+def test_case_figures_known_answer():
+    run = printed_run("brownout", BROWN_OUT_FIGURES["brownout"])
+    assert characterise.case_figures(run, "brownout", "tt,ss_cold,ff_hot", ("pulses", "bod_delay")) == [
+        ("brownout", "tt", "pulses", 2.0), ("brownout", "tt", "bod_delay", 55.3),
+        ("brownout", "ss_cold", "pulses", 2.0), ("brownout", "ss_cold", "bod_delay", 48.9),
+        ("brownout", "ff_hot", "pulses", 2.0), ("brownout", "ff_hot", "bod_delay", 31.6),
+    ]
+
+
+def test_case_figures_follow_the_corners_asked_not_printed():
+    run = printed_run("brownout_slow", BROWN_OUT_FIGURES["brownout_slow"], corners=("ff_hot", "tt", "ss_cold"))
+    rows = characterise.case_figures(run, "brownout_slow", "ss_cold,ff_hot,tt", ("vbod", "hyst"))
+    assert rows == [
+        ("brownout_slow", "ss_cold", "vbod", 2.3311), ("brownout_slow", "ss_cold", "hyst", 0.2293),
+        ("brownout_slow", "ff_hot", "vbod", 1.4218), ("brownout_slow", "ff_hot", "hyst", 0.1473),
+        ("brownout_slow", "tt", "vbod", 1.9723), ("brownout_slow", "tt", "hyst", 0.1818),
+    ]
+
+
+def test_case_figures_keep_the_benches_apart():
+    both = printed_run("brownout", BROWN_OUT_FIGURES["brownout"])
+    both.stdout[:0] = printed_run("brownout_slow", BROWN_OUT_FIGURES["brownout_slow"]).stdout[:3]
+    rows = characterise.case_figures(both, "brownout", "tt", ("vbod",))
+    assert rows == [("brownout", "tt", "vbod", 1.0712)]
+
+
+@pytest.mark.parametrize(
+    "lines, reason",
+    [
+        (["brownout tt: pulses=2", "brownout ss_cold: pulses=2", "brownout ff_hot: pulses=2"],
+         "brownout at tt: no figure bod_delay"),
+        (["brownout tt: pulses=2, bod_delay=55.3", "brownout ss_cold: pulses=2, bod_delay=48.9"],
+         "brownout: no run line at ff_hot"),
+        (["brownout tt: pulses=2, bod_delay=55.3", "brownout ss_cold: pulses=2, bod_delay=48.9",
+          "brownout ff_hot: ngspice: doAnalyses: TRAN:  Timestep too small"],
+         "brownout at ff_hot: ngspice: doAnalyses"),
+        (["brownout tt: pulses=2, bod_delay=55.3", "brownout ss_cold: pulses=2, bod_delay=4.8.9",
+          "brownout ff_hot: pulses=2, bod_delay=31.6"],
+         "brownout at ss_cold: bod_delay=4.8.9 is not a number"),
+        (["brownout tt: pulses=2, bod_delay=55.3", "brownout tt: pulses=2, bod_delay=55.3"],
+         "corner tt given twice"),
+        (["brownout tt dip=1.1: pulses=2, bod_delay=55.3"], "unexpected settings"),
+        (["brownout tt: pulses=2, bod delay 55.3"], "not a figure"),
+        (["brownout tt dip: pulses=2"], "setting without a value"),
+        ([], "no run line at tt"),
+    ],
+)
+def test_case_figures_of_missing_and_garbled_lines_fail(lines, reason):
+    run = record.Run("signoff sim", 1, lines, [], 1.0)
+    with pytest.raises(characterise.CharacterisationError, match=reason):
+        characterise.case_figures(run, "brownout", "tt,ss_cold,ff_hot", ("pulses", "bod_delay"))
+
+
+def test_sigma_figure_known_answer():
+    run = record.Run("signoff sim", 0, ["ramp_10vms tt mismatch: pulses=1", SIGMA_LINE], [], 1.0)
+    assert characterise.sigma_figure(run) == pytest.approx(0.0129778)
+
+
+@pytest.mark.parametrize(
+    "lines, reason",
+    [
+        ([], "0 lines of row threshold_sigma"),
+        ([SIGMA_LINE, SIGMA_LINE], "2 lines of row threshold_sigma"),
+        (["row threshold_sigma, met: 0.01x V (at most 0.06) at tt"], "is not a number"),
+    ],
+)
+def test_bad_sigma_line_fails(lines, reason):
+    with pytest.raises(characterise.CharacterisationError, match=reason):
+        characterise.sigma_figure(record.Run("signoff sim", 0, lines, [], 1.0))
+
+
+def test_table_text_names_each_source():
+    rows = [("brownout_slow", "tt", "vbod", 1.97234567), ("layout", "none", "area_um2", 1622.03)]
+    assert characterise.table_text(rows) == (
+        "bench,corner,figure,value,source\n"
+        "brownout_slow,tt,vbod,1.972346,extracted layout\n"
+        "layout,none,area_um2,1622.03,drawn layout\n"
+    )
+
+
+def characterisation_signoff(figures):
+    """signoff sim of the characterisation benches, printing the given figures."""
+    def simulate(arguments):
+        bench = arguments[1]
+        corners = arguments[arguments.index("--corner") + 1].split(",")
+        if arguments[arguments.index("--samples") + 1] == "40":
+            return record.Run(" ".join(arguments), 0, [SIGMA_LINE], [], 0.0)
+        return printed_run(bench, figures[bench], corners)
+    return simulate
+
+
+def run_characterise(tmp_path, monkeypatch, figures):
+    calls = []
+
+    def counted(arguments):
+        calls.append(arguments)
+        return characterisation_signoff(figures)(arguments)
+
+    monkeypatch.setattr(record, "signoff_sim", counted)
+    monkeypatch.setattr(characterise, "drawn_area", lambda: (38.0, 44.5, 1691.0))
+    monkeypatch.setattr(sys, "argv", ["sweeps/characterise.py", "--jobs", "2", "--output",
+                                      str(tmp_path / "characteristics.txt"), "--table",
+                                      str(tmp_path / "characteristics.csv")])
+    code = characterise.main()
+    table = (tmp_path / "characteristics.csv").read_text().splitlines()
+    return code, calls, table, (tmp_path / "characteristics.txt").read_text()
+
+
+def test_characterise_records_the_brown_out_figures(tmp_path, monkeypatch):
+    code, calls, table, text = run_characterise(tmp_path, monkeypatch, CHARACTERISATION)
+    assert code == 0
+    assert [call[1] for call in calls] == [bench for bench, _, _ in characterise.CASES] + ["ramp_10vms"]
+    assert all(call[call.index("-j") + 1] == "2" for call in calls)
+    assert calls[[call[1] for call in calls].index("idle")][3] == "tt"
+    for line in [
+        "brownout,tt,pulses,2,extracted layout", "brownout,ss_cold,bod_delay,48.9,extracted layout",
+        "brownout,ff_hot,bod_delay,31.6,extracted layout", "brownout_slow,tt,vrel,2.1541,extracted layout",
+        "brownout_slow,ss_cold,vbod,2.3311,extracted layout", "brownout_slow,ff_hot,hyst,0.1473,extracted layout",
+        "model,tt,v_bod,1.9861,extracted layout", "model,ff_hot,t_bod_us,29.8,extracted layout",
+        "idle,tt,idd,7.8123,extracted layout", "ramp_10vms,tt,vrel_sigma,0.0129778,extracted layout",
+        "layout,none,area_um2,1691,drawn layout",
+    ]:
+        assert line in table
+    figures = sum(len(corners.split(",")) * len(names) for _, corners, names in characterise.CASES)
+    assert figures == 3 * 10 + 3 + 3 * 2 + 3 + 3 * 2 + 3 * 3 + 1
+    assert len(table) == 1 + figures + 1 + 3
+    assert "## Failures\n\nNone." in text
+
+
+def test_characterise_fails_for_a_missing_brown_out_figure(tmp_path, monkeypatch):
+    figures = {**CHARACTERISATION, "brownout_slow": dict(BROWN_OUT_FIGURES["brownout_slow"])}
+    figures["brownout_slow"]["ff_hot"] = "vrel=1.5691"
+    code, _, table, text = run_characterise(tmp_path, monkeypatch, figures)
+    assert code == 1
+    assert "- brownout_slow at ff_hot: no figure vbod" in text
+    assert not any(line.startswith("brownout_slow,") for line in table)
+    assert "brownout,ff_hot,bod_delay,31.6,extracted layout" in table
