@@ -357,3 +357,21 @@ Deck parameter named floor
 The first brown-out decks named the dip level floor. ngspice reads floor as its
 built-in function, so the expression failed to parse and no run started. The parameter
 is now dip.
+
+Layout rule failures in the brown-out redraw
+--------------------------------------------
+
+The first build of the macro with the brown-out detector drawn had three kinds of DRC
+markers, each mended in layout/por.py. The gate risers of the two foot bias devices were
+contacted on the gate bar of the pair beside the head contacts of M5, and the two rows of
+contacts merged into contact bars (CntB.a, CntB.a1, CntB.b2). The risers now run up into
+the poly heads of M5, which carry A, and have no contact of their own. A gate poly shared
+by a pMOS and the narrower nMOS under it ran past the narrower gate onto its drain
+(Gat.d), so such pairs are now placed with their gates overlapping by at least the
+0.3 um width of the poly. The pSD of the substrate ties in the vss rail came 0.28 um from
+the gate of the lower assert device, where pSD.j1 asks for 0.4 um, and the device moved
+up.
+
+LVS then found s1 shorted to vdd. The script drew the first strip of every pMOS in the
+row up to the vdd rail, but the release switch has its source, s1, on that side. Only the
+strips that carry vdd are now drawn to the rail.

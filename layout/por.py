@@ -22,23 +22,42 @@ GDS = ROOT / "build/gds/por.gds"
 
 # Devices: name, PCell, w and l in um, fingers, nets (drain gate source bulk)
 DEVICES = [
-    ("xclamp.xp1", "pmosHV", 4.0, 2.0, 1, "xclamp.n1 xclamp.n1 vdd vdd"),
-    ("xclamp.xp2", "pmosHV", 4.0, 2.0, 1, "a a xclamp.n1 xclamp.n1"),
-    ("xclamp.xm6", "nmosHV", 4.0, 2.0, 1, "a a xclamp.foot vss"),
-    ("xclamp.xmc", "nmosHV", 1.0, 0.45, 1, "xclamp.foot x vss vss"),
+    ("xclamp.xp1", "pmosHV", 4.0, 1.7, 1, "xclamp.n1 xclamp.n1 vdd vdd"),
+    ("xclamp.xp2", "pmosHV", 4.0, 1.7, 1, "a a xclamp.n1 xclamp.n1"),
+    ("xclamp.xm6", "nmosHV", 4.0, 1.7, 1, "a a xclamp.foot vss"),
+    ("xclamp.xmc", "nmosHV", 1.0, 0.45, 1, "xclamp.foot x xclamp.cut vss"),
+    ("xclamp.xmn", "nmosHV", 1.0, 0.45, 1, "xclamp.cut n2 vss vss"),
+    ("xclamp.xmf1", "nmosHV", 0.6, 4.0, 1, "xclamp.foot a xclamp.bias vss"),
+    ("xclamp.xmfs", "nmosHV", 2.0, 0.45, 1, "xclamp.bias fb vss vss"),
+    ("xclamp.xmf2", "nmosHV", 1.0, 2.0, 1, "xclamp.foot a xclamp.drop vss"),
+    ("xclamp.xmf2s", "nmosHV", 1.0, 0.45, 1, "xclamp.drop xr xclamp.bias vss"),
     ("xdetect.xr3", "rhigh", 0.5, 270.0, 1, "vdd x vdd"),
-    ("xdetect.xm5", "nmosHV", 4.0, 2.0, 1, "x a vss vss"),
-    ("xdetect.xm7", "pmosHV", 2.0, 0.5, 1, "a x vdd vdd"),
-    ("xdetect.xm8", "nmosHV", 0.3, 4.0, 1, "x fb vss vss"),
+    ("xdetect.xm5", "nmosHV", 4.0, 1.7, 1, "x a vss vss"),
+    ("xdetect.xm7s", "pmosHV", 2.0, 0.5, 1, "xdetect.boost xdetect.m7g vdd vdd"),
+    ("xdetect.xm7", "pmosHV", 1.0, 1.0, 1, "a x xdetect.boost vdd"),
+    ("xdetect.xmu", "pmosHV", 0.3, 0.5, 1, "xdetect.m7g n2 vdd vdd"),
+    ("xdetect.xmd1", "nmosHV", 0.3, 0.5, 1, "xdetect.m7g n2 xdetect.md vss"),
+    ("xdetect.xmd2", "nmosHV", 0.3, 10.0, 1, "xdetect.md a vss vss"),
+    ("xdetect.xib", "pmosHV", 0.3, 2.0, 1, "xb x vdd vdd"),
+    ("xdetect.xin", "nmosHV", 1.0, 0.5, 1, "xb x vss vss"),
+    ("xdetect.xrb", "pmosHV", 0.3, 2.0, 1, "xr xb vdd vdd"),
+    ("xdetect.xrn", "nmosHV", 1.0, 0.5, 1, "xr xb vss vss"),
+    ("xdetect.xsa", "nmosHV", 0.3, 0.5, 1, "g xb a vss"),
     ("xdetect.xmcx", "pmosHV", 8.0, 7.0, 1, "vdd x vdd vdd"),
-    ("xbuffer.xps0", "pmosHV", 0.3, 0.4, 1, "slow x xbuffer.s1 vdd"),
-    ("xbuffer.xns", "nmosHV", 0.5, 0.45, 1, "slow x vss vss"),
+    ("xbuffer.xps0", "pmosHV", 0.3, 0.4, 1, "slow xr xbuffer.s1 vdd"),
+    ("xbuffer.xkp", "pmosHV", 0.3, 4.0, 1, "xbuffer.s1 n2 vdd vdd"),
+    ("xbuffer.xnsn", "nmosHV", 0.5, 0.45, 1, "slow n2 xbuffer.nsm vss"),
+    ("xbuffer.xns", "nmosHV", 0.5, 0.45, 1, "xbuffer.nsm x vss vss"),
+    ("xbuffer.xsw", "nmosHV", 0.3, 0.45, 1, "slow xr xbuffer.am vss"),
+    ("xbuffer.xma1", "nmosHV", 0.5, 10.0, 1, "xbuffer.am g xbuffer.am1 vss"),
+    ("xbuffer.xma2", "nmosHV", 0.5, 10.0, 1, "xbuffer.am1 g vss vss"),
+    ("xbuffer.xam", "nmosHV", 0.3, 0.45, 1, "xbuffer.am xb vss vss"),
+    ("xbuffer.xam1", "nmosHV", 0.3, 0.45, 1, "xbuffer.am1 xb vss vss"),
     ("xbuffer.xmcs", "nmosHV", 12.0, 10.0, 1, "vss slow vss vss"),
-    ("xbuffer.xmk", "pmosHV", 0.3, 1.0, 1, "slow xbuffer.n2 vdd vdd"),
-    ("xbuffer.xp2", "pmosHV", 1.0, 0.4, 1, "xbuffer.n2 slow vdd vdd"),
-    ("xbuffer.xn2", "nmosHV", 0.5, 0.45, 1, "xbuffer.n2 slow vss vss"),
-    ("xbuffer.xp3", "pmosHV", 3.0, 0.4, 1, "fb xbuffer.n2 vdd vdd"),
-    ("xbuffer.xn3", "nmosHV", 1.5, 0.45, 1, "fb xbuffer.n2 vss vss"),
+    ("xbuffer.xp2", "pmosHV", 1.0, 0.4, 1, "n2 slow vdd vdd"),
+    ("xbuffer.xn2", "nmosHV", 0.5, 0.45, 1, "n2 slow vss vss"),
+    ("xbuffer.xp3", "pmosHV", 3.0, 0.4, 1, "fb n2 vdd vdd"),
+    ("xbuffer.xn3", "nmosHV", 1.5, 0.45, 1, "fb n2 vss vss"),
     ("xbuffer.xp4", "pmosHV", 16.0, 0.4, 2, "rst fb vdd vdd"),
     ("xbuffer.xn4", "nmosHV", 8.0, 0.45, 2, "rst fb vss vss"),
 ]
@@ -52,7 +71,7 @@ TABLE = {name: dict(pcell=pcell, w=w, l=l, ng=ng, nets=nets.split()) for name, p
 BLOCKS = {"xclamp": "por_clamp", "xdetect": "por_detect", "xbuffer": "por_buffer", "xbuffer.xchain": "por_chain"}
 
 # Layers
-ACTIV, POLY, CONT, M1, VIA1, M2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
+ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL, TGO, PSD, M1_TEXT, M2_TEXT = (31, 0), (44, 0), (14, 0), (8, 25), (10, 25)
 
 # Rule values in um
@@ -123,6 +142,14 @@ def via1(x, y, m2=VIA_PAD, m1=(VIA_PAD, VIA_PAD)):
     rect(M2, x - m2 / 2, y - m2 / 2, x + m2 / 2, y + m2 / 2)
 
 
+def via2(x, y, pad=0.4):
+    """A Via1 and Via2 stack from Metal1 to Metal3, with pads large enough for the minimum area of Metal2."""
+    x, y, h = snap(x), snap(y), VIA / 2
+    via1(x, y, m2=pad)
+    rect(VIA2, x - h, y - h, x + h, y + h)
+    rect(M3, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
 def contacts(x0, x1, y0):
     """A row of contacts between x0 and x1, bottom edge at y0."""
     count = max(1, int((x1 - x0 + CONT_GAP) // (CONT_SIZE + CONT_GAP)))
@@ -136,7 +163,7 @@ def contacts(x0, x1, y0):
 class Device:
     """A PCell placed with its Activ corner at (x, y), and its strips and gates in um."""
 
-    def __init__(self, name, x, y, pcell=None, **params):
+    def __init__(self, name, x, y, pcell=None, turn=0, **params):
         spec = dict(TABLE[name]) if name in TABLE else {}
         spec.update(params)
         self.name, self.nets = name, spec.get("nets")
@@ -147,13 +174,17 @@ class Device:
             values = {key: (unit(value) if isinstance(value, float) else str(value)) for key, value in spec.items()
                       if key not in ("pcell", "nets", "ng")}
         cell = layout.create_cell(pcell, "SG13_dev", values)
-        origin = (self.region(cell, ACTIV) if pcell != "rhigh" else pya.Region(cell.bbox())).bbox()
-        self.trans = pya.DCplxTrans(snap(x - origin.left * layout.dbu), snap(y - origin.bottom * layout.dbu))
+        rotation = pya.DCplxTrans(1, turn, False, 0, 0)
+        outline = self.region(cell, ACTIV) if pcell != "rhigh" else pya.Region(cell.bbox())
+        origin = rotation * outline.bbox().to_dtype(layout.dbu)
+        self.trans = pya.DCplxTrans(snap(x - origin.left), snap(y - origin.bottom)) * rotation
         top.insert(pya.DCellInstArray(cell.cell_index(), self.trans))
         self.cell = cell
         self.active = self.boxes(ACTIV)[-1] if pcell != "rhigh" else None
-        self.strips = sorted(self.boxes(M1), key=lambda box: box.left)
-        self.gates = sorted(self.boxes(POLY), key=lambda box: box.left)
+        # a device on its side has its strips below and above its gate
+        order = (lambda box: box.bottom) if turn else (lambda box: box.left)
+        self.strips = sorted(self.boxes(M1), key=order)
+        self.gates = sorted(self.boxes(POLY), key=order)
 
     @staticmethod
     def region(cell, layer):
@@ -177,6 +208,19 @@ class Device:
         left, right = contacts(x0 + POLY_ENC, x1 - POLY_ENC, low)
         return rect(M1, left - 0.05, low - 0.06, right + 0.05, low + CONT_SIZE + 0.14) if side > 0 else \
             rect(M1, left - 0.05, low - 0.14, right + 0.05, low + CONT_SIZE + 0.06)
+
+    def side_head(self, y0, y1):
+        """A contacted gate head beyond the right end of the gate of a device on its side; returns its Metal1 pad."""
+        edge = self.active.right
+        rect(POLY, edge, y0, edge + HEAD_CONT + CONT_SIZE + POLY_ENC, y1)
+        count = max(1, int((y1 - y0 - 2 * POLY_ENC + CONT_GAP) // (CONT_SIZE + CONT_GAP)))
+        start = snap((y0 + y1) / 2 - (count * CONT_SIZE + (count - 1) * CONT_GAP) / 2)
+        x = edge + HEAD_CONT
+        for index in range(count):
+            y = start + index * (CONT_SIZE + CONT_GAP)
+            rect(CONT, x, y, x + CONT_SIZE, y + CONT_SIZE)
+        end = start + count * CONT_SIZE + (count - 1) * CONT_GAP
+        return rect(M1, x - 0.06, start - 0.05, x + CONT_SIZE + 0.14, end + 0.05)
 
     def strip_via(self, strip, y=None):
         """A Via1 on a source or drain strip, at y or in the middle of the Activ; returns its centre."""
@@ -297,72 +341,103 @@ def row(names, x, gap=0.45):
 def main():
     check_table()
 
-    # floor plan: rows from the bottom, the chain to the right
-    rail_low = 13.25                       # substrate tie rail, Metal1
+    # floor plan, from the bottom: load of slow under the delay device and the output stage, vss rail,
+    # foot bias under the pair and the assert devices beside it, nMOS row, channel, pMOS row, vdd rail,
+    # coupling device and detector load; the chain to the right
+    xmcs = Device("xbuffer.xmcs", 0.6, 0.55, turn=90)
+    delay_low = xmcs.active.top + 0.62
+    # the output pMOS stands on the vdd bar, with the output nMOS beside it up to the rail
+    xp4_low = 0.96
+    xn4_low = xp4_low + size("xbuffer.xp4")[1] + 0.74
+    rail_low = xn4_low + size("xbuffer.xn4")[1] + 0.55
     rail_high = rail_low + 0.8
-    array_low = rail_high + 1.35           # under the pair: gate bar, then foot bar
+    rail_y = (rail_low + rail_high) / 2
+    foot_top = rail_high + 0.2 + 0.55 + TABLE["xclamp.xmfs"]["w"]
+    foot_y = foot_top + 0.25 + TRACK / 2
+    array_low = foot_y + TRACK / 2 + 0.25 + 0.55
     row_c = array_low + TABLE["xdetect.xm5"]["w"] / 2
-    tracks = [row_c + 0.8 + index * (TRACK + TRACK_GAP) + TRACK / 2 for index in range(4)]
-    x_track, slow_track, n2_track, fb_track = tracks
-    row_b = tracks[-1] + TRACK / 2 + 0.25 + 0.55
-    tall = max(size(name)[1] for name in ("xdetect.xmcx", "xbuffer.xp4"))
-    supply_low = row_b + tall + 0.43
+    # x keeps a wider gap to the track above it, whose coupling adds to its load
+    order = ["x", "n2", "xr", "xb", "slow", "fb", "m7g"]
+    tracks = {net: row_c + 0.8 + TRACK / 2 + index * (TRACK + TRACK_GAP) + (0.25 if index else 0)
+              for index, net in enumerate(order)}
+    row_b = tracks[order[-1]] + TRACK / 2 + 0.8
+    supply_low = row_b + size("xbuffer.xp3")[1] + 0.43
+    band_low = supply_low + 0.78 + 0.6
 
     # row C, nMOS under the channel, tops aligned
     # the pair in three islands: dummy and half of M5, M6 in two fingers, half of M5 and dummy
-    pair_w = cell_size("nmosHV", w=unit(TABLE["xdetect.xm5"]["w"]), l=unit(TABLE["xdetect.xm5"]["l"]), ng="2")[0]
-    m6_w = cell_size("nmosHV", w=unit(TABLE["xclamp.xm6"]["w"]), l=unit(TABLE["xclamp.xm6"]["l"]), ng="2")[0]
-    xmc_x = 0.3
-    pair_x = xmc_x + size("xclamp.xmc")[0] + 0.3
-    m6_x = pair_x + pair_w + 0.21
-    right_x = m6_x + m6_w + 0.21
-    edges, end_c = row(["xbuffer.xns", "xbuffer.xn2", "xbuffer.xn3"], right_x + pair_w + 0.3, gap=0.3)
     def bottom_of(name):
         return row_c - size(name)[1]
 
-    xmc = Device("xclamp.xmc", xmc_x, bottom_of("xclamp.xmc"))
-    half = TABLE["xdetect.xm5"]["w"] / 2
-    left = Device("xdetect.xm5", pair_x, array_low, w=2 * half, ng=2)
-    m6 = Device("xclamp.xm6", m6_x, array_low, ng=2)
-    right = Device("xdetect.xm5", right_x, array_low, w=2 * half, ng=2)
-    xns, xn2, xn3 = (Device(name, edges[name], bottom_of(name)) for name in ("xbuffer.xns", "xbuffer.xn2", "xbuffer.xn3"))
+    xmn = Device("xclamp.xmn", 0.3, bottom_of("xclamp.xmn"))
+    xmc = Device("xclamp.xmc", xmn.active.right + 0.3, bottom_of("xclamp.xmc"))
+    left = Device("xdetect.xm5", xmc.active.right + 0.3, array_low, ng=2)
+    m6 = Device("xclamp.xm6", left.active.right + 0.21, array_low, ng=2)
+    right = Device("xdetect.xm5", m6.active.right + 0.21, array_low, ng=2)
+    names_c = ["xdetect.xin", "xbuffer.xns", "xbuffer.xnsn", "xbuffer.xsw", "xbuffer.xam", "xdetect.xmd1",
+               "xbuffer.xn2", "xbuffer.xn3", "xdetect.xrn"]
+    edges, _ = row(names_c, right.active.right + 0.3, gap=0.3)
+    xin, xns, xnsn, xsw, xam, xmd1, xn2, xn3, xrn = (Device(name, edges[name], bottom_of(name)) for name in names_c)
 
-    # row B, pMOS over the channel, bottoms aligned; the inverters stand over their nMOS
-    edges, _ = row(["xdetect.xmcx", "xdetect.xm7", "xclamp.xp1", "xbuffer.xmk", "xbuffer.xp4"], WELL_ENC, gap=0.3)
-    for name, under in (("xbuffer.xps0", xns), ("xbuffer.xp2", xn2), ("xbuffer.xp3", xn3)):
-        edges[name] = under.active.left
-    pmos = {name: Device(name, x, row_b) for name, x in edges.items()}
-    xmcx, m7, p1, xmk, xp4 = (pmos[name] for name in ("xdetect.xmcx", "xdetect.xm7", "xclamp.xp1", "xbuffer.xmk", "xbuffer.xp4"))
-    xps0, xp2, xp3 = (pmos[name] for name in ("xbuffer.xps0", "xbuffer.xp2", "xbuffer.xp3"))
-    width = max(end_c, xp3.active.right + WELL_ENC)
-    rect(PSD, xmcx.active.left - 0.18, row_b - 0.4, xp3.active.right + 0.18, row_b + tall + 0.4)
+    # foot bias on a stand under the pair, tops aligned: its two devices under the halves of M5, either side of M6,
+    # and their switches under the gates that their lanes cross; the sample switch at the end of the gate bar
+    fb_lane = left.gates[0].center().x
+    xmfs = Device("xclamp.xmfs", fb_lane - size("xclamp.xmfs")[0] / 2, foot_top - 2.0)
+    xmf1 = Device("xclamp.xmf1", xmfs.active.right + 0.3, foot_top - size("xclamp.xmf1")[1])
+    xmf2s = Device("xclamp.xmf2s", xmf1.active.right + 0.3, foot_top - 1.0)
+    xr_lane = xmf2s.gates[0].center().x
+    xmf2 = Device("xclamp.xmf2", xmf2s.active.right + 0.3, foot_top - size("xclamp.xmf2")[1])
+    xsa = Device("xdetect.xsa", xmf2.active.right + 0.45, foot_top - 0.3)
 
-    # row D, under the tie rail: load of slow, P2 in its own well, and a yard for M8 and the output nMOS
-    xmcs = Device("xbuffer.xmcs", 0.3, rail_low - 0.85 - size("xbuffer.xmcs")[1])
-    p2_h = size("xclamp.xp2")[1]
-    p2 = Device("xclamp.xp2", xmcs.active.right + 2 * WELL_ENC, rail_low - 1.25 - p2_h)
+    # assert devices beside the pair, one over the other with their heads facing, and the clamp of their
+    # middle node under the second inverter's nMOS, whose gate it shares
+    assert_x = xsa.active.right + 0.45
+    # the ties of the rail keep pSD.j1 from the gate of the lower one
+    xma2 = Device("xbuffer.xma2", assert_x, rail_high + 0.5)
+    xma1 = Device("xbuffer.xma1", assert_x, xma2.active.top + 0.74)
+    xam1 = Device("xbuffer.xam1", xrn.gates[0].left - 0.34, xma2.active.bottom)
+
+    # row B, pMOS over the channel, bottoms aligned; inverters stand over their nMOS where they fit,
+    # the release switch shares its gate with the assert switch, and the keeper stands beside it on s1
+    xrb = Device("xdetect.xrb", xr_lane - size("xdetect.xrb")[0] + 0.15, row_b)
+    xib = Device("xdetect.xib", xrb.active.left - 0.3 - size("xdetect.xib")[0], row_b)
+    m7 = Device("xdetect.xm7", m6.gates[1].right - 0.5, row_b)
+    m7s = Device("xdetect.xm7s", m7.active.right + 0.3, row_b)
+    xps0 = Device("xbuffer.xps0", xsw.gates[0].right - 0.74, row_b)
+    xkp = Device("xbuffer.xkp", xps0.active.left - 0.3 - size("xbuffer.xkp")[0], row_b)
+    xmu = Device("xdetect.xmu", xmd1.active.left, row_b)
+    xp2 = Device("xbuffer.xp2", xn2.active.right - size("xbuffer.xp2")[0], row_b)
+    xp3 = Device("xbuffer.xp3", xn3.active.right - size("xbuffer.xp3")[0], row_b)
+    rect(PSD, xib.active.left - 0.18, row_b - 0.4, xp3.active.right + 0.18, row_b + size("xbuffer.xp3")[1] + 0.4)
+
+    # coupling device and detector load over the vdd well; the x end of the load meets the head of the coupling device
+    xmcx = Device("xdetect.xmcx", WELL_ENC, band_low + 0.55)
+    spec = TABLE["xdetect.xr3"]
+    bends, spacing = 30, 0.18
+    # l of each stripe keeps the model's length of the straight resistor in the schematic
+    stripe = snap((spec["l"] - bent_length(spec["w"], 0, bends, spacing)) / (bends + 1))
+    r3 = Device("xdetect.xr3", xmcx.active.right + WELL_ENC + 0.3, band_low, w=spec["w"], l=stripe, b=bends, ps=spacing)
+    print(f"por: xdetect.xr3 drawn as rhigh w={spec['w']:g}u l={stripe:g}u b={bends}", file=sys.stderr)
+    x_end, vdd_end = r3.strips[0], r3.strips[1]
+    width = r3.cell.dbbox().transformed(r3.trans).right + 0.3
+
+    # region under the vss rail: P2 in its own well on n1, then P1 and the output stage in a well on vdd,
+    # and the delay device over them, its drain under the enable pull-down and its gate under the lane of a
+    p2_top = delay_low - 2 * WELL_ENC
+    p2 = Device("xclamp.xp2", xmcs.active.right + 2 * WELL_ENC + 0.11, p2_top - size("xclamp.xp2")[1])
     tie_y = p2.active.bottom - 0.43 - 0.78
     p2_tie = Device("tie", p2.active.left, tie_y, pcell="ntap1", w=unit(1.0), l=unit(0.78))
     rect(NWELL, p2.active.left - WELL_ENC, tie_y - WELL_ENC, p2.active.right + WELL_ENC, p2.active.top + WELL_ENC)
-    yard = p2.active.right + 2 * WELL_ENC + 0.2
-    xn4 = Device("xbuffer.xn4", yard, rail_low - 0.5 - size("xbuffer.xn4")[1])
-    m8 = Device("xdetect.xm8", yard, xn4.active.bottom - 1.0 - size("xdetect.xm8")[1])
-
-    # detector load, folded over the vdd well
-    spec = TABLE["xdetect.xr3"]
-    spare = width - 0.6
-    bends = int((spare + 0.18) // (spec["w"] + 0.18)) - 1
-    bends -= bends % 2                     # odd stripes put the two ends at opposite corners
-    spacing = 0.18
-    # l of each stripe keeps the model's length of the straight resistor in the schematic
-    stripe = snap((spec["l"] - bent_length(spec["w"], 0, bends, spacing)) / (bends + 1))
-    r3_low = supply_low + 0.78 + 0.6
-    r3 = Device("xdetect.xr3", 0.3, r3_low, w=spec["w"], l=stripe, b=bends, ps=spacing)
-    print(f"por: xdetect.xr3 drawn as rhigh w={spec['w']:g}u l={stripe:g}u b={bends}", file=sys.stderr)
-    x_end, vdd_end = r3.strips[0], r3.strips[1]
+    well_left = p2.active.right + WELL_ENC + WELL_GAP
+    p1 = Device("xclamp.xp1", well_left + WELL_ENC, p2.active.bottom)
+    # the heads of the output pMOS and nMOS face each other at one height, joined on Metal1
+    xp4 = Device("xbuffer.xp4", p1.active.right + 0.3, xp4_low)
+    xn4 = Device("xbuffer.xn4", xp4.active.right + 2 * WELL_ENC, xn4_low)
+    vdd_tie = Device("tie", p1.active.left + 0.2, p1.active.bottom - 0.43 - 0.78, pcell="ntap1", w=unit(1.0), l=unit(0.78))
+    rect(NWELL, well_left, xp4.active.bottom - WELL_ENC, xp4.active.right + WELL_ENC, p1.active.top + WELL_ENC)
+    xmd2 = Device("xdetect.xmd2", xmd1.strips[0].center().x - size("xdetect.xmd2")[0] + 0.15, delay_low)
 
     # chain, to the right of the vdd well
-    rail_y = (rail_low + rail_high) / 2
     devices, frame = chain(width + WELL_GAP + 0.05, 0.5, rail_y)
 
     # wells and thick oxide
@@ -370,6 +445,7 @@ def main():
     rect(NWELL, 0, row_b - WELL_ENC, width, top_y)
     rect(TGO, frame.left - 0.3, frame.bottom - 0.3, frame.right + 0.3, frame.top + 0.3)
     rect(TGO, 0, 0, frame.left, supply_low + 1.08)
+    rect(TGO, 0, supply_low, xmcx.active.right + WELL_ENC, xmcx.active.top + WELL_ENC)
 
     # rails and their ties
     vss_rail = rect(M1, 0.2, rail_low, width - 0.1, rail_high)
@@ -382,18 +458,29 @@ def main():
     via1(width + 0.5, rail_y)
     rect(M2, width + 0.35, rail_y - 0.15, frame.left, rail_y + 0.15)
 
+    # vss under the right part of row C, a line to the rail at the right edge
+    line_y = row_c - size("xbuffer.xn3")[1] - 0.45
+    hline(M1, line_y, right.strips[2].left, width - 0.3, width=0.3)
+    rect(M1, width - 0.6, rail_high - 0.1, width - 0.3, line_y)
+
     # sources to the rails
-    for device, strips in ((xmcx, (0, 1)), (m7, (0,)), (p1, (0,)), (xmk, (0,)), (xp4, (0, 2)), (xp2, (0,)), (xp3, (0,))):
-        for strip in strips:
-            device.extend(strip, supply_low + 0.1)
-    for device, strips in ((xmc, (0,)), (xns, (0,)), (xn2, (0,)), (xn3, (0,))):
-        for strip in strips:
-            device.extend(strip, rail_high - 0.1)
-    for device, strips in ((xmcs, (0, 1)), (xn4, (0, 2))):
-        for strip in strips:
-            device.extend(strip, rail_low + 0.1)
-    m8_source = m8.strips[1]
-    rect(M1, m8_source.left, m8_source.bottom, m8_source.right, rail_low + 0.1)
+    for device in (xib, xrb, xkp, xmu, xp2, xp3):
+        device.extend(0, supply_low + 0.1)
+    m7s.extend(1, supply_low + 0.1)
+    for device in (xmn, xmfs, xma2):
+        device.extend(0, rail_high - 0.1)
+    xam1.extend(1, rail_high - 0.1)
+    for device in (xin, xns, xn2, xn3, xrn):
+        device.extend(0, line_y)
+    xam.extend(1, line_y)
+    for strip in (0, 2):
+        xn4.extend(strip, rail_low + 0.1)
+    xmd2.extend(0, rail_low + 0.1)
+
+    # load of slow to vss by the left edge
+    column = rect(M1, 0.15, xmcs.strips[0].bottom, 0.45, rail_low + 0.1)
+    for strip in xmcs.strips:
+        rect(M1, column.left, strip.bottom, strip.left + 0.3, strip.top)
 
     # vdd from the top of the detector load to the first chain device and the rail
     rect(M1, vdd_end.left, vdd_end.bottom, width - 0.2, vdd_end.top)
@@ -402,123 +489,211 @@ def main():
     rect(M1, width - 0.5, first.bottom, first.right, first.top)
     rect(M1, width - 0.5, vdd_end.bottom, width - 0.2, first.top)
 
+    # coupling device to vdd, one strip down to the rail and the other over its top
+    xmcx.extend(0, supply_low + 0.1)
+    over = xmcx.active.top + 0.3
+    xmcx.extend(0, over + 0.3)
+    xmcx.extend(1, over + 0.3)
+    rect(M1, xmcx.strips[0].left, over, xmcx.strips[1].right, over + 0.3)
+
+    # vdd under the region: a bar under P1 and the output pMOS, fed from the rail on Metal3
+    vdd_bar_y = xp4.active.bottom - 0.4
+    for device, strips in ((p1, (0,)), (xp4, (0, 2))):
+        for strip in strips:
+            device.extend(strip, vdd_bar_y - 0.15)
+    rect(M1, p1.strips[0].left, vdd_bar_y - 0.15, xp4.strips[2].right, vdd_bar_y + 0.15)
+    rect(M1, p1.strips[0].left, vdd_tie.strips[0].bottom, vdd_tie.strips[0].right, vdd_tie.strips[0].top)
+    strap_x = p1.active.left + 0.6
+    via2(strap_x, vdd_bar_y)
+    via2(strap_x, supply_low + 0.39)
+    rect(M3, strap_x - 0.3, vdd_bar_y, strap_x + 0.3, supply_low + 0.39)
+
     # matched pair: gate bar below, dummies tied to vss above
     pads = [left.head(1, -1), m6.head(0, -1), m6.head(1, -1), right.head(0, -1)]
-    a_bar = rect(M1, pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
+    a_bar = rect(M1, pads[0].left, pads[0].bottom, xsa.strips[0].right + 0.05, pads[0].top)
     m6.extend(1, a_bar.top - 0.1)
-    for device, gate, strip in ((left, 0, 0), (right, 1, 2)):
+    for device, gate, strips in ((left, 0, (0, 1)), (right, 1, (1, 2))):
         pad = device.head(gate, +1)
-        device.extend(strip, pad.top)
-        rect(M1, min(pad.left, device.strips[strip].left), pad.bottom, max(pad.right, device.strips[strip].right), pad.top)
-    foot_y = a_bar.bottom - 0.25 - TRACK / 2
+        for strip in strips:
+            device.extend(strip, pad.top)
+        rect(M1, device.strips[strips[0]].left, pad.bottom, device.strips[strips[1]].right, pad.top)
     low_via = array_low + 0.25
-    for device, strip in ((left, 0), (left, 1), (right, 1), (right, 2)):
-        point = device.strip_via(strip, low_via)
-        via1(point.x, rail_y)
-        vline(point.x, point.y, rail_y)
-    xmc.extend(1, foot_y - TRACK / 2)
-    hline(M1, foot_y, xmc.strips[1].left, m6.strips[2].right)
+    point = left.strip_via(0, low_via)
+    via1(point.x, rail_y)
+    vline(point.x, point.y, rail_y)
     for strip in (0, 2):
         point = m6.strip_via(strip, low_via)
         via1(point.x, foot_y)
         vline(point.x, point.y, foot_y)
 
-    # x: detector load, coupling device, pair drains, M7, cut device, release switch and pull-down, M8
+    # foot: M6 sources, cut device and the foot bias devices
+    hline(M1, foot_y, xmc.strips[1].left, xmf2.strips[1].right)
+    xmc.extend(1, foot_y - TRACK / 2)
+    xmf1.extend(0, foot_y + TRACK / 2)
+    xmf2.extend(1, foot_y + TRACK / 2)
+    # their gates reach up into the heads of M5, which carry a; no contact of their own
+    for device, half in ((xmf1, left.gates[1]), (xmf2, right.gates[0])):
+        middle = (max(device.gates[0].left, half.left) + min(device.gates[0].right, half.right)) / 2
+        rect(POLY, middle - 0.15, device.active.top, middle + 0.15, a_bar.center().y)
+
+    # cut, bias and drop between the foot devices
+    rect(M1, xmn.strips[1].left, row_c - 0.6, xmc.strips[0].right, row_c - 0.3)
+    bias_y = xmf1.active.bottom - 0.4
+    xmfs.extend(1, bias_y - TRACK / 2)
+    xmf1.extend(1, bias_y - TRACK / 2)
+    hline(M1, bias_y, xmfs.strips[1].left, xmf1.strips[1].right)
+    rect(M1, xmf1.strips[1].left, foot_top - 0.45, xmf2s.strips[0].right, foot_top - 0.15)
+    rect(M1, xmf2s.strips[1].left, foot_top - 0.8, xmf2.strips[0].right, foot_top - 0.5)
+
+    # x: detector load, coupling device, pair drains, M7, cut device, first inverter, pull-down
     drop = x_end.left + VIA_PAD / 2
-    hline(M1, x_track, drop - VIA_PAD / 2, xns.gates[0].center().x + 0.2)
+    x_track = tracks["x"]
+    hline(M1, x_track, xmc.gates[0].center().x - 0.2, xns.gates[0].center().x + 0.2)
     via1(drop, x_end.center().y)
     via1(drop, x_track)
     vline(drop, x_end.center().y, x_track)
-    xmcx.stub(0, x_track)
-    m7.stub(0, x_track)
-    xmc.stub(0, x_track)
+    cap_pad = xmcx.head(0, -1, span=(xmcx.gates[0].right - 1.5, xmcx.gates[0].right))
+    cap_via = drop - 0.7
+    rect(M1, cap_pad.left, cap_pad.bottom, cap_via + VIA_PAD / 2, cap_pad.top)
+    via1(cap_via, cap_pad.center().y)
+    hline(M2, cap_pad.center().y, cap_via, drop, width=VIA_PAD)
     for device, strip in ((left, 2), (right, 0)):
         device.extend(strip, x_track)
-    jumper_x = max(xps0.gates[0].left, xns.gates[0].left) + CONT_SIZE / 2 + POLY_ENC
-    xps0.stub(0, x_track, x=jumper_x, to=xns)
-    lane_x = xp4.strips[1].center().x - 0.65     # beside the rst lane, over the dummy gate
-    via1(lane_x, x_track)
-    m8_drain = m8.strip_via(0)
-    vline(lane_x, x_track, m8_drain.y)
-    hline(M2, m8_drain.y, lane_x - VIA_PAD / 2, m8_drain.x, width=VIA_PAD)
+    for device in (m7, xmc, xib, xin, xns):
+        device.stub(0, x_track)
 
-    # slow: release switch and pull-down drains, keeper, second stage gates, its load
-    hline(M1, slow_track, right.gates[0].left - 2.2, xn2.gates[0].center().x + 0.3)
-    top_via, bottom_via = xps0.strip_via(1), xns.strip_via(1)
-    vline(xns.strips[1].center().x, top_via.y, bottom_via.y)
-    via1(xns.strips[1].center().x, slow_track)
-    point = xmk.strip_via(1)
-    via1(point.x, slow_track)
-    vline(point.x, point.y, slow_track)
-    xp2.stub(0, slow_track, to=xn2)
-    slow_lane = m6.gates[1].center().x + 0.6
+    # n2: second stage drains, cut path, keeper, pull-down of slow, boost enable, third stage
+    n2_track = tracks["n2"]
+    hline(M1, n2_track, xmn.gates[0].center().x - 0.2, xn3.gates[0].center().x + 0.2)
+    xmn.stub(0, n2_track)
+    for upper, lower in ((xkp, xnsn), (xmu, xmd1), (xp3, xn3)):
+        jumper(upper, lower, n2_track)
+    through(xp2, xn2, 1, n2_track)
+
+    # slow: release switch, pull-downs, second stage gates, its load
+    slow_track = tracks["slow"]
+    slow_lane = xmcs.active.right + 0.33
+    hline(M1, slow_track, slow_lane - VIA_PAD / 2, xn2.gates[0].center().x + 0.2)
+    rect(M1, xnsn.strips[1].left, row_c - 0.4, xsw.strips[0].right, row_c - 0.1)
+    lane(xsw, 0, slow_track)
+    lane(xps0, 1, slow_track)
+    jumper(xp2, xn2, slow_track)
+    load_pad = xmcs.side_head(xmcs.gates[0].top - 1.4, xmcs.gates[0].top - 0.2)
+    via1(slow_lane, load_pad.top - VIA_PAD / 2 - 0.05)
     via1(slow_lane, slow_track)
-    # the head stops a micron short of each end, clear of the source and drain strips
-    load_gate = xmcs.gates[0]
-    load_pad = xmcs.head(0, +1, span=(load_gate.left + 1.0, load_gate.right - 1.0))
-    load_via = pya.DPoint(load_pad.right - 0.3, load_pad.center().y)
-    via1(load_via.x, load_via.y)
-    vline(slow_lane, slow_track, load_via.y)
-    hline(M2, load_via.y, load_via.x, slow_lane, width=VIA_PAD)
+    vline(slow_lane, load_pad.top - VIA_PAD / 2 - 0.05, slow_track)
 
-    # n2: second stage drains, keeper gate, third stage gates
-    hline(M1, n2_track, xmk.gates[0].center().x - 0.2, xn3.gates[0].center().x + 0.2)
-    top_via, bottom_via = xp2.strip_via(1), xn2.strip_via(1)
-    vline(xn2.strips[1].center().x, top_via.y, bottom_via.y)
-    via1(xn2.strips[1].center().x, n2_track)
-    xmk.stub(0, n2_track)
-    xp3.stub(0, n2_track, to=xn3)
+    # xr: second inverter drains, release switch, switch of the assert path, second foot switch
+    xr_track = tracks["xr"]
+    hline(M1, xr_track, xr_lane - VIA_PAD / 2, xrn.strips[1].right)
+    lane(xrn, 1, xr_track)
+    jumper(xps0, xsw, xr_track)
+    pad = xmf2s.head(0, -1)
+    point = xrb.strip_via(1)
+    via1(xr_lane, pad.center().y)
+    via1(xr_lane, xr_track)
+    vline(xr_lane, pad.center().y, point.y)
 
-    # fb: third stage drains, output gates, M8 and the output nMOS in the yard
-    fb_x = xn3.strips[1].center().x
-    hline(M1, fb_track, xp4.gates[0].center().x - 0.2, fb_x + 0.2)
+    # xb: first inverter drains, second inverter gates, clamps of the assert path, sample switch
+    xb_track = tracks["xb"]
+    sample_lane = xsa.gates[0].center().x
+    hline(M1, xb_track, xib.strips[1].center().x - VIA_PAD / 2, xrn.gates[0].center().x + 0.2)
+    lane(xib, 1, xb_track)
+    lane(xin, 1, xb_track)
+    for device in (xam, xrn):
+        device.stub(0, xb_track)
+    xrb.stub(0, xb_track, x=xrb.gates[0].left + 0.3)
+    jumper(xrn, xam1, None)
+    pad = xsa.head(0, +1)
+    via1(sample_lane, pad.center().y)
+    via1(sample_lane, xb_track)
+    vline(sample_lane, pad.center().y, xb_track)
+
+    # fb: third stage drains, foot switch, output stage
+    fb_track = tracks["fb"]
+    hline(M1, fb_track, fb_lane - VIA_PAD / 2, xp3.strips[1].right)
     top_via = xp3.strip_via(1)
-    via1(fb_x, fb_track)
     xn3.strip_via(1)
-    for gate in (0, 1):
-        xp4.stub(gate, fb_track)
-    # the head of M8 meets the heads of the output nMOS in one poly plate, and stops short of its source strip
-    fb_pads = [xn4.head(0, -1), xn4.head(1, -1), m8.head(0, +1, span=(m8.gates[0].left, m8.gates[0].right - 0.6))]
-    rect(POLY, xn4.gates[0].left, m8.active.top + 0.2, xn4.gates[1].right, xn4.active.bottom - 0.2)
-    fb_plate = rect(M1, fb_pads[0].left, fb_pads[2].bottom, fb_pads[2].right, fb_pads[0].top)
-    fb_via = pya.DPoint(fb_plate.right - 0.3, fb_pads[2].center().y)
-    via1(fb_via.x, fb_via.y)
-    vline(fb_x, top_via.y, fb_via.y)
-    hline(M2, fb_via.y, fb_via.x, fb_x, width=VIA_PAD)
+    via1(top_via.x, fb_track)
+    pad = xmfs.head(0, -1)
+    via1(fb_lane, pad.center().y)
+    via1(fb_lane, fb_track)
+    vline(fb_lane, pad.center().y, fb_track)
+    upper_pad, lower_pad = xp4.head(0, +1), xn4.head(0, -1)
+    xp4.head(1, +1)
+    fb_bar = rect(M1, upper_pad.left, upper_pad.bottom, top_via.x + VIA_PAD / 2, upper_pad.top)
+    xn4.head(1, -1)
+    rect(M1, lower_pad.left, lower_pad.bottom, xn4.gates[1].right - 0.02, lower_pad.top)
+    via1(top_via.x, fb_bar.center().y)
+    vline(top_via.x, top_via.y, fb_bar.center().y)
 
-    # rst: output drains
-    top_via = xp4.strip_via(1)
-    bottom_via = xn4.strip_via(1)
-    rst_lane = vline(top_via.x, top_via.y, bottom_via.y)
-    hline(M2, bottom_via.y, top_via.x, bottom_via.x, width=VIA_PAD)
+    # m7g: boost enable drains, boost switch gate
+    m7g_track = tracks["m7g"]
+    hline(M1, m7g_track, m7s.gates[0].center().x - 0.2, xmu.strips[1].right)
+    m7s.stub(0, m7g_track)
+    through(xmu, xmd1, 1, m7g_track)
 
-    # a: clamp stack, pair gates, M7 drain
-    top_via = m7.strip_via(1)
-    point = m6.strip_via(1, row_c - 0.3)
-    vline(point.x, top_via.y, point.y)
-    hline(M2, top_via.y, top_via.x, point.x, width=VIA_PAD)
+    # boost between M7 and its switch; nsm between the two pull-downs of slow; s1 between the keeper and the switch
+    rect(M1, m7.strips[1].left, row_b + 0.35, m7s.strips[0].right, row_b + 0.65)
+    rect(M1, xnsn.strips[0].left, row_c - 0.4, xns.strips[1].right, row_c - 0.1)
+    rect(M1, xkp.strips[1].left, row_b + 0.05, xps0.strips[0].right, row_b + 0.25)
+
+    # a: M7 drain, pair gates, sample switch, then down from the bar to the delay device and P2
+    point = m7.strip_via(0)
+    via1(point.x, a_bar.center().y)
+    vline(point.x, point.y, a_bar.center().y)
+    xsa.extend(0, a_bar.top - 0.1)
     p2_pad = p2.head(0, +1)
     p2.extend(1, p2_pad.top)
     rect(M1, p2_pad.left, p2_pad.bottom, p2.strips[1].right, p2_pad.top)
-    a_x = p2_pad.center().x
-    via1(a_x, p2_pad.center().y)
-    via1(a_x, a_bar.center().y)
+    a_x = xsa.strips[0].right - 0.15
+    delay_pad = xmd2.head(0, +1, span=(a_x - 0.25, a_x + 0.45))
+    for y in (p2_pad.center().y, delay_pad.center().y, a_bar.center().y):
+        via1(a_x, y)
     vline(a_x, p2_pad.center().y, a_bar.center().y)
 
+    # g: sample switch to the gates of the assert devices, on Metal1 beside the pair and clear of the switching lanes
+    span = (xma2.gates[0].left, xma2.gates[0].left + 0.7)
+    hold_pad = xma2.head(0, +1, span=span)
+    rect(POLY, span[0], xma2.active.top, span[1], xma1.active.bottom)
+    xsa.extend(1, hold_pad.bottom)
+    rect(M1, xsa.strips[1].left, hold_pad.bottom, hold_pad.right, hold_pad.top)
+
+    # am1: the two assert devices and their middle clamp
+    rect(M1, xma2.strips[1].left, xma2.active.bottom, xma2.strips[1].right, xma1.active.top)
+    rect(M1, xma2.strips[1].left, xam1.active.bottom + 0.05, xam1.strips[0].right, xam1.active.top - 0.05)
+
+    # am: assert switch and clamp to the drain of the assert devices, on Metal2 above them
+    rect(M1, xsw.strips[1].left, row_c - 0.3, xam.strips[0].right, row_c - 0.05)
+    point = xsw.strip_via(1)
+    drain = xma1.strip_via(0)
+    over_y = xma1.active.top + 0.45
+    vline(point.x, point.y, over_y)
+    hline(M2, over_y, drain.x, point.x, width=VIA_PAD)
+    vline(drain.x, drain.y, over_y)
+
+    # md: boost enable pull-down straight down to the enable delay
+    point = xmd1.strip_via(0)
+    drain = xmd2.strip_via(1)
+    vline(point.x, point.y, drain.y)
+
     # n1: P1 as a diode into the source and well of P2
-    p1_pad = p1.head(0, -1)
-    p1.extend(1, p1_pad.bottom)
+    p1_pad = p1.head(0, +1)
+    p1.extend(1, p1_pad.top)
     rect(M1, p1_pad.left, p1_pad.bottom, p1.strips[1].right, p1_pad.top)
     top_via = p1.strip_via(1)
-    bottom_via = p2.strip_via(0)
-    jog = rail_low - 0.3
-    vline(top_via.x, top_via.y, jog)
-    hline(M2, jog, top_via.x, bottom_via.x, width=VIA_PAD)
-    vline(bottom_via.x, jog, bottom_via.y)
+    bottom_via = p2.strip_via(0, top_via.y)
+    hline(M2, top_via.y, bottom_via.x, top_via.x, width=VIA_PAD)
     source = p2.strips[0]
     rect(M1, source.left, p2_tie.strips[0].top - 0.1, source.left + 0.3, source.bottom)
 
-    # s1: foot of the chain into the release switch
+    # rst: output drains
+    top_via = xp4.strip_via(1, xp4.active.bottom + 1.0)
+    bottom_via = xn4.strip_via(1, xn4.active.bottom + 1.6)
+    rst_lane = vline(top_via.x, top_via.y, bottom_via.y)
+    hline(M2, bottom_via.y, top_via.x, bottom_via.x, width=VIA_PAD)
+
+    # s1: foot of the chain into the release switch and the keeper
     last = devices[-1]
     start = pya.DPoint(snap(last.drain.center().x), snap(last.active.center().y))
     via1(start.x, start.y, m1=(0.36, VIA_PAD))
@@ -536,6 +711,30 @@ def main():
     label(M1_TEXT, "vdd", vdd_rail)
     label(M1_TEXT, "vss", vss_rail)
     label(M2_TEXT, "rst", rst_lane)
+
+
+def jumper(upper, lower, y):
+    """One gate poly from a device down to the one under it, contacted on the track at y if there is one."""
+    x = max(upper.gates[0].left, lower.gates[0].left) + CONT_SIZE / 2 + POLY_ENC
+    if y is None:
+        half = CONT_SIZE / 2 + POLY_ENC
+        rect(POLY, x - half, lower.active.top, x + half, upper.active.bottom)
+    else:
+        upper.stub(0, y, x=x, to=lower)
+
+
+def lane(device, strip, y):
+    """A drain strip to its track at y on Metal2."""
+    point = device.strip_via(strip)
+    via1(point.x, y)
+    vline(point.x, point.y, y)
+
+
+def through(upper, lower, strip, y):
+    """The drains of a pMOS and the nMOS under it, joined on Metal2 and dropped on the track at y."""
+    top_via, bottom_via = upper.strip_via(strip), lower.strip_via(strip)
+    vline(top_via.x, top_via.y, bottom_via.y)
+    via1(top_via.x, y)
 
 
 def label(layer, text, box):
