@@ -14,9 +14,9 @@ xchain vdd s1 vss por_chain
 xps0 slow xr s1 vdd sg13_hv_pmos w=0.3u l=0.4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * keeper, bypasses the chain once released
-* weak: it has microseconds to act, and a strong one made ngspice stall at the release
 * completes a release that falls on a supply crest before the next trough; it acts
-* through the release switch, so it lets go of slow as soon as x rises
+* through the release switch, so it lets go of slow as soon as x rises. Weak, because it
+* has microseconds to act, and a strong one made ngspice stall at the release
 xkp s1 n2 vdd vdd sg13_hv_pmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * fast pull-down while in reset
