@@ -14,7 +14,7 @@ OUTPUT = record.ROOT / "runs" / "crossings.txt"
 CORNERS = ("ss_hot", "ff_cold_3v0", "ff_cold_3v6", "ff_hot_rhigh_bcs", "ss_cold_rhigh_wcs", "tt_cold", "tt_hot")
 BENCHES = (
     "power_up", "ramp_1vns", "ramp_1vus", "ramp_10vms", "ramp_slow", "ramp_0p1vms",
-    "glitch", "rearm", "power_cycle",
+    "glitch", "rearm", "power_cycle", "brownout", "brownout_slow",
 )
 TROUGHS = "glitch_troughs"
 TROUGH_ROW = "glitch_phases"

@@ -33,6 +33,15 @@ def spread(values):
     return lowest, highest
 
 
+def sigma(values):
+    """Sample standard deviation (n - 1) of a list of values."""
+    if len(values) < 2:
+        raise SweepError(f"{len(values)} values, a sigma needs two or more")
+    values = [finite(value, "sample value") for value in values]
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
 def window_margin(lowest, highest, bottom, top):
     """Distance of the extremes to the nearer window edge, negative outside, with that edge."""
     lowest = finite(lowest, "lowest value")

@@ -12,11 +12,13 @@ PROGRAM = "mismatch"
 OUTPUT = record.ROOT / "runs" / "mismatch.txt"
 SAMPLES = 40
 CORNERS = ("ss_cold", "ff_hot")
+BOD_CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# bench, the locked row of its release window, and the sweep row that holds each sample
+# bench, the row of its window, the sweep row that holds each sample, its figure and corners
 BENCHES = (
-    ("ramp_10vms", "threshold_10vms", "threshold_10vms_samples"),
-    ("ramp_slow", "threshold_0p25vms", "threshold_0p25vms_samples"),
+    ("ramp_10vms", "threshold_10vms", "threshold_10vms_samples", "vrel", CORNERS),
+    ("ramp_slow", "threshold_0p25vms", "threshold_0p25vms_samples", "vrel", CORNERS),
+    ("brownout_slow", "bod_level", "bod_level_samples", "vbod", BOD_CORNERS),
 )
 
 
@@ -25,7 +27,7 @@ def folder(bench, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run the mismatch samples at ss_cold and ff_hot")
+    parser = argparse.ArgumentParser(description="Run the mismatch samples at the extreme corners, and of the brown-out level at three corners")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time (default 2)")
     parser.add_argument("--output", default=str(OUTPUT), help="record file (default runs/mismatch.txt)")
     options = parser.parse_args()
@@ -33,9 +35,10 @@ def main():
         parser.error("--jobs must be at least 1")
 
     start = record.begin()
-    cases = [(bench, corner) for bench, _, _ in BENCHES for corner in CORNERS]
-    windows = {bench: record.window(row) for bench, row, _ in BENCHES}
-    rows = {bench: sample_row for bench, _, sample_row in BENCHES}
+    cases = [(bench, corner) for bench, _, _, _, corners in BENCHES for corner in corners]
+    windows = {bench: record.window(row) for bench, row, _, _, _ in BENCHES}
+    rows = {bench: sample_row for bench, _, sample_row, _, _ in BENCHES}
+    figures = {bench: figure for bench, _, _, figure, _ in BENCHES}
 
     # Run the samples
     runs = {}
@@ -68,23 +71,25 @@ def main():
         "## Extremes",
         "",
         f"Each case runs the {SAMPLES} mismatch samples (seeds 1 to {SAMPLES}) that the row threshold_sigma "
-        "runs at tt. The margin is the distance from the nearer extreme to its edge of the window, "
-        "negative where a sample lies outside.",
+        "runs at tt. The figure is the release threshold vrel for the ramp benches and the brown-out level "
+        "vbod for brownout_slow, whose window is the row bod_level. The margin is the distance from the "
+        "nearer extreme to its edge of the window, negative where a sample lies outside.",
         "",
-        "| Bench | Corner | Window (V) | Lowest vrel (V) | Sample | Highest vrel (V) | Sample | Margin (mV) | Nearer edge (V) | Every sample inside |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Bench | Figure | Corner | Window (V) | Lowest (V) | Sample | Highest (V) | Sample | Sigma (mV) | Margin (mV) | Nearer edge (V) | Every sample inside |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for bench, corner in cases:
         bottom, top = windows[bench]
         if (bench, corner) in problems:
-            summary.append(f"| {bench} | {corner} | {bottom:g} to {top:g} | not read: {problems[bench, corner]} | | | | | | |")
+            summary.append(f"| {bench} | {figures[bench]} | {corner} | {bottom:g} to {top:g} | not read: {problems[bench, corner]} | | | | | | | |")
             continue
         (low_sample, lowest), (high_sample, highest) = measure.spread(values[bench, corner])
         margin, edge = measure.window_margin(lowest, highest, bottom, top)
         inside = "yes" if margin >= 0 else "no"
+        sigma = measure.sigma(list(values[bench, corner].values()))
         summary.append(
-            f"| {bench} | {corner} | {bottom:g} to {top:g} | {lowest:.6g} | {low_sample} | {highest:.6g} | "
-            f"{high_sample} | {margin * 1e3:+.1f} | {edge:g} | {inside} |"
+            f"| {bench} | {figures[bench]} | {corner} | {bottom:g} to {top:g} | {lowest:.6g} | {low_sample} | "
+            f"{highest:.6g} | {high_sample} | {sigma * 1e3:.1f} | {margin * 1e3:+.1f} | {edge:g} | {inside} |"
         )
 
     # Write the record
@@ -95,7 +100,7 @@ def main():
         lines += [f"### {bench} at {corner}", "", *record.transcript(runs[bench, corner]), ""]
         if (bench, corner) in values:
             lines += [f"Row {rows[bench]} of {folder(bench, corner)}/spec/values.csv:", ""]
-            lines += ["| Sample | vrel (V) |", "|---|---|"]
+            lines += [f"| Sample | {figures[bench]} (V) |", "|---|---|"]
             lines += [f"| {sample} | {value:.7g} |" for sample, value in values[bench, corner].items()]
             lines.append("")
     record.write(Path(options.output), lines)

@@ -17,6 +17,7 @@ import measure
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "sweeps/sweeps.toml"
 LIMITS = ROOT / "signoff" / "por.limits.toml"
+OWN_ROWS = ROOT / "signoff" / "por.toml"
 ROW_WORDS = re.compile(r"row (\S+), (met|missed|not measured)(?: (on [^:]+))?:")
 SUMMARY = re.compile(r"Not a sign-off\. ([^;]+);")
 FIGURE = re.compile(r"[A-Za-z_]\w*=")
@@ -59,15 +60,16 @@ def begin():
 
 
 def window(row):
-    """Least and greatest value of a locked row."""
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    for spec in limits.get("spec", []):
-        if spec.get("name") == row:
-            if "min" not in spec or "max" not in spec:
-                raise RuntimeError(f"{LIMITS}: row {row} is not a window")
-            return float(spec["min"]), float(spec["max"])
-    raise RuntimeError(f"{LIMITS}: no row {row}")
+    """Least and greatest value of a row, locked or the project's own."""
+    for path in (LIMITS, OWN_ROWS):
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle)
+        for spec in rows.get("spec", []):
+            if spec.get("name") == row:
+                if "min" not in spec or "max" not in spec:
+                    raise RuntimeError(f"{path}: row {row} is not a window")
+                return float(spec["min"]), float(spec["max"])
+    raise RuntimeError(f"{LIMITS} and {OWN_ROWS}: no row {row}")
 
 
 def signoff_sim(arguments):

@@ -1270,3 +1270,23 @@ def test_characterise_fails_for_a_missing_brown_out_figure(tmp_path, monkeypatch
     assert "- brownout_slow at ff_hot: no figure vbod" in text
     assert not any(line.startswith("brownout_slow,") for line in table)
     assert "brownout,ff_hot,bod_delay,31.6,extracted layout" in table
+
+
+def test_sigma_known_answer():
+    assert measure.sigma([1.0, 3.0]) == pytest.approx(math.sqrt(2))
+    assert measure.sigma([2.0, 2.0, 2.0]) == 0.0
+    assert measure.sigma([0.0, 0.0, 0.0, 4.0]) == pytest.approx(2.0)
+
+
+def test_sigma_needs_two_finite_values():
+    with pytest.raises(measure.SweepError):
+        measure.sigma([1.0])
+    with pytest.raises(measure.SweepError):
+        measure.sigma([1.0, float("nan")])
+
+
+def test_window_reads_locked_and_own_rows():
+    assert record.window("threshold_10vms") == (1.4, 2.7)
+    assert record.window("bod_level") == (1.25, 2.5)
+    with pytest.raises(RuntimeError):
+        record.window("nokit_row")
