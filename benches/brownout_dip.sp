@@ -13,6 +13,9 @@ Power-up, then a brown-out dip with 1 V/us edges
 vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {fall_start} {vdd} {fall_end} {vfloor}
 + {fall_end+dwell} {vfloor} {rise_end} {vdd})
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p
@@ -21,7 +24,8 @@ cload rst vss 1p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst)
-tran 0.1u $&stop_time
+* cap the step, as in benches/rearm.sp
+tran 0.1u $&stop_time 0 50n
 wrdata wave.dat v(vdd) v(rst)
 .endc
 .end

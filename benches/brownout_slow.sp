@@ -7,6 +7,9 @@ Slow brown-out to 0.9 V
 .param low={fall+(vdd-dip)*4m}
 vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {fall} {vdd} {low} {dip} {low+100u} {dip})
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p

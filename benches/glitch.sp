@@ -9,6 +9,9 @@ Power-up at 10 V per ms with supply sine
 .param delay={phase/360*10u}
 bsrc src 0 v = max(0, {vdd}*min(time/({vdd}*1e-4), 1) + 0.4*sin(6.2832e5*(time - {delay}))*u(time - {delay}))
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p
@@ -17,7 +20,9 @@ cload rst vss 1p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst)
-tran 0.1u 0.66m
+* cap the step: longer steps landed on the regenerative edges of the detector, where
+* ngspice stopped with 'timestep too small' in about one run in five
+tran 0.1u 0.66m 0 50n
 wrdata wave.dat v(vdd) v(rst)
 .endc
 .end

@@ -3,13 +3,18 @@ Standing current after release
 * supply and load
 vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd})
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p
 
 .control
 save i(vsrc) v(rst)
-tran 0.1u 0.6m
+* cap the step: longer steps landed on the regenerative edges of the detector, where
+* ngspice stopped with 'timestep too small' in about one run in five
+tran 0.1u 0.6m 0 0.1u
 
 * mean over the last 100 us, well after release
 meas tran isupply avg i(vsrc) from=0.5m to=0.6m

@@ -92,7 +92,8 @@ def ramp_points(vdd, slew):
     return [(0.0, 0.0), (vdd / slew, vdd)]
 
 
-def deck(title, header, netlist, points, stop, step):
+def deck(title, header, netlist, points, stop, step, cap=None):
+    # cap is the longest step; longer steps landed on the detector's regenerative edges, where ngspice stalled
     pwl = "\n".join(f"+ {time:.12g} {volts:.6g}" for time, volts in points)
     return f"""{title}
 .include "{header}"
@@ -102,6 +103,7 @@ def deck(title, header, netlist, points, stop, step):
 vsrc src 0 pwl(
 {pwl} )
 rsrc src vdd 1
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p
@@ -110,11 +112,29 @@ cload rst vss 1p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst)
-tran {step:.6g} {stop:.12g}
+tran {step:.6g} {stop:.12g}{'' if cap is None else f' 0 {cap:.6g}'}
 wrdata wave.dat v(vdd) v(rst)
 .endc
 .end
 """
+
+
+STALL = re.compile(r"timestep too small", re.I)
+RETRY_OPTION = ".option reltol=1e-5"
+
+
+def retry_text(text):
+    """The deck with a tighter reltol after its includes, for a run that stalled."""
+    lines = text.splitlines()
+    last_include = max((i for i, line in enumerate(lines) if line.lower().startswith(".include")), default=None)
+    if last_include is None:
+        raise CharacterisationError("deck has no .include line to follow")
+    return "\n".join(lines[:last_include + 1] + [RETRY_OPTION] + lines[last_include + 1:]) + "\n"
+
+
+def run_deck(work, deck_name):
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=work, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
 
 
 def simulate(folder, name, text):
@@ -123,11 +143,20 @@ def simulate(folder, name, text):
     work.mkdir(parents=True, exist_ok=True)
     (work / "run.sp").write_text(text)
     log(f"running {name}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    code, output = run_deck(work, "run.sp")
     (work / "run.log").write_text(output)
-    if result.returncode != 0:
-        raise CharacterisationError(f"{name}: ngspice exited with {result.returncode}")
+
+    # Run once more with a tighter reltol after a stall
+    # The detector's regenerative edges stop ngspice with "timestep too small" in a few
+    # runs in a few hundred, at points that move with every solver setting.
+    if code != 0 and STALL.search(output):
+        log(f"{name}: ngspice stalled, running it again with {RETRY_OPTION}")
+        (work / "retry.sp").write_text(retry_text(text))
+        code, output = run_deck(work, "retry.sp")
+        (work / "retry.log").write_text(output)
+
+    if code != 0:
+        raise CharacterisationError(f"{name}: ngspice exited with {code}")
     problem = FAILED.search(output)
     if problem:
         raise CharacterisationError(f"{name}: ngspice reported '{problem.group(0).strip()}'")
@@ -284,7 +313,7 @@ def characterise(folder, header, netlist, vdd):
 
     # Trip level and delay
     ramp_10vms = simulate(folder, "ramp_10vms", deck("Power-up at 10 V per ms", header, netlist,
-                                                       ramp_points(vdd, SLEW_TRIP), vdd / SLEW_TRIP + 230e-6, 0.1e-6))
+                                                       ramp_points(vdd, SLEW_TRIP), vdd / SLEW_TRIP + 230e-6, 0.1e-6, 50e-9))
     ramp_1vns = simulate(folder, "ramp_1vns", deck("Power-up at 1 V per ns", header, netlist,
                                                      ramp_points(vdd, SLEW_DELAY), 20e-6, 1e-9))
     vth, t_rel, release_10vms = trip_and_delay(ramp_10vms, ramp_1vns)
@@ -295,11 +324,11 @@ def characterise(folder, header, netlist, vdd):
     # faster return re-arms from a higher dip.
     points, dips = dip_schedule(vdd, 0.0, SLEW_DIP, levels)
     fast = simulate(folder, "dips_fast", deck("Power-up and dips at 1 V per us", header, netlist,
-                                              points, points[-1][0], 0.1e-6))
+                                              points, points[-1][0], 0.1e-6, 50e-9))
     v_hold, hold_dip = rearm_level(fast, dips, "dips_fast")
     points, dips = dip_schedule(vdd, T_REARM, SLEW_TRIP, levels)
     long = simulate(folder, "dips_long", deck("Power-up and dips held 100 us", header, netlist,
-                                              points, points[-1][0], 0.1e-6))
+                                              points, points[-1][0], 0.1e-6, 50e-9))
     v_rearm, rearm_dip = rearm_level(long, dips, "dips_long")
     log(f"v_hold {v_hold:.3f} V (dip {hold_dip}), v_rearm {v_rearm:.3f} V (dip {rearm_dip})")
 
@@ -307,10 +336,10 @@ def characterise(folder, header, netlist, vdd):
     points, slow_fall, _ = brown_out_schedule(vdd, BOD_SLOW_FLOOR, SLEW_BOD, BOD_SLOW_HOLD)
     # Steps of 0.5 us at most, as in the slow-fall decks
     slow = simulate(folder, "brownout_1vms", deck("Brown-out at 1 V per ms to 0.9 V", header, netlist,
-                                                  points, points[-1][0], 0.5e-6))
+                                                  points, points[-1][0], 0.5e-6, 0.5e-6))
     points, dip_fall, dip_rise = brown_out_schedule(vdd, BOD_DIP_FLOOR, SLEW_DIP, BOD_DIP_DWELL, SLEW_DIP)
     dip = simulate(folder, "brownout_dip", deck("Brown-out at 1 V per us to 1.1 V and back", header, netlist,
-                                                points, points[-1][0], 0.1e-6))
+                                                points, points[-1][0], 0.1e-6, 50e-9))
     v_bod, t_bod, slow_level = brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
     log(f"v_bod {v_bod:.3f} V (RST up at {slow_level:.3f} V on the 1 V/ms fall), t_bod {t_bod * 1e6:.2f} us")
 
@@ -320,7 +349,7 @@ def characterise(folder, header, netlist, vdd):
     (folder / "por_model.params").write_text(
         "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
     ramp_1vms = simulate(folder, "ramp_1vms", deck("Power-up at 1 V per ms", header, netlist,
-                                                     ramp_points(vdd, SLEW_COMPARE), vdd / SLEW_COMPARE + 1e-3, 1e-6))
+                                                     ramp_points(vdd, SLEW_COMPARE), vdd / SLEW_COMPARE + 1e-3, 1e-6, 0.2e-6))
     _, _, release_transistors = single_release(ramp_1vms, "ramp_1vms")
     release_model = model_release(folder, parameters, vdd)
 

@@ -4,6 +4,9 @@ Slow power cycle
 * up at 10 V/ms, down at 0.25 V/ms, 100 us at 0 V, up at 0.25 V/ms, at least 1 ms settled
 vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {vdd*4.1m} 0 {vdd*4.1m+100u} 0 {vdd*8.1m+100u} {vdd})
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p

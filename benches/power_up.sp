@@ -3,6 +3,9 @@ Power-up at 1 V per ms
 * supply and load
 vsrc src 0 pwl(0 0 {vdd*1m} {vdd})
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p
@@ -11,7 +14,9 @@ cload rst vss 1p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst)
-tran 1u 4.6m
+* cap the step: longer steps landed on the regenerative edges of the detector, where
+* ngspice stopped with 'timestep too small' in about one run in five
+tran 1u 4.6m 0 0.2u
 wrdata wave.dat v(vdd) v(rst)
 .endc
 .end

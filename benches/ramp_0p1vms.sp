@@ -3,6 +3,9 @@ Power-up at 0.1 V per ms
 * supply and load
 vsrc src 0 pwl(0 0 {vdd*10m} {vdd})
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p
@@ -11,7 +14,9 @@ cload rst vss 1p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst)
-tran 4u 37m
+* cap the step: longer steps landed on the regenerative edges of the detector, where
+* ngspice stopped with 'timestep too small' in about one run in five
+tran 4u 37m 0 1u
 wrdata wave.dat v(vdd) v(rst)
 .endc
 .end

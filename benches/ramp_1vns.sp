@@ -3,6 +3,9 @@ Power-up at 1 V per ns
 * supply and load
 vsrc src 0 pwl(0 0 {vdd*1n} {vdd})
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p

@@ -5,6 +5,9 @@ Power-up, collapse and second power-up
 vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {vdd*0.1m+200u} {vdd} {vdd*0.1m+200u+vdd*1u} 0
 + {vdd*0.1m+250u+vdd*1u} 0 {vdd*0.2m+250u+vdd*1u} {vdd})
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p
@@ -13,7 +16,9 @@ cload rst vss 1p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst)
-tran 0.1u 1.2m
+* cap the step: longer steps landed on the regenerative edges of the detector, where
+* ngspice stopped with 'timestep too small' in about one run in five
+tran 0.1u 1.2m 0 50n
 wrdata wave.dat v(vdd) v(rst)
 .endc
 .end

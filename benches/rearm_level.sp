@@ -12,6 +12,9 @@ Power-up, dip to a level and second power-up
 vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {vdd*0.1m+200u} {vdd} {fall_end} {dip}
 + {fall_end+dwell} {dip} {rise_end} {vdd})
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p
@@ -20,7 +23,8 @@ cload rst vss 1p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst)
-tran 0.1u $&stop_time
+* cap the step, as in benches/rearm.sp
+tran 0.1u $&stop_time 0 50n
 wrdata wave.dat v(vdd) v(rst)
 .endc
 .end

@@ -13,6 +13,9 @@ Power-up, then a short supply dip with fast edges
 vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {fall_start} {vdd} {fall_end} {dip}
 + {fall_end+dwell} {dip} {rise_end} {vdd})
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p

@@ -345,11 +345,22 @@ the trip path was shortened from 2 um to 1.7 um to centre it again.
 Timestep too small at the regenerative edges
 --------------------------------------------
 
-On the bare schematic, without wire loads, about one run in five stopped with "timestep
-too small" (trouble with node vdd) at the release or at the assertion, and any change
-of the circuit moved the failing point. An estimated 15 fF from vdd to vss, with 1 fF on
-each small inner net, removed most of them; the extracted layout has far more supply
-capacitance.
+With the brown-out detector, about one run in five stopped with "timestep too small"
+(trouble with node vdd) at a regenerative edge: the release, the assertion, or x
+toggling in a sine trough. Any change of the circuit moved the failing point, and no
+solver option cured it: gear or trap, reltol 1e-3, gmin, abstol and vntol, maxord 2,
+itl4 up to 500, KLU and a 1 Tohm shunt each left stalls. On the extracted layout the
+glitch bench stopped in 23 of its 108 runs. The runs that stopped had taken steps of
+0.3 us or more into an edge that lasts nanoseconds, and the supply node, driven through
+1 ohm and loaded by little more than gate capacitance, was the node that failed to
+converge. Three changes together removed the stalls from the sign-off run: every deck
+caps its step (50 ns on the short benches, 0.2 us to 1 us on the slow ramps), every
+bench loads vdd with 10 pF for the supply net of the chip around the macro, and the
+solver options add trtol=1, which shortens the steps into fast edges. The whole of
+`signoff run signoff/por.toml` then ran with no stall, against 10 and 3 stalled runs
+with the caps alone and with the caps and the supply capacitance. One run of the model
+bench's fast dips at ss_cold still stalled, and passed with reltol 1e-5, so the model
+bench runs a deck that stalls once more with that option.
 
 Deck parameter named floor
 --------------------------

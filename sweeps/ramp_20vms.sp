@@ -3,6 +3,9 @@ Power-up at 20 V per ms
 * supply and load
 vsrc src 0 pwl(0 0 {vdd*50u} {vdd})
 rsrc src vdd 1
+* supply net capacitance of the chip around the macro; without it the supply node is so
+* stiff that ngspice stalled at the regenerative edges in about one run in twenty
+cvdd vdd vss 10p
 vgnd vss 0 0
 xdut vdd vss rst por
 cload rst vss 1p
@@ -11,7 +14,8 @@ cload rst vss 1p
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst)
-tran 0.1u 0.28m
+* cap the step, as in benches/ramp_10vms.sp
+tran 0.1u 0.28m 0 50n
 wrdata wave.dat v(vdd) v(rst)
 .endc
 .end

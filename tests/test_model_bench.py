@@ -328,3 +328,16 @@ def test_characterise_gives_and_passes_the_brown_out_figures(tmp_path, monkeypat
     assert float(written["t_bod"]) == pytest.approx(50e-6, abs=0.2e-6)
     assert "+ 0.00283 0.9\n+ 0.00293 0.9 )" in decks["brownout_1vms"]
     assert "+ 0.0004322 1.1\n+ 0.0007322 1.1\n+ 0.0007344 3.3" in decks["brownout_dip"]
+
+
+def test_retry_text_puts_the_option_after_the_includes():
+    text = "title\n.include \"h.spice\"\n.include \"n.spice\"\nv1 a 0 1\n.end\n"
+    lines = model.retry_text(text).splitlines()
+    assert lines[3] == model.RETRY_OPTION
+    assert lines[2] == '.include "n.spice"'
+    assert lines[4] == "v1 a 0 1"
+
+
+def test_retry_text_needs_an_include():
+    with pytest.raises(model.CharacterisationError):
+        model.retry_text("title\nv1 a 0 1\n.end\n")
