@@ -193,10 +193,12 @@ it (NW.d1).
 Area over the goal
 ------------------
 
-The drawn macro is 38.0 um by 42.7 um (1,622 um2), 8% over the 1,500 um2 goal. The chain
-takes about 660 um2, because each of its 24 wells is 5.9 um by 3.6 um once NBL.c and
-NBL.d are kept. A chain with fewer, longer devices or with shared wells would be smaller,
-but the entries above show why neither is used.
+The first drawn macro was 38.0 um by 42.7 um (1,622 um2), 8% over the 1,500 um2 goal of
+that time. The chain takes about 660 um2, because each of its 24 wells is 5.9 um by
+3.6 um once NBL.c and NBL.d are kept. A chain with fewer, longer devices or with shared
+wells would be smaller, but the entries above show why neither is used. With the
+brown-out detector the macro is 46.6 um by 42.6 um (1,985 um2), inside the 2,000 um2 that
+the plan allows for both additions.
 
 Re-arm level
 ------------
@@ -317,8 +319,11 @@ Narrow assert device did not track temperature
 With a 0.3 um wide assert device the brown-out delay for a dip to 1.1 V was 75 us at
 ff_hot and over 300 us at ss_cold, because the narrow device's threshold differs from
 m5's and the difference counts for more in subthreshold at -40 C. With a 1 um by 12 um device
-the spread over the corners was about 2 to 1, and with 0.5 um by 20 um about 1.6 to 1:
-32, 49 and 55 us at ff_hot, ss_cold and tt.
+the spread over the corners was about 2 to 1, and with 0.5 um by 20 um about 1.6 to 1.
+The device is now two of 0.5 um by 10 um in series, since the kit's models are fitted up
+to 10 um. On the extracted layout the delay is 42.8, 60.3 and 64.5 us at ff_hot,
+ss_cold and tt (bod_delay). The crossings still spread it further, shortest at ss, 125 C
+and longest at ff, -40 C (runs/crossings.txt).
 
 Long assert device pumped its drain beyond the rails
 ----------------------------------------------------
@@ -326,8 +331,9 @@ Long assert device pumped its drain beyond the rails
 At 1 V/ns the gate g jumps when the detector trips, and the long assert device handed
 its quasi-static channel charge to its drain while the switch above it was open: am
 reached VDD + 5 V. Splitting the device into four in series moved the problem to the
-inner nodes. A small clamp from am to vss, gated by xb, now holds the drain while x is
-low, and every inner node stays within 0.3 V of the rails at 1 V/ns.
+inner nodes. Small clamps to vss, gated by xb, now hold am and the node between the two
+assert devices while x is low, and every inner node stays within 0.3 V of the rails at
+1 V/ns (nodes_low_1vns and nodes_high_1vns).
 
 Detector tripped again as the reset was asserted
 ------------------------------------------------
