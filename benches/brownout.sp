@@ -1,5 +1,9 @@
 Brown-out to 1.1 V and recovery
 
+* tighter reltol: with the configuration's 1e-4, about one run in thirty of the fast dips
+* stalled with 'timestep too small' at the brown-out edges
+.option reltol=1e-5
+
 * supply and load
 * up at 10 V/ms, 200 us settled, down at 1 V/us to 1.1 V, 300 us there, up at 1 V/us, 300 us settled
 .param dip=1.1

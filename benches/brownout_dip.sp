@@ -1,5 +1,9 @@
 Power-up, then a brown-out dip with 1 V/us edges
 
+* tighter reltol: with the configuration's 1e-4, about one run in thirty of the fast dips
+* stalled with 'timestep too small' at the brown-out edges
+.option reltol=1e-5
+
 * floor of the dip and how long it is held there
 .param vfloor=1.5 dwell=10u
 

@@ -1,5 +1,9 @@
 Power-up, collapse and second power-up
 
+* tighter reltol: with the configuration's 1e-4, about one run in thirty of the fast dips
+* stalled with 'timestep too small' at the brown-out edges
+.option reltol=1e-5
+
 * supply and load
 * up at 10 V/ms, 200 us high, down at 1 V/us, 50 us at 0 V, up again
 vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {vdd*0.1m+200u} {vdd} {vdd*0.1m+200u+vdd*1u} 0

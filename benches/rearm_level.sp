@@ -1,5 +1,9 @@
 Power-up, dip to a level and second power-up
 
+* tighter reltol: with the configuration's 1e-4, about one run in thirty of the fast dips
+* stalled with 'timestep too small' at the brown-out edges
+.option reltol=1e-5
+
 * dip level and how long it is held
 .param dip=0 dwell=100u
 

@@ -1,5 +1,9 @@
 Power-up, then a short supply dip with fast edges
 
+* tighter reltol: with the configuration's 1e-4, about one run in thirty of the fast dips
+* stalled with 'timestep too small' at the brown-out edges
+.option reltol=1e-5
+
 * dip level, how long it is held, and the slope of both dip edges in V/s
 .param dip=1 dwell=2u edge=1e9
 
