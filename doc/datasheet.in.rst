@@ -135,6 +135,9 @@ supply with 1 V/us edges, and the next shorter time on the grid gives none.
 
 A floor without a second pulse at the longest time lies above V_bod at that corner. A cell
 reads not run where the sweep added a floor between two others at another corner only.
+Below a floor of about 0.9 V a dip of a few microseconds already asserts RST, because the
+stack and the output stages lose their released state there, as after a collapse. Treat a
+supply that reaches 0.9 V or less as a power cycle.
 
 Supply noise, collapse and re-arm
 ---------------------------------

@@ -388,13 +388,19 @@ def dip_table(cases):
         for edge, _ in EDGES:
             if (corner, edge) not in cases:
                 raise DatasheetError(f"runs/supply_dip.csv: no dips at {corner} with {edge:g} V/s edges")
+            # Count more than one extra pulse as a second pulse, and name it in the cell
+            outcomes = cases[corner, edge]
+            extra = {dip: pulses for dip, pulses in outcomes.items() if pulses is not None and pulses > 2}
             try:
-                found = measure.rearm_level(cases[corner, edge])
+                found = measure.rearm_level({dip: (2 if dip in extra else pulses) for dip, pulses in outcomes.items()})
             except measure.SweepError as error:
                 raise DatasheetError(f"runs/supply_dip.csv: {corner}, {edge:g} V/s: {error}")
             if not found.monotonic:
                 raise DatasheetError(f"runs/supply_dip.csv: {corner}, {edge:g} V/s: second pulses are not monotonic")
-            cells.append("none" if found.level is None else volts(found.level))
+            cell = "none" if found.level is None else volts(found.level)
+            if extra:
+                cell += ", " + ", ".join(f"{pulses} pulses at {dip:.1f} V" for dip, pulses in sorted(extra.items()))
+            cells.append(cell)
         rows.append(cells)
     header = ["Corner"] + [f"Highest dip level with a second pulse, {label} edges (V)" for _, label in EDGES]
     return table(header, rows) + "\n\nSource: extracted layout, no mismatch, runs/supply_dip.txt."

@@ -392,3 +392,16 @@ up.
 LVS then found s1 shorted to vdd. The script drew the first strip of every pMOS in the
 row up to the vdd rail, but the release switch has its source, s1, on that side. Only the
 strips that carry vdd are now drawn to the rail.
+
+Short dips below 0.9 V reset the macro
+--------------------------------------
+
+The plan asked for a brown-out delay of at least 12 us for any dip with 1 V/us edges and a
+floor of 0.7 V or more. `make brownout-dip` on the extracted layout (runs/brownout_dip.txt)
+gives 12 to 22 us at a 1.0 V floor, but 1.8 us at tt, 4.7 us at ff_hot and 1 us or less at
+ss_cold at 0.8 V. Below about 0.9 V the stack, the foot bias and the stages that hold the
+released state no longer have the supply to hold it, and the macro starts again as after
+a collapse. The budget is missed between 0.7 V and 0.9 V. No row asks for it, and the
+datasheet tells the user to treat such a dip as a power cycle. The fast-edge dip sweep
+(runs/supply_dip.txt) also gives three pulses, not two, for a 2 us dip to 0.6 V with
+1 V/ns edges at ff_hot; why was not studied.

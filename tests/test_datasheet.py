@@ -131,6 +131,13 @@ def test_dips_bad_input_fails(name, message):
         datasheet.read_dips(CASES / name)
 
 
+def test_dip_table_names_extra_pulses():
+    text = datasheet.dip_table(datasheet.read_dips(CASES / "datasheet_dips_extra_pulse.csv"))
+    row = next(line for line in text.splitlines() if line.startswith("ff_hot"))
+    assert "0.800, 3 pulses at 0.4 V" in row
+    assert "3 pulses" not in next(line for line in text.splitlines() if line.startswith("tt"))
+
+
 def test_dip_table_not_monotonic_fails():
     with pytest.raises(datasheet.DatasheetError, match="not monotonic"):
         datasheet.dip_table(datasheet.read_dips(CASES / "datasheet_dips_not_monotonic.csv"))
