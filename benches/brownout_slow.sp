@@ -1,5 +1,9 @@
 Slow brown-out to 0.9 V
 
+* tighter reltol: with the configuration's 1e-4, twelve of 40 mismatch samples of the
+* slow fall stalled with 'timestep too small' where the reset is asserted
+.option reltol=1e-5
+
 * supply and load
 * up at 10 V/ms, 100 us settled, down at 0.25 V/ms to 0.9 V, 100 us there
 .param dip=0.9

@@ -1,5 +1,9 @@
 Slow power cycle
 
+* tighter reltol: with the configuration's 1e-4, twelve of 40 mismatch samples of the
+* slow fall stalled with 'timestep too small' where the reset is asserted
+.option reltol=1e-5
+
 * supply and load
 * up at 10 V/ms, down at 0.25 V/ms, 100 us at 0 V, up at 0.25 V/ms, at least 1 ms settled
 vsrc src 0 pwl(0 0 {vdd*0.1m} {vdd} {vdd*4.1m} 0 {vdd*4.1m+100u} 0 {vdd*8.1m+100u} {vdd})
