@@ -405,3 +405,15 @@ a collapse. The budget is missed between 0.7 V and 0.9 V. No row asks for it, an
 datasheet tells the user to treat such a dip as a power cycle. The fast-edge dip sweep
 (runs/supply_dip.txt) also gives three pulses, not two, for a 2 us dip to 0.6 V with
 1 V/ns edges at ff_hot; why was not studied.
+
+Crossings not closed
+--------------------
+
+`make crossings` on the extracted layout (runs/crossings.txt) found two misses that this
+revision leaves open, both listed in signoff/pending. At ff, 125 C and 3.6 V with rhigh at
+its lowest sheet resistance, three of the 36 sine phases give a second pulse: there the
+release sits lowest and the troughs reach furthest below V_bod, for the longest. At ff
+and -40 C, and at ss_cold with rhigh at its highest, the brown-out delay of the 1.1 V dip
+is 200 to 240 us, above the plan's 150 us, because the held gate drives the assert device
+in weak inversion, whose current falls steeply in the cold. The dip still asserts RST
+within the brownout bench's 300 us.

@@ -80,7 +80,7 @@ The standing current rose from 3.77 uA to 7.51 uA with the brown-out detector, b
 
 The drawn cell is checked by `signoff run signoff/por_drawn.toml`: DRC has no marker, LVS matches all 62 devices, function_drawn gives one pulse at every corner, and the project's own rule script (layout/rules.py) measures LU.b and the wide-metal spacing rules.
 
-Items not met are listed in signoff/pending with their reasons. Two stand there: the main-function row of the low-voltage output, lv_function, whose circuit comes next, and the kit's DRC deck, which does not flag wide-metal spacing, so layout/rules.py measures it instead. signoff/por.toml lists four planted faults for `signoff run`: M6 with its gate on X (caught by function_tt), R3 drawn with stripes a tenth of their length (caught by threshold_10vms), the keeper of the released state left out (caught by glitch_pulses, with two pulses at ff_hot), and the foot bias with its gate on vss (caught by bod_function, with one pulse at every corner). The crossings, the mismatch samples, the brown-out dip immunity, the ramp, temperature and supply-dip sweeps and the datasheet's other figures are recorded under runs/, and doc/design_notes.rst and doc/design_review.rst give the reasons for the design choices.
+Items not met are listed in signoff/pending with their reasons: the main-function row of the low-voltage output, lv_function, whose circuit comes next; the kit's DRC deck, which does not flag wide-metal spacing, so layout/rules.py measures it instead; and, outside CI, what the crossing corners and the dip sweep found and this revision did not mend (two pulses at 3 of 36 sine phases at ff, 125 C with rhigh bcs, a brown-out delay above the plan's 150 us at the cold fast crossings, solver stalls in runs made before the slow-fall decks took a tighter reltol, and dips to 0.8 V that reset the macro within microseconds). signoff/por.toml lists four planted faults for `signoff run`: M6 with its gate on X (caught by function_tt), R3 drawn with stripes a tenth of their length (caught by threshold_10vms), the keeper of the released state left out (caught by glitch_pulses, with two pulses at ff_hot), and the foot bias with its gate on vss (caught by bod_function, with one pulse at every corner). The crossings, the mismatch samples, the brown-out dip immunity, the ramp, temperature and supply-dip sweeps and the datasheet's other figures are recorded under runs/, and doc/design_notes.rst and doc/design_review.rst give the reasons for the design choices.
 
 ## Use
 
