@@ -33,7 +33,7 @@ The macro has no clocked logic and no trim, so it has no logic configuration and
 
 ## Results
 
-The macro is drawn (doc/por_layout.png, 46.6 um by 42.6 um) and every row is judged on the netlist extracted from its layout, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs). The figures below are copied from spec/table.md and spec/values.csv of `signoff run signoff/por.toml`, run in the working tree with the circuit and benches of commit @COMMIT@; the closing CI run on a clean clone gave the same verdict. Where a row has two ends, both are given.
+The macro is drawn (doc/por_layout.png, 46.6 um by 42.6 um) and every row is judged on the netlist extracted from its layout, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs). The figures below are copied from spec/table.md and spec/values.csv of `signoff run signoff/por.toml`, run by `.ci/run` in a clean clone at commit 36910ce (SIGNOFF OPEN, with only lv_function open). Where a row has two ends, both are given.
 
 | Row | Limit | Extracted | Where | Unit |
 |---|---|---|---|---|
@@ -50,6 +50,7 @@ The macro is drawn (doc/por_layout.png, 46.6 um by 42.6 um) and every row is jud
 | Standing supply current after release, 3.3 V, 27 C | at most 20 | 7.51 | tt | uA |
 | Release-threshold sigma, 40 mismatch samples | at most 0.060 | 0.0160 | tt | V |
 | Model against transistors, 1 V/ms | at most 0.1 | 0.0111 | tt | V |
+| Model against transistors, 1 V/ms, ss_cold and ff_hot (stretch, own) | at most 0.1 | 0.0206 | ff_hot | V |
 | Pulses on RST_LV at a 1 V/ms ramp | exactly 1 | not built | | |
 | Re-arm after 50 us at 0 V (stretch) | exactly 2 | 2 | every corner | |
 | Release threshold, 0.1 V/ms (stretch) | 1.4 to 2.7 | 1.572 to 2.527 | ff_hot, ss_cold | V |
@@ -66,14 +67,14 @@ The project holds its own rows in the same run:
 | Largest inner node above VDD at 1 V/ns | at most 0.3 | 0.180 | tt | V |
 | Brown-out level V_bod, falling at 0.25 V/ms | 1.25 to 2.5 | 1.374 to 2.347 | ff_hot, ss_cold | V |
 | Hysteresis V_rel - V_bod, 10 V/ms up and 0.25 V/ms down | 0.1 to 0.3 | 0.196 to 0.232 | ss_cold, ff_hot | V |
-| Brown-out delay t_bod, 1 V/us dip to 1.1 V, from V_rel | 12 to 150 | 42.8 to 64.5 | ff_hot, tt | us |
+| Brown-out delay t_bod, 1 V/us dip to 1.1 V, from V_rel | 12 to 150 | 42.8 to 64.4 | ff_hot, tt | us |
 
 The brown-out figures at each corner are these:
 
 | Corner | V_rel at 10 V/ms (V) | V_bod (V) | Hysteresis (V) | t_bod (us) |
 |---|---|---|---|---|
-| tt | 2.154 | 1.947 | 0.207 | 64.5 |
-| ss_cold | 2.543 | 2.347 | 0.196 | 60.3 |
+| tt | 2.154 | 1.947 | 0.207 | 64.4 |
+| ss_cold | 2.543 | 2.347 | 0.196 | 60.2 |
 | ff_hot | 1.606 | 1.374 | 0.232 | 42.8 |
 
 The standing current rose from 3.77 uA to 7.51 uA with the brown-out detector, because the stack now carries its diode current after release (doc/design_notes.rst). The schematic was simulated during design with ngspice on copies of the netlist with estimated wire loads; those runs are summarised in the design notes and are not kept.
