@@ -2,7 +2,6 @@
 """Brown-out dip immunity sweep"""
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -201,16 +200,12 @@ def simulate(corner, floor, dwell, conditions):
 
 # Table of the runs
 def write_points(path, points):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="", encoding="utf-8") as handle:
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(COLUMNS)
-        for point in points:
-            writer.writerow([
-                point.corner, f"{point.vdd:g}", f"{point.temp:g}", f"{point.floor:g}", f"{point.dwell * 1e6:g}",
-                "" if point.pulses is None else str(point.pulses), point.status,
-                "none" if point.exit is None else str(point.exit), point.reason, point.netlist,
-            ])
+    measure.write_table(path, COLUMNS, (
+        [point.corner, f"{point.vdd:g}", f"{point.temp:g}", f"{point.floor:g}", f"{point.dwell * 1e6:g}",
+         measure.blank_or(point.pulses, "d"), point.status, measure.exit_text(point.exit), point.reason,
+         point.netlist]
+        for point in points
+    ))
 
 
 def read_points(path):

@@ -156,18 +156,27 @@ def blank_or(value, form):
     return "" if value is None else format(value, form)
 
 
-def write_points(path, points):
-    """One line per run of a sweep, figures left empty where the run gave none."""
+def exit_text(code):
+    return "none" if code is None else str(code)
+
+
+def write_table(path, columns, rows):
+    """A CSV table with its header, the folder made where needed."""
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="", encoding="utf-8") as handle:
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(SWEEP_COLUMNS)
-        for point in points:
-            writer.writerow([
-                point.ramp, f"{point.slew:g}", point.corner, f"{point.temp:g}", f"{point.vdd:g}",
-                blank_or(point.pulses, "d"), blank_or(point.vrel, ".7g"), blank_or(point.width, ".7g"),
-                point.status, "none" if point.exit is None else str(point.exit), point.reason, point.netlist,
-            ])
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
+def write_points(path, points):
+    """One line per run of a sweep, figures left empty where the run gave none."""
+    write_table(path, SWEEP_COLUMNS, (
+        [point.ramp, f"{point.slew:g}", point.corner, f"{point.temp:g}", f"{point.vdd:g}",
+         blank_or(point.pulses, "d"), blank_or(point.vrel, ".7g"), blank_or(point.width, ".7g"),
+         point.status, exit_text(point.exit), point.reason, point.netlist]
+        for point in points
+    ))
 
 
 def number(text, where, name):
