@@ -14,8 +14,10 @@ SETTLED_FRACTION = 0.99
 SLOPE_WINDOW = 5e-6
 SUPPLY_TOLERANCE = 1e-3
 REQUIRED = ("time", "v(vdd)", "v(rst)")
+LOW_VOLTAGE = ("v(vdd_lv)", "v(rst_lv)")
 DETECTOR = "v(xdut.x)"
 INNER = "v(xdut."
+LOW_VOLTAGE_INNER = ("v(xdut.xlvshift.", "v(rst_lv)")
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 NOT_FINITE = {"nan", "inf", "infinity"}
 
@@ -120,17 +122,28 @@ def largest_lag(vdd, x):
     return max(vdd[i] - x[i] for i in range(end))
 
 
+def is_low_voltage(name):
+    return name.startswith(LOW_VOLTAGE_INNER)
+
+
 def node_extremes(columns):
     """Lowest inner node voltage, and the largest excess of an inner node over VDD."""
     vdd = columns["v(vdd)"]
-    low = min((min(values), name) for name, values in columns.items() if name.startswith(INNER))
-    high = max(
-        (max(value - supply for value, supply in zip(values, vdd)), name)
-        for name, values in columns.items()
-        if name.startswith(INNER)
-    )
+    inner = [name for name in columns if name.startswith(INNER) and not is_low_voltage(name)]
+    low = min((min(columns[name]), name) for name in inner)
+    high = max((max(value - supply for value, supply in zip(columns[name], vdd)), name) for name in inner)
     log(f"lowest node {low[1]} at {low[0]:.6g} V, highest {high[1]} at VDD {high[0]:+.6g} V")
     return [("node_low", low[0]), ("node_high", high[0])]
+
+
+def low_voltage_extremes(columns):
+    """Lowest node of the low-voltage domain, and its largest excess over VDD_LV."""
+    supply = columns["v(vdd_lv)"]
+    names = [name for name in columns if is_low_voltage(name)]
+    low = min((min(columns[name]), name) for name in names)
+    high = max((max(value - level for value, level in zip(columns[name], supply)), name) for name in names)
+    log(f"lowest low-voltage node {low[1]} at {low[0]:.6g} V, highest {high[1]} at VDD_LV {high[0]:+.6g} V")
+    return [("lv_node_low", low[0]), ("lv_node_high", high[0])]
 
 
 def supply_at(time, vdd, at):
@@ -248,6 +261,39 @@ def measure(columns, x_lag, floor=VDD_READ, bod=False):
     return figures, True
 
 
+def measure_low_voltage(columns):
+    """Pulses on RST_LV at VDD_LV/2, its hold before release, and its release after that of RST."""
+    time = columns["time"]
+    supply = columns["v(vdd_lv)"]
+    output = columns["v(rst_lv)"]
+
+    # Pulses on the low-voltage output
+    events = half_crossings(time, supply, output)
+    starts = [event for event in events if event[0]]
+    releases = [event for event in events if not event[0]]
+    if events and events[-1][0]:
+        log(f"run ends inside RST_LV pulse {len(starts)}, no figures")
+        return []
+    figures = [("pulses", len(starts))]
+
+    # Hold before release
+    end = releases[0][1] - HOLD_GUARD if releases else time[-1]
+    ratios = [output[i] / supply[i] for i in range(len(time)) if supply[i] >= VDD_READ and time[i] <= end]
+    if ratios:
+        figures.append(("hold_lv", min(ratios)))
+    else:
+        log("no sample with VDD_LV at 1.0 V or more before release, no hold_lv")
+
+    # Release after that of RST
+    main_releases = [event for event in half_crossings(time, columns["v(vdd)"], columns["v(rst)"]) if not event[0]]
+    if releases and main_releases:
+        figures.append(("delay_lv", (releases[0][1] - main_releases[0][1]) * 1e9))
+        log(f"RST released at {main_releases[0][1] * 1e6:.6g} us, RST_LV at {releases[0][1] * 1e6:.6g} us")
+    else:
+        log("RST or RST_LV never releases, no delay_lv")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Reset pulse measurement")
     # the post runs in the project root, the deck in its run folder
@@ -260,22 +306,38 @@ def main():
                         help="least VDD at which pulses are counted (default 1.0 V)")
     parser.add_argument("--bod", action="store_true",
                         help="also give the brown-out level, its hysteresis and the brown-out delay")
+    parser.add_argument("--lv", action="store_true",
+                        help="count pulses on RST_LV at VDD_LV/2 instead, with hold_lv and delay_lv")
+    parser.add_argument("--lv-nodes", action="store_true",
+                        help="also give the extremes of the low-voltage nodes against VDD_LV")
     arguments = parser.parse_args()
 
     try:
         columns = read_wave(arguments.file)
         if arguments.x_lag and DETECTOR not in columns:
             raise WaveError(f"{arguments.file}: --x-lag needs column {DETECTOR}")
-        if arguments.nodes and not any(name.startswith(INNER) for name in columns):
+        if arguments.nodes and not any(name.startswith(INNER) and not is_low_voltage(name) for name in columns):
             raise WaveError(f"{arguments.file}: --nodes needs columns {INNER}...)")
+        if arguments.lv or arguments.lv_nodes:
+            for name in LOW_VOLTAGE:
+                if name not in columns:
+                    raise WaveError(f"{arguments.file}: --lv and --lv-nodes need column {name}")
+        if arguments.lv_nodes and not any(name.startswith(LOW_VOLTAGE_INNER[0]) for name in columns):
+            raise WaveError(f"{arguments.file}: --lv-nodes needs columns {LOW_VOLTAGE_INNER[0]}...)")
     except WaveError as error:
         print(f"pulses: {error}", file=sys.stderr)
         return 1
     log(f"read {len(columns['time'])} samples from {arguments.file}")
 
-    figures, complete = measure(columns, arguments.x_lag, arguments.floor, arguments.bod)
+    if arguments.lv:
+        figures = measure_low_voltage(columns)
+        complete = bool(figures)
+    else:
+        figures, complete = measure(columns, arguments.x_lag, arguments.floor, arguments.bod)
     if arguments.nodes and complete:
         figures += node_extremes(columns)
+    if arguments.lv_nodes and complete:
+        figures += low_voltage_extremes(columns)
     for name, value in figures:
         if isinstance(value, int):
             print(f"{name} = {value}")

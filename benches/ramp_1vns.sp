@@ -7,8 +7,12 @@ rsrc src vdd 1
 * stiff that ngspice stalled at the regenerative edges in about one run in twenty
 cvdd vdd vss 10p
 vgnd vss 0 0
-xdut vdd vss rst por
+* low-voltage supply and load
+vlv lvsrc 0 {vdd_lv}
+rlv lvsrc vdd_lv 1
+xdut vdd vss rst vdd_lv rst_lv por
 cload rst vss 1p
+cloadlv rst_lv vss 1p
 
 .control
 set wr_singlescale
@@ -18,14 +22,15 @@ set wr_vecnames
 set nodes = ( v(xdut.x) v(xdut.a) v(xdut.fb) v(xdut.slow) v(xdut.n2) v(xdut.xr) v(xdut.xb) v(xdut.g) v(xdut.xbuffer.s1) )
 set nodes = ( $nodes v(xdut.xclamp.n1) v(xdut.xclamp.foot) v(xdut.xclamp.cut) v(xdut.xclamp.bias) v(xdut.xclamp.drop) )
 set nodes = ( $nodes v(xdut.xdetect.boost) v(xdut.xbuffer.nsm) v(xdut.xbuffer.am) v(xdut.xbuffer.am1) )
+set nodes = ( $nodes v(xdut.xlvshift.reset) v(xdut.xlvshift.release) v(rst_lv) )
 let index = 1
 while index < 24
   set nodes = ( $nodes v(xdut.xbuffer.xchain.n$&index) )
   let index = index + 1
 end
 
-save v(vdd) v(rst) $nodes
+save v(vdd) v(rst) v(vdd_lv) $nodes
 tran 10n 100u
-wrdata wave.dat v(vdd) v(rst) $nodes
+wrdata wave.dat v(vdd) v(rst) v(vdd_lv) $nodes
 .endc
 .end

@@ -11,10 +11,14 @@ module por_model #(
     // The brown-out defaults lie inside the detector's design range, because the
     // detector has no characterised figures yet.
     parameter real v_bod = vth - 0.2, // after release, a supply below this level for t_bod re-asserts rst, V
-    parameter real t_bod = 50e-6      // time below v_bod that re-asserts rst, s
+    parameter real t_bod = 50e-6,     // time below v_bod that re-asserts rst, s
+    parameter real t_lv = 20e-9,      // delay from the reset state to rst_lv, both edges, s
+    parameter real v_drive_lv = 0.5   // below this core supply rst_lv does not drive and reads low, V
 ) (
     input  real  vdd,
-    output logic rst
+    output logic rst,
+    input  real  vdd_lv,
+    output logic rst_lv
 );
 
   localparam real NS = 1e9;
@@ -28,6 +32,9 @@ module por_model #(
   int unsigned trips;
   int unsigned dips;
   int unsigned sags;
+  bit held = 1'b1;
+  bit held_lv = 1'b1;
+  int unsigned shifts;
 
   // Release t_rel after the trip
   // A release whose trip was cancelled, or that a newer trip has replaced,
@@ -61,6 +68,14 @@ module por_model #(
       released = 1'b0;
       rst = driven;
     end
+  endtask
+
+  // Shift the reset state t_lv later
+  // As for the other timers, a newer change of the state drops an older shift, so a
+  // state shorter than t_lv never reaches rst_lv.
+  task automatic shift_after(input int unsigned shift);
+    #(t_lv * NS);
+    if (shift == shifts) held_lv = held;
   endtask
 
   // Follow the supply
@@ -108,6 +123,21 @@ module por_model #(
     driven = vdd > v_drive;
     rst = driven && !released;
     @(vdd);
+  end
+
+  // Follow the reset state on the core supply
+  // rst_lv is asserted unless the macro is released and VDD can drive, so a missing VDD
+  // asserts it. VDD_LV only powers the output: its rise neither asserts nor releases rst_lv.
+  always begin
+    if ((!released || !driven) != held) begin
+      held = !held;
+      shifts = shifts + 1;
+      fork
+        shift_after(shifts);
+      join_none
+    end
+    rst_lv = vdd_lv > v_drive_lv && held_lv;
+    @(released, driven, vdd_lv, held_lv);
   end
 
 endmodule
