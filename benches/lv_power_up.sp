@@ -18,10 +18,15 @@ cloadlv rst_lv vss 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst) v(vdd_lv) v(rst_lv)
+save v(vdd) v(rst) v(vdd_lv) v(rst_lv) i(vlv)
 * cap the step: longer steps landed on the regenerative edges of the detector, where
 * ngspice stopped with 'timestep too small' in about one run in five
 tran 1u 4.61m 0 0.2u
 wrdata wave.dat v(vdd) v(rst) v(vdd_lv) v(rst_lv)
+
+* current from vdd_lv while asserted, vdd still at 0 V
+meas tran ilowvoltage avg i(vlv) from=5u to=9u
+let idd_lv_reset = -ilowvoltage*1e6
+print idd_lv_reset
 .endc
 .end

@@ -262,7 +262,8 @@ def measure(columns, x_lag, floor=VDD_READ, bod=False):
 
 
 def measure_low_voltage(columns):
-    """Pulses on RST_LV at VDD_LV/2, its hold before release, and its release after that of RST."""
+    """Pulses on RST_LV at VDD_LV/2, its hold before release, and its release after that of RST;
+    with no pulse, its highest level against VDD_LV."""
     time = columns["time"]
     supply = columns["v(vdd_lv)"]
     output = columns["v(rst_lv)"]
@@ -275,6 +276,14 @@ def measure_low_voltage(columns):
         log(f"run ends inside RST_LV pulse {len(starts)}, no figures")
         return []
     figures = [("pulses", len(starts))]
+    if not starts:
+        # Highest level instead, for a supply that rises after the release
+        ratios = [output[i] / supply[i] for i in range(len(time)) if supply[i] >= VDD_READ]
+        if ratios:
+            figures.append(("peak_lv", max(ratios)))
+        else:
+            log("VDD_LV never reaches 1.0 V, no peak_lv")
+        return figures
 
     # Hold before release
     end = releases[0][1] - HOLD_GUARD if releases else time[-1]
