@@ -62,17 +62,30 @@ DEVICES = [
     ("xbuffer.xn4", "nmosHV", 8.0, 0.45, 2, "rst fb vss vss"),
 ]
 
+# Low-voltage output: thick-gate inputs and default pull, thin-gate latch and output stage on vdd_lv
+DEVICES += [
+    ("xlvshift.xpd", "pmosHV", 0.3, 1.0, 1, "xlvshift.reset fb vdd_lv vdd_lv"),
+    ("xlvshift.xnf", "nmosHV", 1.0, 0.5, 1, "xlvshift.reset fb vss vss"),
+    ("xlvshift.xnn", "nmosHV", 1.0, 0.5, 1, "xlvshift.release n2 vss vss"),
+    ("xlvshift.xpa", "pmos", 0.3, 1.0, 1, "xlvshift.reset xlvshift.release vdd_lv vdd_lv"),
+    ("xlvshift.xpb", "pmos", 0.3, 1.0, 1, "xlvshift.release xlvshift.reset vdd_lv vdd_lv"),
+    ("xlvshift.xnb", "nmos", 0.3, 0.5, 1, "xlvshift.release xlvshift.reset vss vss"),
+    ("xlvshift.xpo", "pmos", 2.0, 0.13, 1, "rst_lv xlvshift.release vdd_lv vdd_lv"),
+    ("xlvshift.xno", "nmos", 1.0, 0.13, 1, "rst_lv xlvshift.release vss vss"),
+]
+
 # Starved chain, as cells/make_chain.py writes it: device k from node k-1 down to node k, well on its source
 CHAIN = 24
 CHAIN_NODES = ["vdd"] + [f"xbuffer.xchain.n{k}" for k in range(1, CHAIN)] + ["xbuffer.s1"]
 DEVICES += [(f"xbuffer.xchain.xp{k}", "pmosHV", 0.3, 2.0, 1, f"{CHAIN_NODES[k]} vss {CHAIN_NODES[k - 1]} {CHAIN_NODES[k - 1]}")
             for k in range(1, CHAIN + 1)]
 TABLE = {name: dict(pcell=pcell, w=w, l=l, ng=ng, nets=nets.split()) for name, pcell, w, l, ng, nets in DEVICES}
-BLOCKS = {"xclamp": "por_clamp", "xdetect": "por_detect", "xbuffer": "por_buffer", "xbuffer.xchain": "por_chain"}
+BLOCKS = {"xclamp": "por_clamp", "xdetect": "por_detect", "xbuffer": "por_buffer", "xbuffer.xchain": "por_chain",
+          "xlvshift": "por_lvshift"}
 
 # Layers
 ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-NWELL, TGO, PSD, M1_TEXT, M2_TEXT = (31, 0), (44, 0), (14, 0), (8, 25), (10, 25)
+NWELL, TGO, PSD, M1_TEXT, M2_TEXT, M3_TEXT = (31, 0), (44, 0), (14, 0), (8, 25), (10, 25), (30, 25)
 
 # Rule values in um
 GRID = 0.005
@@ -81,6 +94,8 @@ HEAD_CONT = 0.25          # contact on a gate head, from the Activ edge
 VIA, VIA_PAD = 0.19, 0.29
 WELL_ENC = 0.62           # NWell around P+ Activ and ties inside ThickGateOx
 WELL_GAP = 1.8            # NWell to NWell of another net
+THIN_WELL_ENC = 0.31      # NWell around P+ Activ outside ThickGateOx
+OXIDE_GAP = 0.34          # ThickGateOx edge to a gate on either side
 TRACK, TRACK_GAP = 0.28, 0.25
 
 layout = pya.Layout()
@@ -150,6 +165,20 @@ def via2(x, y, pad=0.4):
     rect(M3, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
 
 
+def via2_on(x, y, pad=0.4):
+    """A Via2 from a Metal2 line up to Metal3."""
+    x, y, h = snap(x), snap(y), VIA / 2
+    rect(VIA2, x - h, y - h, x + h, y + h)
+    rect(M3, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def rect_without(layer, box, hole):
+    """A rectangle with a rectangular hole, on one layer."""
+    outer = pya.Region(pya.DBox(*map(snap, box)).to_itype(layout.dbu))
+    inner = pya.Region(pya.DBox(*map(snap, hole)).to_itype(layout.dbu))
+    top.shapes(layout.layer(*layer)).insert(outer - inner)
+
+
 def contacts(x0, x1, y0):
     """A row of contacts between x0 and x1, bottom edge at y0."""
     count = max(1, int((x1 - x0 + CONT_GAP) // (CONT_SIZE + CONT_GAP)))
@@ -192,7 +221,9 @@ class Device:
 
     def boxes(self, layer):
         found = [self.trans * (pya.DBox(polygon.bbox()) * layout.dbu) for polygon in self.region(self.cell, layer).each()]
-        return sorted(found, key=lambda box: box.area())
+        # the thin-gate PCells carry each shape twice
+        unique = {(box.left, box.bottom, box.right, box.top): box for box in found}
+        return sorted(unique.values(), key=lambda box: box.area())
 
     def head(self, gate, side, width=None, span=None):
         """A contacted gate head beyond the Activ edge (side +1 above, -1 below); returns its Metal1 pad."""
@@ -221,6 +252,19 @@ class Device:
             rect(CONT, x, y, x + CONT_SIZE, y + CONT_SIZE)
         end = start + count * CONT_SIZE + (count - 1) * CONT_GAP
         return rect(M1, x - 0.06, start - 0.05, x + CONT_SIZE + 0.14, end + 0.05)
+
+    def narrow_head(self, side):
+        """A contacted pad on a gate too short for a contact, clear of the Activ edge; returns its contact centre."""
+        box = self.gates[0]
+        edge = self.active.top if side > 0 else self.active.bottom
+        size = CONT_SIZE + 2 * POLY_ENC
+        near = edge + side * 0.18
+        far = near + side * size
+        x = box.center().x
+        rect(POLY, x - size / 2, near, x + size / 2, far)
+        y = (near + far) / 2
+        rect(CONT, x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
+        return pya.DPoint(snap(x), snap(y))
 
     def strip_via(self, strip, y=None):
         """A Via1 on a source or drain strip, at y or in the middle of the Activ; returns its centre."""
@@ -444,7 +488,9 @@ def main():
     top_y = max(r3.cell.dbbox().transformed(r3.trans).top, vdd_end.top) + 0.4
     rect(NWELL, 0, row_b - WELL_ENC, width, top_y)
     rect(TGO, frame.left - 0.3, frame.bottom - 0.3, frame.right + 0.3, frame.top + 0.3)
-    rect(TGO, 0, 0, frame.left, supply_low + 1.08)
+    # the low-voltage devices sit in a hole of the thick oxide under the output stage of vdd_lv
+    hole = (24.55, 0, 31.0, 4.2)
+    rect_without(TGO, (0, 0, frame.left, supply_low + 1.08), hole)
     rect(TGO, 0, supply_low, xmcx.active.right + WELL_ENC, xmcx.active.top + WELL_ENC)
 
     # rails and their ties
@@ -707,10 +753,111 @@ def main():
     hline(M2, s1_y, gap_x, source.x, width=VIA_PAD)
     vline(source.x, source.y, s1_y)
 
-    # ports
-    label(M1_TEXT, "vdd", vdd_rail)
-    label(M1_TEXT, "vss", vss_rail)
-    label(M2_TEXT, "rst", rst_lane)
+    # low-voltage output beside the output stage
+    vss_pin, rst_lv_pin, vdd_lv_pin = low_voltage(hole, n2=(xp2.strips[1].center().x, n2_track),
+                                                  fb=(xp3.strips[1].center().x, fb_bar.center().y), rail_y=rail_y)
+
+    # ports, each on Metal2 or Metal3 down to the bottom edge
+    rst_pin = rect(M2, rst_lane.left, 0, rst_lane.right, rst_lane.bottom + 0.1)
+    vdd_pin = rect(M3, strap_x - 0.3, 0, strap_x + 0.3, vdd_bar_y)
+    label(M3_TEXT, "vdd", pin_end(vdd_pin))
+    label(M3_TEXT, "vss", pin_end(vss_pin))
+    label(M2_TEXT, "rst", pin_end(rst_pin))
+    label(M2_TEXT, "vdd_lv", pin_end(vdd_lv_pin))
+    label(M2_TEXT, "rst_lv", pin_end(rst_lv_pin))
+
+
+def low_voltage(hole, n2, fb, rail_y):
+    """The low-voltage output, its thin-gate devices inside the hole of the thick oxide; returns the pin lines."""
+    x0 = 25.2
+    hole_top = hole[3]
+
+    # nMOS column: output, latch, substrate tie, then the thick-gate inputs over the hole
+    xno = Device("xlvshift.xno", x0, 0.9)
+    tie = Device("tie", x0, 2.31, pcell="ptap1", w=unit(0.78), l=unit(0.78))
+    xnb = Device("xlvshift.xnb", x0, 3.5)
+    xnf = Device("xlvshift.xnf", x0, 5.0)
+    xnn = Device("xlvshift.xnn", x0, 7.3)
+
+    # pMOS in one well on vdd_lv: output, latch pull-ups, tie, and the default pull in thick oxide
+    well_left = 27.0
+    xpo = Device("xlvshift.xpo", well_left + THIN_WELL_ENC, 0.9)
+    xpa = Device("xlvshift.xpa", 28.6, 0.9)
+    xpb = Device("xlvshift.xpb", well_left + THIN_WELL_ENC, 3.5)
+    well_tie = Device("tie", 29.4, 1.6, pcell="ntap1", w=unit(1.0), l=unit(0.78))
+    xpd = Device("xlvshift.xpd", 28.0, 5.7)
+    rect(NWELL, well_left, 0.5, 30.8, xpd.active.top + WELL_ENC)
+    rect(PSD, xpo.active.right, xpa.active.bottom - 0.3, xpa.active.left, xpa.active.top + 0.3)
+    assert xpd.active.bottom - OXIDE_GAP >= hole_top and xnf.active.bottom - OXIDE_GAP >= hole_top
+
+    # vss: sources and tie on a Metal2 spine, up to the rail on Metal3
+    spine_x = xno.strips[0].center().x
+    points = [xno.strip_via(0), xnb.strip_via(0), xnf.strip_via(0), xnn.strip_via(0)]
+    via1(spine_x, tie.active.center().y)
+    vline(spine_x, points[0].y, points[-1].y)
+    via2_on(spine_x, tie.active.center().y)
+    via2(spine_x, rail_y)
+    vss_pin = rect(M3, spine_x - 0.2, 0, spine_x + 0.2, rail_y)
+
+    # release: gates of the output stage and of the first pull-up, on a bar under the row
+    pads = [xno.narrow_head(-1), xpo.narrow_head(-1)]
+    xpa_pad = xpa.head(0, -1)
+    gate_bar = rect(M1, pads[0].x - 0.13, xpa_pad.bottom + 0.02, xpa_pad.right, xpa_pad.top)
+    release_x = xnb.strips[1].center().x
+    # kept short of the gate bar above, which wide-line spacing holds 0.22 um away
+    drain_bar = rect(M1, xnb.strips[1].left, xnb.active.bottom, xpb.strips[0].right, xnb.active.top - 0.03)
+    via1(release_x, gate_bar.center().y)
+    via1(release_x, drain_bar.center().y)
+    top_point = xnn.strip_via(1)
+    vline(release_x, gate_bar.center().y, top_point.y)
+
+    # rst_lv: output drains, then down to the edge
+    rst_lv_bar = rect(M1, xno.strips[1].left, 1.25, xpo.strips[0].right, 1.55)
+    rst_lv_x = 27.0
+    via1(rst_lv_x, rst_lv_bar.center().y)
+    rst_lv_pin = rect(M2, rst_lv_x - VIA_PAD / 2, 0, rst_lv_x + VIA_PAD / 2, rst_lv_bar.center().y + VIA_PAD / 2)
+
+    # vdd_lv: sources, well tie and default pull, down to the edge
+    spine = rect(M1, xpa.strips[0].left, xpa.active.bottom, xpb.strips[1].right, xpb.active.top)
+    rect(M1, xpo.strips[1].left, 2.4, spine.right, 2.7)
+    tie_bar = rect(M1, spine.left, 1.85, well_tie.active.left + 0.3, 2.15)
+    vdd_lv_x = xpd.strips[1].center().x
+    top_point = xpd.strip_via(1)
+    via1(vdd_lv_x, tie_bar.center().y)
+    vdd_lv_pin = rect(M2, vdd_lv_x - VIA_PAD / 2, 0, vdd_lv_x + VIA_PAD / 2, top_point.y + VIA_PAD / 2)
+
+    # reset: latch gates on a bar over the upper row, the first pull-up, and the inputs
+    heads = [xnb.head(0, +1), xpb.head(0, +1)]
+    reset_x = xpa.strips[1].center().x
+    head_bar = rect(M1, heads[0].left, heads[0].bottom, reset_x + VIA_PAD / 2 + 0.05, heads[0].top)
+    bottom_point = xpa.strip_via(1)
+    via1(reset_x, head_bar.center().y)
+    vline(reset_x, bottom_point.y, head_bar.center().y)
+    input_bar = rect(M1, xnf.strips[1].left, 5.25, xpd.strips[0].right, 5.55)
+    xpd.extend(0, input_bar.bottom)
+    via1(rst_lv_x, head_bar.center().y)
+    via1(rst_lv_x, input_bar.center().y)
+    vline(rst_lv_x, head_bar.center().y, input_bar.center().y)
+
+    # fb: the input and the default pull, from the bar of the output stage
+    heads = [xnf.head(0, +1), xpd.head(0, +1)]
+    fb_bar = rect(M1, heads[0].left, heads[0].bottom, heads[1].right, heads[0].top)
+    via1(fb[0], fb[1])
+    via1(fb[0], fb_bar.center().y)
+    vline(fb[0], fb_bar.center().y, fb[1])
+
+    # n2: down from its track on Metal3 to the release input
+    head = xnn.head(0, +1)
+    via2(n2[0], head.center().y)
+    rect(M1, head.left, head.bottom, n2[0], head.top)
+    via2_on(n2[0], n2[1])
+    rect(M3, n2[0] - 0.2, head.center().y, n2[0] + 0.2, n2[1])
+    return vss_pin, rst_lv_pin, vdd_lv_pin
+
+
+def pin_end(box):
+    """A label point just inside the bottom end of a pin line."""
+    return pya.DBox(box.left, box.bottom, box.right, box.bottom + 0.4)
 
 
 def jumper(upper, lower, y):
