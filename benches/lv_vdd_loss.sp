@@ -18,8 +18,8 @@ cloadlv rst_lv vss 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst) v(vdd_lv) v(rst_lv) v(xdut.fb) v(xdut.n2)
+save v(vdd) v(rst) v(vdd_lv) v(rst_lv)
 tran 10n 100u 0 20n
-wrdata wave.dat v(vdd) v(rst) v(vdd_lv) v(rst_lv) v(xdut.fb) v(xdut.n2)
+wrdata wave.dat v(vdd) v(rst) v(vdd_lv) v(rst_lv)
 .endc
 .end
