@@ -417,3 +417,35 @@ and -40 C, and at ss_cold with rhigh at its highest, the brown-out delay of the 
 is 200 to 240 us, above the plan's 150 us, because the held gate drives the assert device
 in weak inversion, whose current falls steeply in the cold. The dip still asserts RST
 within the brownout bench's 300 us.
+
+Default-pull fault not caught at power-up
+-----------------------------------------
+
+The low-voltage output holds its state in a cross-coupled latch on vdd_lv, and a weak
+thick-gate pMOS on FB (xpd) is meant to set it to the asserted state whenever FB is low.
+With xpd left out, lv_power_up still gave one pulse and hold_lv = 0.999 at tt on the
+schematic. While VDD_LV rises, the release node carries the gates of the output stage and
+charges more slowly than the reset node, so the latch settles asserted without help, and
+once VDD passes about 1 V, N2 asserts it through the thick-gate input. The default pull
+matters when VDD is lost while VDD_LV stays up: without it the latch keeps its released
+state and RST_LV stays low with VDD at 0 V. The bench lv_vdd_loss drops VDD at 1 V/us after
+the release and reads the least RST_LV/VDD_LV while VDD is below 0.1 V. It gives 1.0 at tt
+and ss_cold and 6e-8 with the fault, which is aimed at it.
+
+The first reading of that bench started as soon as VDD fell below 0.1 V and gave -7e-5 at
+ss_cold on the extraction, although RST_LV was up 30 ns later: FB falls with VDD to about
+0.33 V, and xpd needs that last part of the fall to turn on in the cold. The figure is now
+read from 1 us after VDD falls below 0.1 V, as hold is read up to 1 us before release.
+
+Thin-gate devices in the thick-oxide macro
+------------------------------------------
+
+The sg13_lv devices sit in a hole cut into the ThickGateOx that covers the lower part of the
+macro, 0.27 um or more from its edge, with the thick-gate inputs and the default pull
+above the hole. The first drawing had four kinds of DRC markers. The pSD of the output pMOS
+and of the first pull-up were 0.12 um apart (pSD.b) and are now joined. The pSD of the
+substrate tie between the output nMOS and the latch nMOS came within 0.30 um of both gates
+(pSD.j), and the latch row moved up by 0.2 um, which also cleared the poly end caps of the
+output pMOS and the latch pMOS (Gat.b). The drain bar of the latch ran 0.19 um under the
+wider gate bar over it for more than 1 um (M1.e) and is now 0.03 um shorter. The thin-gate
+PCells carry each shape twice, so layout/por.py keeps one copy of each strip and gate.

@@ -204,7 +204,11 @@ that covers it. Rows marked pending are not covered yet.
        lifts 1 pF from VDD_LV below about 0.4 V.
      - Moderate
      - hold_lv is read while VDD_LV is at 1.0 V or more, up to 1 us before release.
-     - Pending: the low-voltage output is not built yet.
+     - lv_hold at every corner on the extraction, and tests of the measurement with an
+       output that rises late and one that never asserts. The default-pull fault passes
+       lv_hold and lv_function, because the latch settles asserted on its own at power-up.
+       It is caught by lv_absent_hold, which reads RST_LV after VDD is lost with VDD_LV up
+       (design notes, Default-pull fault not caught at power-up).
    * - BC1
      - The stack carries about 4 uA after release at 3.3 V, 27 C, so the standing current
        is 7.8 uA against the plan's 5 uA, and about 12 uA at ff_hot.
