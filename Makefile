@@ -38,29 +38,29 @@ bench: build
 
 # Run the sweeps outside CI and record them in runs/
 crossings: build
-	$(PYTHON) sweeps/crossings.py --jobs $(SWEEP_JOBS)
+	$(PYTHON) sweeps/sweep.py crossings --jobs $(SWEEP_JOBS)
 
 mismatch: build
-	$(PYTHON) sweeps/mismatch.py --jobs $(SWEEP_JOBS)
+	$(PYTHON) sweeps/sweep.py mismatch --jobs $(SWEEP_JOBS)
 
 rearm-level: build
-	$(PYTHON) sweeps/rearm_level.py --jobs $(SWEEP_JOBS)
+	$(PYTHON) sweeps/sweep.py rearm-level --jobs $(SWEEP_JOBS)
 
 supply-dip: build
-	$(PYTHON) sweeps/supply_dip.py --jobs $(SWEEP_JOBS)
+	$(PYTHON) sweeps/sweep.py supply-dip --jobs $(SWEEP_JOBS)
 
 sweep-ramp: build
-	$(PYTHON) sweeps/sweep_ramp.py --jobs $(SWEEP_JOBS)
+	$(PYTHON) sweeps/sweep.py sweep-ramp --jobs $(SWEEP_JOBS)
 
 sweep-temp: build
-	$(PYTHON) sweeps/sweep_temp.py --jobs $(SWEEP_JOBS)
+	$(PYTHON) sweeps/sweep.py sweep-temp --jobs $(SWEEP_JOBS)
 
 brownout-dip: build
-	$(PYTHON) sweeps/brownout_dip.py --jobs $(SWEEP_JOBS)
+	$(PYTHON) sweeps/sweep.py brownout-dip --jobs $(SWEEP_JOBS)
 
 # Run the datasheet's other figures, then plot the records and write the datasheet
 characterise: build
-	$(PYTHON) sweeps/characterise.py --jobs $(SWEEP_JOBS)
+	$(PYTHON) sweeps/sweep.py characterise --jobs $(SWEEP_JOBS)
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -12,8 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sweeps"))
 
-import brownout_dip  # noqa: E402
-import measure  # noqa: E402
+import sweep  # noqa: E402
 
 TEMPLATE = ROOT / "doc" / "datasheet.in.rst"
 OUTPUT = ROOT / "doc" / "datasheet.rst"
@@ -69,8 +68,8 @@ def log(message):
 def csv_lines(path, columns):
     """(line number, fields) of a CSV file whose header is exactly columns."""
     try:
-        table, _ = measure.read_table(path, columns)
-    except measure.SweepError as error:
+        table, _ = sweep.read_table(path, columns)
+    except sweep.SweepError as error:
         raise DatasheetError(str(error))
     if tuple(table[0]) != columns:
         raise DatasheetError(f"{path}: header is not {','.join(columns)}")
@@ -102,8 +101,8 @@ def read_characteristics(path):
 
 def read_sweep(path):
     try:
-        points = measure.read_points(path)
-    except measure.SweepError as error:
+        points = sweep.read_points(path)
+    except sweep.SweepError as error:
         raise DatasheetError(str(error))
     return {(point.ramp, point.corner, point.temp): point for point in points}
 
@@ -158,8 +157,8 @@ def limits():
 def read_brown_out_dips(path):
     """Shortest dip with a second pulse of each (corner, floor) of the brown-out dip sweep."""
     try:
-        return brownout_dip.thresholds(brownout_dip.read_points(path))
-    except measure.SweepError as error:
+        return sweep.thresholds(sweep.read_dip_points(path))
+    except sweep.SweepError as error:
         raise DatasheetError(str(error))
 
 
@@ -392,8 +391,8 @@ def dip_table(cases):
             outcomes = cases[corner, edge]
             extra = {dip: pulses for dip, pulses in outcomes.items() if pulses is not None and pulses > 2}
             try:
-                found = measure.rearm_level({dip: (2 if dip in extra else pulses) for dip, pulses in outcomes.items()})
-            except measure.SweepError as error:
+                found = sweep.rearm_level({dip: (2 if dip in extra else pulses) for dip, pulses in outcomes.items()})
+            except sweep.SweepError as error:
                 raise DatasheetError(f"runs/supply_dip.csv: {corner}, {edge:g} V/s: {error}")
             if not found.monotonic:
                 raise DatasheetError(f"runs/supply_dip.csv: {corner}, {edge:g} V/s: second pulses are not monotonic")
@@ -420,9 +419,9 @@ def brown_out_table(values):
 
 
 def dwell_cell(found):
-    if found.outcome == brownout_dip.FOUND:
+    if found.outcome == sweep.FOUND:
         return f"{found.shortest * 1e6:g}"
-    if found.outcome == brownout_dip.BELOW:
+    if found.outcome == sweep.BELOW:
         return f"{found.shortest * 1e6:g} or less"
     return f"none up to {found.longest_without * 1e6:g}"
 
@@ -434,16 +433,16 @@ def brown_out_dip_table(found):
         if not any(where == corner for where, _ in found):
             raise DatasheetError(f"{record}: no runs at {corner}")
     for (corner, floor), result in sorted(found.items()):
-        if result.outcome == brownout_dip.FAILED:
+        if result.outcome == sweep.FAILED:
             raise DatasheetError(f"{record}: {corner}, floor {floor:g} V: {result.reason}")
     rows = []
     for floor in sorted({floor for _, floor in found}):
         rows.append([f"{floor:.1f}", *[dwell_cell(found[corner, floor]) if (corner, floor) in found else "not run"
                                         for corner in CORNERS]])
-    grid = brownout_dip.DWELLS
+    grid = sweep.DWELLS
     text = table(["Floor (V)", *[f"{corner} (us)" for corner in CORNERS]], rows)
     return text + (f"\n\nSource: extracted layout, no mismatch, runs/brownout_dip.txt. The dips have "
-                   f"{brownout_dip.EDGE} edges, and their times at the floor lie on the E12 series from "
+                   f"{sweep.EDGE} edges, and their times at the floor lie on the E12 series from "
                    f"{grid[0] * 1e6:g} us to {grid[-1] * 1e6:g} us.")
 
 

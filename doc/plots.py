@@ -13,8 +13,7 @@ import matplotlib.pyplot as pyplot  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sweeps"))
 
-import brownout_dip  # noqa: E402
-import measure  # noqa: E402
+import sweep  # noqa: E402
 
 RAMP_TABLE = ROOT / "runs" / "sweep_ramp.csv"
 TEMP_TABLE = ROOT / "runs" / "sweep_temp.csv"
@@ -146,8 +145,8 @@ def threshold_temp(points, text):
 
 def brownout(points, levels, text):
     """Shortest dip with a second pulse against the floor, with V_bod where the record gives it; the legend's labels."""
-    found = brownout_dip.thresholds(points)
-    top = brownout_dip.DWELLS[-1] * 1e6
+    found = sweep.thresholds(points)
+    top = sweep.DWELLS[-1] * 1e6
     figure, axes = pyplot.subplots(figsize=(SIZE[0] + 2, SIZE[1]))
     for number, (corner, colour) in enumerate(CORNERS):
         floors = sorted(floor for where, floor in found if where == corner)
@@ -155,19 +154,19 @@ def brownout(points, levels, text):
             raise PlotError(f"brown-out dips: no run at {corner}")
         results = {floor: found[corner, floor] for floor in floors}
         for floor in floors:
-            if results[floor].outcome == brownout_dip.FAILED:
+            if results[floor].outcome == sweep.FAILED:
                 log(f"brown-out dip at {corner}, {floor:g} V: {results[floor].reason}, left out")
 
         # Draw the shortest dips with a gap at each failed floor
-        shown = [floor for floor in floors if results[floor].outcome != brownout_dip.NONE]
-        dwells = [results[floor].shortest * 1e6 if results[floor].outcome != brownout_dip.FAILED else math.nan
+        shown = [floor for floor in floors if results[floor].outcome != sweep.NONE]
+        dwells = [results[floor].shortest * 1e6 if results[floor].outcome != sweep.FAILED else math.nan
                   for floor in shown]
         axes.plot(shown, dwells, marker="o", color=colour, label=corner)
-        below = [floor for floor in shown if results[floor].outcome == brownout_dip.BELOW]
+        below = [floor for floor in shown if results[floor].outcome == sweep.BELOW]
         axes.plot(below, [results[floor].shortest * 1e6 for floor in below], "v", color=colour, markersize=9)
 
         # Mark the floors without a second pulse above the grid, a row a corner
-        quiet = [floor for floor in floors if results[floor].outcome == brownout_dip.NONE]
+        quiet = [floor for floor in floors if results[floor].outcome == sweep.NONE]
         axes.plot(quiet, [top * 1.4 ** (number + 1)] * len(quiet), "^", color=colour, markerfacecolor="none")
 
         # Mark V_bod
@@ -180,12 +179,12 @@ def brownout(points, levels, text):
 
     axes.axhline(top, color="gray", linewidth=0.8)
     axes.plot([], [], "^", color="gray", markerfacecolor="none", label=f"no second pulse up to {top:g} us")
-    axes.plot([], [], "v", color="gray", label=f"second pulse at {brownout_dip.DWELLS[0] * 1e6:g} us already")
+    axes.plot([], [], "v", color="gray", label=f"second pulse at {sweep.DWELLS[0] * 1e6:g} us already")
     axes.set_yscale("log")
     axes.set_ylim(0.5, top * 4)
     axes.set_xlabel("Dip floor (V)")
     axes.set_ylabel("Time at the floor (us)")
-    axes.set_title(f"Shortest dip that gives a second reset, {brownout_dip.EDGE} edges")
+    axes.set_title(f"Shortest dip that gives a second reset, {sweep.EDGE} edges")
     axes.grid(True, which="both", alpha=0.3)
     legend = axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
     labels = [label.get_text() for label in legend.get_texts()]
@@ -195,8 +194,8 @@ def brownout(points, levels, text):
 
 def main():
     try:
-        ramp = measure.read_points(RAMP_TABLE)
-        temp = measure.read_points(TEMP_TABLE)
+        ramp = sweep.read_points(RAMP_TABLE)
+        temp = sweep.read_points(TEMP_TABLE)
         log(f"read {len(ramp)} runs from {RAMP_TABLE.relative_to(ROOT)} and {len(temp)} from {TEMP_TABLE.relative_to(ROOT)}")
         ramp_text = caption(ramp, RAMP_TABLE)
         temp_text = caption(temp, TEMP_TABLE)
@@ -205,13 +204,13 @@ def main():
         threshold_temp(temp, temp_text)
 
         # Plot the brown-out dips, whose record may carry V_bod
-        dips = brownout_dip.read_points(DIP_TABLE)
-        levels = brownout_dip.read_brown_out(DIP_RECORD)
+        dips = sweep.read_dip_points(DIP_TABLE)
+        levels = sweep.read_brown_out(DIP_RECORD)
         log(f"read {len(dips)} runs from {DIP_TABLE.relative_to(ROOT)}")
         if levels is None:
             log(f"{DIP_RECORD.relative_to(ROOT)} carries no V_bod table, so V_bod is left out")
         brownout(dips, levels, caption(dips, DIP_TABLE))
-    except (measure.SweepError, PlotError) as error:
+    except (sweep.SweepError, PlotError) as error:
         log(str(error))
         return 1
     return 0

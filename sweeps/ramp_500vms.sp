@@ -7,8 +7,12 @@ rsrc src vdd 1
 * stiff that ngspice stalled at the regenerative edges in about one run in twenty
 cvdd vdd vss 10p
 vgnd vss 0 0
-xdut vdd vss rst por
+* low-voltage supply and load
+vlv lvsrc 0 {vdd_lv}
+rlv lvsrc vdd_lv 1
+xdut vdd vss rst vdd_lv rst_lv por
 cload rst vss 1p
+cloadlv rst_lv vss 1p
 
 .control
 set wr_singlescale

@@ -12,7 +12,7 @@ spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datas
 datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 sys.path.insert(0, str(ROOT / "sweeps"))
-import measure  # noqa: E402
+import sweep  # noqa: E402
 
 
 # Committed datasheet
@@ -66,7 +66,7 @@ def test_extremes_of_nothing_fails():
 
 # Temperature slope
 def point(temp, vrel):
-    return measure.SweepPoint("ramp_10vms", 1e4, "tt", temp, 3.3, "measured", 1, vrel, 1e5, 0, "", "por")
+    return sweep.SweepPoint("ramp_10vms", 1e4, "tt", temp, 3.3, "measured", 1, vrel, 1e5, 0, "", "por")
 
 
 def test_temperature_slope_known_answer():
@@ -81,7 +81,7 @@ def test_temperature_slope_sign_follows_the_data():
 
 
 def test_failed_run_is_not_a_figure():
-    failed = measure.SweepPoint("ramp_10vms", 1e4, "tt", 27.0, 3.3, "failed", None, None, None, 1, "stalled", "por")
+    failed = sweep.SweepPoint("ramp_10vms", 1e4, "tt", 27.0, 3.3, "failed", None, None, None, 1, "stalled", "por")
     with pytest.raises(datasheet.DatasheetError, match="failed: stalled"):
         datasheet.measured({("ramp_10vms", "tt", 27.0): failed}, "ramp_10vms", "tt", 27.0, "vrel", "record")
 
