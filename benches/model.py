@@ -92,7 +92,7 @@ def ramp_points(vdd, slew):
     return [(0.0, 0.0), (vdd / slew, vdd)]
 
 
-def deck(title, header, netlist, points, stop, step, cap=None):
+def deck(title, header, netlist, vdd_lv, points, stop, step, cap=None):
     # cap is the longest step; longer steps landed on the detector's regenerative edges, where ngspice stalled
     pwl = "\n".join(f"+ {time:.12g} {volts:.6g}" for time, volts in points)
     return f"""{title}
@@ -105,8 +105,12 @@ vsrc src 0 pwl(
 rsrc src vdd 1
 cvdd vdd vss 10p
 vgnd vss 0 0
-xdut vdd vss rst por
+* low-voltage supply and load
+vlv lvsrc 0 {vdd_lv:.6g}
+rlv lvsrc vdd_lv 1
+xdut vdd vss rst vdd_lv rst_lv por
 cload rst vss 1p
+cloadlv rst_lv vss 1p
 
 .control
 set wr_singlescale
@@ -308,13 +312,13 @@ def release_line(text):
     return float(found[0])
 
 
-def characterise(folder, header, netlist, vdd):
+def characterise(folder, header, netlist, vdd, vdd_lv):
     levels = dip_levels()
 
     # Trip level and delay
-    ramp_10vms = simulate(folder, "ramp_10vms", deck("Power-up at 10 V per ms", header, netlist,
+    ramp_10vms = simulate(folder, "ramp_10vms", deck("Power-up at 10 V per ms", header, netlist, vdd_lv,
                                                        ramp_points(vdd, SLEW_TRIP), vdd / SLEW_TRIP + 230e-6, 0.1e-6, 50e-9))
-    ramp_1vns = simulate(folder, "ramp_1vns", deck("Power-up at 1 V per ns", header, netlist,
+    ramp_1vns = simulate(folder, "ramp_1vns", deck("Power-up at 1 V per ns", header, netlist, vdd_lv,
                                                      ramp_points(vdd, SLEW_DELAY), 20e-6, 1e-9))
     vth, t_rel, release_10vms = trip_and_delay(ramp_10vms, ramp_1vns)
     log(f"vth {vth:.4f} V, t_rel {t_rel * 1e9:.1f} ns")
@@ -323,11 +327,11 @@ def characterise(folder, header, netlist, vdd):
     # The re-arm dips come back at 10 V/ms as the re-arm bench does, because at ss_cold a
     # faster return re-arms from a higher dip.
     points, dips = dip_schedule(vdd, 0.0, SLEW_DIP, levels)
-    fast = simulate(folder, "dips_fast", deck("Power-up and dips at 1 V per us", header, netlist,
+    fast = simulate(folder, "dips_fast", deck("Power-up and dips at 1 V per us", header, netlist, vdd_lv,
                                               points, points[-1][0], 0.1e-6, 50e-9))
     v_hold, hold_dip = rearm_level(fast, dips, "dips_fast")
     points, dips = dip_schedule(vdd, T_REARM, SLEW_TRIP, levels)
-    long = simulate(folder, "dips_long", deck("Power-up and dips held 100 us", header, netlist,
+    long = simulate(folder, "dips_long", deck("Power-up and dips held 100 us", header, netlist, vdd_lv,
                                               points, points[-1][0], 0.1e-6, 50e-9))
     v_rearm, rearm_dip = rearm_level(long, dips, "dips_long")
     log(f"v_hold {v_hold:.3f} V (dip {hold_dip}), v_rearm {v_rearm:.3f} V (dip {rearm_dip})")
@@ -335,10 +339,10 @@ def characterise(folder, header, netlist, vdd):
     # Brown-out level and delay
     points, slow_fall, _ = brown_out_schedule(vdd, BOD_SLOW_FLOOR, SLEW_BOD, BOD_SLOW_HOLD)
     # Steps of 0.5 us at most, as in the slow-fall decks
-    slow = simulate(folder, "brownout_1vms", deck("Brown-out at 1 V per ms to 0.9 V", header, netlist,
+    slow = simulate(folder, "brownout_1vms", deck("Brown-out at 1 V per ms to 0.9 V", header, netlist, vdd_lv,
                                                   points, points[-1][0], 0.5e-6, 0.5e-6))
     points, dip_fall, dip_rise = brown_out_schedule(vdd, BOD_DIP_FLOOR, SLEW_DIP, BOD_DIP_DWELL, SLEW_DIP)
-    dip = simulate(folder, "brownout_dip", deck("Brown-out at 1 V per us to 1.1 V and back", header, netlist,
+    dip = simulate(folder, "brownout_dip", deck("Brown-out at 1 V per us to 1.1 V and back", header, netlist, vdd_lv,
                                                 points, points[-1][0], 0.1e-6, 50e-9))
     v_bod, t_bod, slow_level = brown_out(slow, slow_fall, dip, dip_fall, dip_rise)
     log(f"v_bod {v_bod:.3f} V (RST up at {slow_level:.3f} V on the 1 V/ms fall), t_bod {t_bod * 1e6:.2f} us")
@@ -348,7 +352,7 @@ def characterise(folder, header, netlist, vdd):
                   "t_rearm": T_REARM, "v_drive": V_DRIVE, "v_bod": v_bod, "t_bod": t_bod}
     (folder / "por_model.params").write_text(
         "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
-    ramp_1vms = simulate(folder, "ramp_1vms", deck("Power-up at 1 V per ms", header, netlist,
+    ramp_1vms = simulate(folder, "ramp_1vms", deck("Power-up at 1 V per ms", header, netlist, vdd_lv,
                                                      ramp_points(vdd, SLEW_COMPARE), vdd / SLEW_COMPARE + 1e-3, 1e-6, 0.2e-6))
     _, _, release_transistors = single_release(ramp_1vms, "ramp_1vms")
     release_model = model_release(folder, parameters, vdd)
@@ -370,12 +374,14 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd_lv = float(os.environ["SIGNOFF_VDD_LV"])
     except (KeyError, ValueError) as error:
-        print(f"model: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD: {error}", file=sys.stderr)
+        print(f"model: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDD_LV: {error}",
+              file=sys.stderr)
         return 2
 
     try:
-        figures = characterise(folder, header, netlist, vdd)
+        figures = characterise(folder, header, netlist, vdd, vdd_lv)
     except CharacterisationError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,7 @@ import re
 import sys
 
 VDD_READ = 1.0
+VDD_ABSENT = 0.1
 HOLD_GUARD = 1e-6
 SETTLED_FRACTION = 0.99
 SLOPE_WINDOW = 5e-6
@@ -303,6 +304,32 @@ def measure_low_voltage(columns):
     return figures
 
 
+def measure_low_voltage_loss(columns):
+    """Least RST_LV/VDD_LV while VDD is absent, from 1 us after it is lost following the first release of RST_LV."""
+    time = columns["time"]
+    vdd = columns["v(vdd)"]
+    supply = columns["v(vdd_lv)"]
+    output = columns["v(rst_lv)"]
+
+    releases = [event for event in half_crossings(time, supply, output) if not event[0]]
+    if not releases:
+        log("RST_LV never releases, no hold_lv_absent")
+        return []
+    lost = next((time[i] for i in range(len(time)) if time[i] > releases[0][1] and vdd[i] <= VDD_ABSENT), None)
+    if lost is None:
+        log(f"VDD never falls to {VDD_ABSENT} V after the release of RST_LV, no hold_lv_absent")
+        return []
+
+    # Judge from 1 us after the loss, the time that the default pull is given to act
+    ratios = [output[i] / supply[i] for i in range(len(time))
+              if time[i] >= lost + HOLD_GUARD and vdd[i] <= VDD_ABSENT and supply[i] >= VDD_READ]
+    if not ratios:
+        log(f"no sample 1 us after VDD fell to {VDD_ABSENT} V, no hold_lv_absent")
+        return []
+    log(f"VDD below {VDD_ABSENT} V from {lost * 1e6:.6g} us")
+    return [("hold_lv_absent", min(ratios))]
+
+
 def main():
     parser = argparse.ArgumentParser(description="Reset pulse measurement")
     # the post runs in the project root, the deck in its run folder
@@ -317,6 +344,8 @@ def main():
                         help="also give the brown-out level, its hysteresis and the brown-out delay")
     parser.add_argument("--lv", action="store_true",
                         help="count pulses on RST_LV at VDD_LV/2 instead, with hold_lv and delay_lv")
+    parser.add_argument("--lv-absent", action="store_true",
+                        help="give the least RST_LV/VDD_LV while VDD is below 0.1 V, from 1 us after it falls there, instead")
     parser.add_argument("--lv-nodes", action="store_true",
                         help="also give the extremes of the low-voltage nodes against VDD_LV")
     arguments = parser.parse_args()
@@ -327,10 +356,10 @@ def main():
             raise WaveError(f"{arguments.file}: --x-lag needs column {DETECTOR}")
         if arguments.nodes and not any(name.startswith(INNER) and not is_low_voltage(name) for name in columns):
             raise WaveError(f"{arguments.file}: --nodes needs columns {INNER}...)")
-        if arguments.lv or arguments.lv_nodes:
+        if arguments.lv or arguments.lv_nodes or arguments.lv_absent:
             for name in LOW_VOLTAGE:
                 if name not in columns:
-                    raise WaveError(f"{arguments.file}: --lv and --lv-nodes need column {name}")
+                    raise WaveError(f"{arguments.file}: --lv, --lv-absent and --lv-nodes need column {name}")
         if arguments.lv_nodes and not any(name.startswith(LOW_VOLTAGE_INNER[0]) for name in columns):
             raise WaveError(f"{arguments.file}: --lv-nodes needs columns {LOW_VOLTAGE_INNER[0]}...)")
     except WaveError as error:
@@ -338,7 +367,10 @@ def main():
         return 1
     log(f"read {len(columns['time'])} samples from {arguments.file}")
 
-    if arguments.lv:
+    if arguments.lv_absent:
+        figures = measure_low_voltage_loss(columns)
+        complete = bool(figures)
+    elif arguments.lv:
         figures = measure_low_voltage(columns)
         complete = bool(figures)
     else:

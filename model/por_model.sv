@@ -12,7 +12,7 @@ module por_model #(
     // detector has no characterised figures yet.
     parameter real v_bod = vth - 0.2, // after release, a supply below this level for t_bod re-asserts rst, V
     parameter real t_bod = 50e-6,     // time below v_bod that re-asserts rst, s
-    parameter real t_lv = 20e-9,      // delay from the reset state to rst_lv, both edges, s
+    parameter real t_lv = 20e-9,      // delay from rst to rst_lv, both edges, s
     parameter real v_drive_lv = 0.5   // below this core supply rst_lv does not drive and reads low, V
 ) (
     input  real  vdd,
@@ -32,8 +32,8 @@ module por_model #(
   int unsigned trips;
   int unsigned dips;
   int unsigned sags;
-  bit held = 1'b1;
-  bit held_lv = 1'b1;
+  bit deasserted;
+  bit deasserted_lv;
   int unsigned shifts;
 
   // Release t_rel after the trip
@@ -70,12 +70,12 @@ module por_model #(
     end
   endtask
 
-  // Shift the reset state t_lv later
-  // As for the other timers, a newer change of the state drops an older shift, so a
-  // state shorter than t_lv never reaches rst_lv.
+  // Shift the release t_lv later
+  // As for the other timers, a newer change drops an older shift, so a state shorter
+  // than t_lv never reaches rst_lv.
   task automatic shift_after(input int unsigned shift);
     #(t_lv * NS);
-    if (shift == shifts) held_lv = held;
+    if (shift == shifts) deasserted_lv = deasserted;
   endtask
 
   // Follow the supply
@@ -125,19 +125,22 @@ module por_model #(
     @(vdd);
   end
 
-  // Follow the reset state on the core supply
-  // rst_lv is asserted unless the macro is released and VDD can drive, so a missing VDD
-  // asserts it. VDD_LV only powers the output: its rise neither asserts nor releases rst_lv.
+  // Follow rst on the core supply
+  //   deasserted(t) = released(t) && vdd(t) > v_drive
+  //   rst_lv(t)     = vdd_lv(t) > v_drive_lv && !deasserted(t - t_lv)
+  // The default pull on the vdd_lv side holds rst_lv asserted until the release, and
+  // again whenever VDD cannot drive. The macro does not watch vdd_lv, so a rise of
+  // vdd_lv after the release leaves rst_lv low.
   always begin
-    if ((!released || !driven) != held) begin
-      held = !held;
+    if ((released && driven) != deasserted) begin
+      deasserted = released && driven;
       shifts = shifts + 1;
       fork
         shift_after(shifts);
       join_none
     end
-    rst_lv = vdd_lv > v_drive_lv && held_lv;
-    @(released, driven, vdd_lv, held_lv);
+    rst_lv = vdd_lv > v_drive_lv && !deasserted_lv;
+    @(released, driven, vdd_lv, deasserted_lv);
   end
 
 endmodule

@@ -13,6 +13,13 @@ model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model)
 
 VDD = 3.3
+VDD_LV = 1.2
+LOW_VOLTAGE_LINES = ("* low-voltage supply and load\n"
+                     "vlv lvsrc 0 {}\n"
+                     "rlv lvsrc vdd_lv 1\n"
+                     "xdut vdd vss rst vdd_lv rst_lv por\n"
+                     "cload rst vss 1p\n"
+                     "cloadlv rst_lv vss 1p\n")
 
 
 def wave(points, pulses, step):
@@ -317,7 +324,7 @@ def test_characterise_gives_and_passes_the_brown_out_figures(tmp_path, monkeypat
 
     monkeypatch.setattr(model, "simulate", simulate)
     monkeypatch.setattr(model, "model_release", model_release)
-    figures = dict(model.characterise(tmp_path, "header.lib", "por.spice", VDD))
+    figures = dict(model.characterise(tmp_path, "header.lib", "por.spice", VDD, VDD_LV))
 
     assert figures["v_bod"] == pytest.approx(1.9, abs=2e-3)
     assert figures["t_bod_us"] == pytest.approx(50.0, abs=0.2)
@@ -328,6 +335,54 @@ def test_characterise_gives_and_passes_the_brown_out_figures(tmp_path, monkeypat
     assert float(written["t_bod"]) == pytest.approx(50e-6, abs=0.2e-6)
     assert "+ 0.00283 0.9\n+ 0.00293 0.9 )" in decks["brownout_1vms"]
     assert "+ 0.0004322 1.1\n+ 0.0007322 1.1\n+ 0.0007344 3.3" in decks["brownout_dip"]
+    assert sorted(decks) == sorted(runs)
+    for name, text in decks.items():
+        assert LOW_VOLTAGE_LINES.format("1.2") in text, name
+
+
+# Decks and corner values
+@pytest.mark.parametrize("vdd_lv, printed", [(1.08, "1.08"), (1.2, "1.2"), (1.32, "1.32")])
+def test_deck_drives_and_loads_the_low_voltage_output(vdd_lv, printed):
+    text = model.deck("Power-up", "header.spice", "cells.spice", vdd_lv, model.ramp_points(VDD, 1e4), 1e-3, 1e-6)
+    assert LOW_VOLTAGE_LINES.format(printed) in text
+    assert "xdut vdd vss rst por" not in text
+    assert text.count("xdut ") == 1
+
+
+def run_main(monkeypatch, tmp_path, vdd_lv):
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    if vdd_lv is None:
+        monkeypatch.delenv("SIGNOFF_VDD_LV", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD_LV", vdd_lv)
+    passed = []
+
+    def characterise(folder, header, netlist, vdd, vdd_lv):
+        passed.append((vdd, vdd_lv))
+        return [("error", 0.01)]
+
+    monkeypatch.setattr(model, "characterise", characterise)
+    return model.main(), passed
+
+
+def test_main_passes_the_corner_core_supply(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sys, "argv", ["model.py"])
+    code, passed = run_main(monkeypatch, tmp_path, "1.08")
+    assert code == 0
+    assert passed == [(3.3, 1.08)]
+    assert capsys.readouterr().out == "error = 0.01\n"
+
+
+@pytest.mark.parametrize("vdd_lv", [None, "", "low"])
+def test_main_without_core_supply_fails(monkeypatch, tmp_path, capsys, vdd_lv):
+    monkeypatch.setattr(sys, "argv", ["model.py"])
+    code, passed = run_main(monkeypatch, tmp_path, vdd_lv)
+    assert code == 2
+    assert passed == []
+    assert "SIGNOFF_VDD_LV" in capsys.readouterr().err
 
 
 def test_retry_text_puts_the_option_after_the_includes():

@@ -1,5 +1,6 @@
 """Reset pulse measurement tests"""
 
+import importlib.util
 import os
 import re
 import shutil
@@ -313,6 +314,78 @@ def test_no_brownout_in_older_cases(case):
     assert figures(case, "--bod") == figures(case)
 
 
+# Low-voltage output
+def test_low_voltage_cases_match_their_generator(tmp_path):
+    spec = importlib.util.spec_from_file_location("make_lv_cases", CASES / "make_lv_cases.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    generator.HERE = tmp_path
+    generator.main()
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert len(written) == 15
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+LV_RST_RELEASE, _ = crossing((6.0, 6.1), (3.3, 3.3), (3.3, 0.0))
+
+
+def lv_release(at):
+    """Time (us) at which RST_LV falls from 1.2 V at the sample at the given time to 0 V at the next."""
+    time, _ = crossing((at, at + 0.1), (1.2, 1.2), (1.2, 0.0))
+    return time
+
+
+@pytest.mark.parametrize("case, release, delay", [("lv_release_after", 6.2, 200.0), ("lv_release_before", 5.7, -300.0)])
+def test_low_voltage_release_order(case, release, delay):
+    assert (lv_release(release) - LV_RST_RELEASE) * 1e3 == pytest.approx(delay)
+    assert figures(case, "--lv") == pytest.approx({"pulses": 1, "hold_lv": 0.95, "delay_lv": delay}, rel=TOLERANCE)
+
+
+def test_low_voltage_release_before_printed_signed():
+    result = run("--file", str(CASES / "lv_release_before.dat"), "--lv")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["pulses = 1", "hold_lv = 0.95", "delay_lv = -300"]
+
+
+def test_low_voltage_output_rises_late():
+    values = figures("lv_rises_late", "--lv")
+    assert values == pytest.approx({"pulses": 1, "hold_lv": 0.3, "delay_lv": 200.0}, rel=TOLERANCE)
+    assert values["hold_lv"] < 0.9
+
+
+def test_low_voltage_output_never_asserts():
+    result = run("--file", str(CASES / "lv_never_asserts.dat"), "--lv")
+    assert result.stdout.splitlines()[0] == "pulses = 0"
+    assert parse(result) == pytest.approx({"pulses": 0, "peak_lv": 0.08}, rel=TOLERANCE)
+
+
+def test_low_voltage_supply_below_floor():
+    assert figures("lv_supply_low", "--lv") == {"pulses": 0}
+
+
+def test_low_voltage_run_ends_inside_pulse():
+    result = run("--file", str(CASES / "lv_never_releases.dat"), "--lv")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+
+
+LV_NODES = {"lv_node_low": -0.15, "lv_node_high": 0.25}
+
+
+def test_low_voltage_node_extremes():
+    values = figures("lv_nodes", "--nodes", "--lv-nodes")
+    assert {name: values.pop(name) for name in LV_NODES} == pytest.approx(LV_NODES, rel=TOLERANCE)
+    assert values.pop("node_low") == pytest.approx(-0.5, rel=TOLERANCE)
+    assert values.pop("node_high") == pytest.approx(0.2, rel=TOLERANCE)
+    assert values == figures("lv_nodes")
+
+
+def test_low_voltage_node_extremes_with_low_voltage_figures():
+    expected_values = {"pulses": 1, "hold_lv": 1.0, "delay_lv": 200.0, **LV_NODES}
+    assert figures("lv_nodes", "--lv", "--lv-nodes") == pytest.approx(expected_values, rel=TOLERANCE)
+
+
 # Bad input
 def check_failure(result):
     assert result.returncode == 1
@@ -350,6 +423,30 @@ def test_missing_file_with_brownout(tmp_path):
     check_failure(run("--file", str(tmp_path / "wave.dat"), "--bod"))
 
 
+@pytest.mark.parametrize(
+    "case, option",
+    [
+        ("lv_garbled", "--lv"),
+        ("lv_garbled", "--lv-nodes"),
+        ("lv_wrong_count", "--lv"),
+        ("lv_not_a_number", "--lv"),
+        ("lv_missing_output", "--lv"),
+        ("lv_missing_output", "--lv-nodes"),
+        ("lv_release_after", "--lv-nodes"),
+        ("clean_pulse", "--lv"),
+        ("clean_pulse", "--lv-nodes"),
+        ("header_only", "--lv"),
+        ("empty", "--lv"),
+    ],
+)
+def test_bad_low_voltage_file(case, option):
+    check_failure(run("--file", str(CASES / f"{case}.dat"), option))
+
+
+def test_missing_file_with_low_voltage(tmp_path):
+    check_failure(run("--file", str(tmp_path / "wave.dat"), "--lv"))
+
+
 def test_zero_byte_file(tmp_path):
     (tmp_path / "wave.dat").write_text("")
     check_failure(run(cwd=tmp_path))
@@ -361,3 +458,22 @@ def test_nodes_without_inner_columns():
 
 def test_x_lag_without_x():
     check_failure(run("--file", str(CASES / "clean_pulse.dat"), "--x-lag"))
+
+
+# RST_LV while VDD is lost
+# VDD falls below 0.1 V at sample 60 (6.0 us), so hold_lv_absent is read from 7.0 us.
+@pytest.mark.parametrize("case, expected", [("lv_lost_back", 1.0), ("lv_lost_late", 0.0), ("lv_lost_sag", 0.6)])
+def test_low_voltage_with_vdd_lost(case, expected):
+    assert figures(case, "--lv-absent") == pytest.approx({"hold_lv_absent": expected}, abs=1e-9)
+
+
+@pytest.mark.parametrize("case", ["lv_not_lost", "lv_never_asserts", "lv_never_releases"])
+def test_low_voltage_with_vdd_kept_gives_no_figure(case):
+    result = run("--file", str(CASES / f"{case}.dat"), "--lv-absent")
+    assert result.returncode == 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("case", ["lv_garbled", "lv_missing_output", "lv_not_a_number"])
+def test_bad_file_with_vdd_lost(case):
+    assert run("--file", str(CASES / f"{case}.dat"), "--lv-absent").returncode == 1

@@ -10,6 +10,8 @@ module por_model_ramp #(
     parameter real v_drive = 0.5,     // below this supply the output does not drive and reads low, V
     parameter real v_bod = vth - 0.2, // after release, a supply below this level for t_bod re-asserts rst, V
     parameter real t_bod = 50e-6,     // time below v_bod that re-asserts rst, s
+    parameter real t_lv = 20e-9,      // delay from rst to rst_lv, both edges, s
+    parameter real v_drive_lv = 0.5,  // below this core supply rst_lv does not drive and reads low, V
     parameter real slew = 1e3,        // supply ramp rate, V/s
     parameter real v_final = 3.3      // supply level after the ramp, V
 );
@@ -20,6 +22,9 @@ module por_model_ramp #(
 
   real vdd;
   logic rst;
+  // Leave the core supply off; this bench reports rst alone
+  real vdd_lv = 0.0;
+  logic rst_lv;
 
   por_model #(
       .vth(vth),
@@ -29,10 +34,14 @@ module por_model_ramp #(
       .t_rearm(t_rearm),
       .v_drive(v_drive),
       .v_bod(v_bod),
-      .t_bod(t_bod)
+      .t_bod(t_bod),
+      .t_lv(t_lv),
+      .v_drive_lv(v_drive_lv)
   ) dut (
       .vdd(vdd),
-      .rst(rst)
+      .rst(rst),
+      .vdd_lv(vdd_lv),
+      .rst_lv(rst_lv)
   );
 
   // Report the first release

@@ -3,14 +3,20 @@
 
 module por_model_tb;
 
-  localparam int CASES = 14;
+  localparam int CASES = 18;
   localparam real V_BOD = 1.9;
   localparam real T_BOD = 40e-6;
   localparam real V_FINAL = 3.3;
+  localparam real V_DRIVE = 0.5;
+  localparam real V_LV = 1.2;
+  localparam real T_LV = 20e-9;
+  localparam real T_LV_LONG = 60e-9;
 
   int finished;
   int passed;
   real t_start;
+  real t_fall;
+  real t_rise;
 
   por_probe #(.NAME("ramp_1vns")) ramp_1vns ();
   por_probe #(.NAME("ramp_1vus")) ramp_1vus ();
@@ -28,6 +34,10 @@ module por_model_tb;
   por_probe #(.NAME("bod_dip"), .v_bod(V_BOD), .t_bod(T_BOD)) bod_dip ();
   por_probe #(.NAME("bod_short"), .v_bod(V_BOD), .t_bod(T_BOD)) bod_short ();
   por_probe #(.NAME("bod_chatter"), .v_bod(V_BOD), .t_bod(T_BOD)) bod_chatter ();
+  por_probe #(.NAME("lv_first")) lv_first ();
+  por_probe #(.NAME("lv_late")) lv_late ();
+  por_probe #(.NAME("lv_vdd_off")) lv_vdd_off ();
+  por_probe #(.NAME("lv_bod"), .v_bod(V_BOD), .t_bod(T_BOD), .t_lv(T_LV_LONG)) lv_bod ();
 
   task automatic finish_case(input int case_failures);
     finished = finished + 1;
@@ -195,6 +205,85 @@ module por_model_tb;
     bod_chatter.expect_ramp_release(0, 0.0, 0.0, 1e4, V_FINAL);
     bod_chatter.report();
     finish_case(bod_chatter.failures);
+
+    // Bring vdd_lv up first, then VDD
+    // rst_lv rises as vdd_lv passes v_drive_lv at 0.5 us, is counted from 1.0 V at
+    // 1.0 us, and holds while VDD rises until t_lv after the release of rst.
+    lv_first.ramp_lv(V_LV, 1e6);
+    lv_first.hold(1e-6);
+    t_start = lv_first.now();
+    lv_first.ramp(V_FINAL, 1e6);
+    lv_first.hold(5e-6);
+    lv_first.expect_pulses(1);
+    lv_first.expect_ramp_release(0, t_start, 0.0, 1e6, V_FINAL);
+    lv_first.expect_pulses_lv(1);
+    lv_first.expect_first_rise_lv(0.5e-6, 2e-9);
+    lv_first.expect_pulse_start_lv(0, 1.0e-6, 2e-9);
+    lv_first.expect_release_lv(0);
+    lv_first.report();
+    finish_case(lv_first.failures);
+
+    // Bring VDD up and release it, then vdd_lv
+    // The macro does not watch vdd_lv, so rst_lv never rises.
+    lv_late.ramp(V_FINAL, 1e4);
+    lv_late.hold(50e-6);
+    lv_late.ramp_lv(V_LV, 1e6);
+    lv_late.hold(10e-6);
+    lv_late.expect_pulses(1);
+    lv_late.expect_ramp_release(0, 0.0, 0.0, 1e4, V_FINAL);
+    lv_late.expect_pulses_lv(0);
+    lv_late.expect_quiet_lv();
+    lv_late.report();
+    finish_case(lv_late.failures);
+
+    // Switch VDD off and on again under vdd_lv
+    // VDD falls at 1 V/us and passes v_drive 2.8 us after the fall starts, so rst_lv
+    // rises t_lv later, and falls t_lv after the second release of rst.
+    lv_vdd_off.ramp_lv(V_LV, 1e6);
+    lv_vdd_off.hold(1e-6);
+    t_start = lv_vdd_off.now();
+    lv_vdd_off.ramp(V_FINAL, 1e4);
+    lv_vdd_off.hold(50e-6);
+    t_fall = lv_vdd_off.now();
+    lv_vdd_off.ramp(0.0, 1e6);
+    lv_vdd_off.hold(50e-6);
+    t_rise = lv_vdd_off.now();
+    lv_vdd_off.ramp(V_FINAL, 1e4);
+    lv_vdd_off.hold(50e-6);
+    lv_vdd_off.expect_pulses(2);
+    lv_vdd_off.expect_ramp_release(0, t_start, 0.0, 1e4, V_FINAL);
+    lv_vdd_off.expect_ramp_release(1, t_rise, 0.0, 1e4, V_FINAL);
+    lv_vdd_off.expect_pulses_lv(2);
+    lv_vdd_off.expect_pulse_start_lv(1, t_fall + (V_FINAL - V_DRIVE) / 1e6 + T_LV, 2e-9);
+    lv_vdd_off.expect_release_lv(0);
+    lv_vdd_off.expect_release_lv(1);
+    lv_vdd_off.report();
+    finish_case(lv_vdd_off.failures);
+
+    // Brown out to 1.5 V under vdd_lv, with t_lv at 60 ns
+    // As in bod_dip, rst rises again 1.4 us plus t_bod after the fall starts, and rst_lv
+    // follows 60 ns later. The default t_lv of 20 ns would be 40 ns early.
+    lv_bod.ramp_lv(V_LV, 1e6);
+    lv_bod.hold(1e-6);
+    t_start = lv_bod.now();
+    lv_bod.ramp(V_FINAL, 1e4);
+    lv_bod.hold(50e-6);
+    t_fall = lv_bod.now();
+    lv_bod.ramp(1.5, 1e6);
+    lv_bod.hold(100e-6);
+    t_rise = lv_bod.now();
+    lv_bod.ramp(V_FINAL, 1e4);
+    lv_bod.hold(50e-6);
+    lv_bod.expect_pulses(2);
+    lv_bod.expect_ramp_release(0, t_start, 0.0, 1e4, V_FINAL);
+    lv_bod.expect_pulse_start(1, t_fall + (V_FINAL - V_BOD) / 1e6 + T_BOD, 5e-9);
+    lv_bod.expect_ramp_release(1, t_rise, 1.5, 1e4, V_FINAL);
+    lv_bod.expect_pulses_lv(2);
+    lv_bod.expect_pulse_start_lv(1, t_fall + (V_FINAL - V_BOD) / 1e6 + T_BOD + T_LV_LONG, 5e-9);
+    lv_bod.expect_release_lv(0);
+    lv_bod.expect_release_lv(1);
+    lv_bod.report();
+    finish_case(lv_bod.failures);
 
     // Count the cases
     if (finished != CASES) $display("por_model_tb: FAIL %0d of %0d cases finished", finished, CASES);

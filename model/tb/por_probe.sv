@@ -10,7 +10,9 @@ module por_probe #(
     parameter real t_rearm = 100e-6,
     parameter real v_drive = 0.5,
     parameter real v_bod = vth - 0.2,
-    parameter real t_bod = 50e-6
+    parameter real t_bod = 50e-6,
+    parameter real t_lv = 20e-9,
+    parameter real v_drive_lv = 0.5
 );
 
   localparam real NS = 1e9;
@@ -23,6 +25,8 @@ module por_probe #(
 
   real vdd;
   logic rst;
+  real vdd_lv;
+  logic rst_lv;
 
   bit started;
   bit high;
@@ -39,6 +43,15 @@ module por_probe #(
   real release_time[MOST];
   real release_vdd[MOST];
   real release_delay[MOST];
+  bit high_lv;
+  bit up_lv;
+  bit undriven_lv;
+  int rises_lv;
+  int pulses_lv;
+  int releases_lv;
+  real first_rise_lv;
+  real pulse_time_lv[MOST];
+  real release_time_lv[MOST];
 
   por_model #(
       .vth(vth),
@@ -48,10 +61,14 @@ module por_probe #(
       .t_rearm(t_rearm),
       .v_drive(v_drive),
       .v_bod(v_bod),
-      .t_bod(t_bod)
+      .t_bod(t_bod),
+      .t_lv(t_lv),
+      .v_drive_lv(v_drive_lv)
   ) dut (
       .vdd(vdd),
-      .rst(rst)
+      .rst(rst),
+      .vdd_lv(vdd_lv),
+      .rst_lv(rst_lv)
   );
 
   function automatic real magnitude(input real value);
@@ -85,11 +102,12 @@ module por_probe #(
     failures = failures + 1;
   endtask
 
-  // Check rst from time zero
-  // Wait for the inactive region, so that the model has driven rst in its first pass.
+  // Check rst and rst_lv from time zero
+  // Wait for the inactive region, so that the model has driven both in its first pass.
   initial begin
     #0;
-    if ($isunknown(rst)) unknown = 1'b1;
+    if ($isunknown(rst) || $isunknown(rst_lv)) unknown = 1'b1;
+    if (rst_lv === 1'b1 && vdd_lv <= v_drive_lv) undriven_lv = 1'b1;
   end
 
   // Count pulses at VDD/2
@@ -123,12 +141,44 @@ module por_probe #(
     end
   end
 
-  // Ramp linearly to a level
-  task automatic ramp(input real v_end, input real slew);
-    real v_start, t_start, duration, step;
+  // Count pulses on rst_lv at VDD_LV/2
+  // As for rst, rst_lv stands for VDD_LV when high and pulses are counted from the
+  // same floor. Rises are counted from any vdd_lv.
+  always @(vdd_lv, rst_lv) begin
+    if ($isunknown(rst_lv)) unknown = 1'b1;
+
+    if (rst_lv === 1'b1 && !up_lv) begin
+      if (rises_lv == 0) first_rise_lv = now();
+      rises_lv = rises_lv + 1;
+    end
+    up_lv = rst_lv === 1'b1;
+
+    if (vdd_lv >= VDD_READ && !$isunknown(rst_lv)) begin
+      if (!high_lv && rst_lv) begin
+        high_lv = 1'b1;
+        if (pulses_lv < MOST) pulse_time_lv[pulses_lv] = now();
+        pulses_lv = pulses_lv + 1;
+      end else if (high_lv && !rst_lv) begin
+        high_lv = 1'b0;
+        if (releases_lv < MOST) release_time_lv[releases_lv] = now();
+        releases_lv = releases_lv + 1;
+      end
+    end
+  end
+
+  // Flag rst_lv high without its supply
+  // Wait for the inactive region, so that the model has followed the latest vdd_lv.
+  always @(vdd_lv, rst_lv) begin
+    #0;
+    if (rst_lv === 1'b1 && vdd_lv <= v_drive_lv) undriven_lv = 1'b1;
+  end
+
+  // Ramp VDD, or vdd_lv with core set, linearly to a level
+  task automatic ramp_supply(input bit core, input real v_end, input real slew);
+    real v_start, t_start, duration, step, level;
     int steps;
     start();
-    v_start = vdd;
+    v_start = core ? vdd_lv : vdd;
     t_start = $realtime;
     duration = magnitude(v_end - v_start) / slew;
     step = STEP_V / slew < STEP_T ? STEP_V / slew : STEP_T;
@@ -136,8 +186,18 @@ module por_probe #(
     if (steps < 1) steps = 1;
     for (int k = 1; k <= steps; k++) begin
       wait_until(t_start + duration * NS * k / steps);
-      vdd = v_start + (v_end - v_start) * k / steps;
+      level = v_start + (v_end - v_start) * k / steps;
+      if (core) vdd_lv = level;
+      else vdd = level;
     end
+  endtask
+
+  task automatic ramp(input real v_end, input real slew);
+    ramp_supply(1'b0, v_end, slew);
+  endtask
+
+  task automatic ramp_lv(input real v_end, input real slew);
+    ramp_supply(1'b1, v_end, slew);
   endtask
 
   // Ramp with a sine on top
@@ -217,14 +277,63 @@ module por_probe #(
                    5e-3);
   endtask
 
+  // Check the pulse count on rst_lv
+  task automatic expect_pulses_lv(input int count);
+    if (high_lv) fail($sformatf("run ends inside rst_lv pulse %0d", pulses_lv));
+    if (pulses_lv != count) fail($sformatf("%0d rst_lv pulses, expected %0d", pulses_lv, count));
+    if (releases_lv != pulses_lv)
+      fail($sformatf("%0d rst_lv releases for %0d pulses", releases_lv, pulses_lv));
+  endtask
+
+  // Check that rst_lv never rose
+  task automatic expect_quiet_lv();
+    if (rises_lv != 0)
+      fail($sformatf("rst_lv rose %0d times, first at %.6g us", rises_lv, first_rise_lv * 1e6));
+  endtask
+
+  // Check the first rise of rst_lv, from any vdd_lv
+  task automatic expect_first_rise_lv(input real at_time, input real time_tolerance);
+    if (rises_lv == 0) fail("rst_lv never rose");
+    else if (magnitude(first_rise_lv - at_time) > time_tolerance)
+      fail($sformatf("rst_lv first rose at %.6g us, expected %.6g us", first_rise_lv * 1e6,
+                     at_time * 1e6));
+  endtask
+
+  // Check the start of one pulse on rst_lv
+  task automatic expect_pulse_start_lv(input int index, input real at_time,
+                                       input real time_tolerance);
+    if (index >= pulses_lv || index >= MOST) begin
+      fail($sformatf("no rst_lv pulse %0d", index + 1));
+    end else if (magnitude(pulse_time_lv[index] - at_time) > time_tolerance) begin
+      fail($sformatf("rst_lv pulse %0d starts at %.6g us, expected %.6g us", index + 1,
+                     pulse_time_lv[index] * 1e6, at_time * 1e6));
+    end
+  endtask
+
+  // Check that one release of rst_lv follows that of rst by t_lv
+  task automatic expect_release_lv(input int index);
+    if (index >= releases_lv || index >= releases || index >= MOST) begin
+      fail($sformatf("no rst_lv release %0d after an rst release", index + 1));
+    end else if (magnitude(release_time_lv[index] - release_time[index] - t_lv) > DELAY_TOLERANCE) begin
+      fail($sformatf("rst_lv release %0d %.6g ns after that of rst, expected %.6g ns", index + 1,
+                     (release_time_lv[index] - release_time[index]) * 1e9, t_lv * 1e9));
+    end
+  endtask
+
   // Report the case
   task automatic report();
     string line;
-    if (unknown || $isunknown(rst)) fail("rst was X or Z");
+    if (unknown || $isunknown(rst) || $isunknown(rst_lv)) fail("rst or rst_lv was X or Z");
+    if (undriven_lv || (rst_lv === 1'b1 && vdd_lv <= v_drive_lv)) fail($sformatf("rst_lv high with vdd_lv at or below %.3g V", v_drive_lv));
     line = $sformatf("%-13s pulses %0d", NAME, pulses);
     for (int index = 0; index < releases && index < MOST; index++)
       line = {line, $sformatf(", release at %.3f us and %.4f V", release_time[index] * 1e6,
                               release_vdd[index])};
+    if (rises_lv != 0) begin
+      line = {line, $sformatf("; rst_lv pulses %0d", pulses_lv)};
+      for (int index = 0; index < releases_lv && index < MOST; index++)
+        line = {line, $sformatf(", release at %.3f us", release_time_lv[index] * 1e6)};
+    end
     $display("%0s, %0s", line, failures == 0 ? "pass" : "FAIL");
   endtask
 
