@@ -18,7 +18,8 @@ REQUIRED = ("time", "v(vdd)", "v(rst)")
 LOW_VOLTAGE = ("v(vdd_lv)", "v(rst_lv)")
 DETECTOR = "v(xdut.x)"
 INNER = "v(xdut."
-LOW_VOLTAGE_INNER = ("v(xdut.xlvshift.", "v(rst_lv)")
+# the extracted netlist names the block's nets with an underscore, the schematic with a dot
+LOW_VOLTAGE_INNER = ("v(xdut.xlvshift.", "v(xdut.xlvshift_", "v(rst_lv)")
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 NOT_FINITE = {"nan", "inf", "infinity"}
 
@@ -360,8 +361,8 @@ def main():
             for name in LOW_VOLTAGE:
                 if name not in columns:
                     raise WaveError(f"{arguments.file}: --lv, --lv-absent and --lv-nodes need column {name}")
-        if arguments.lv_nodes and not any(name.startswith(LOW_VOLTAGE_INNER[0]) for name in columns):
-            raise WaveError(f"{arguments.file}: --lv-nodes needs columns {LOW_VOLTAGE_INNER[0]}...)")
+        if arguments.lv_nodes and not any(name.startswith(LOW_VOLTAGE_INNER[:2]) for name in columns):
+            raise WaveError(f"{arguments.file}: --lv-nodes needs columns {LOW_VOLTAGE_INNER[0]}... or {LOW_VOLTAGE_INNER[1]}...)")
     except WaveError as error:
         print(f"pulses: {error}", file=sys.stderr)
         return 1

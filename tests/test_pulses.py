@@ -322,7 +322,7 @@ def test_low_voltage_cases_match_their_generator(tmp_path):
     generator.HERE = tmp_path
     generator.main()
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert len(written) == 15
+    assert len(written) == 16
     for name in written:
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
@@ -373,12 +373,13 @@ def test_low_voltage_run_ends_inside_pulse():
 LV_NODES = {"lv_node_low": -0.15, "lv_node_high": 0.25}
 
 
-def test_low_voltage_node_extremes():
-    values = figures("lv_nodes", "--nodes", "--lv-nodes")
+@pytest.mark.parametrize("case", ["lv_nodes", "lv_nodes_extracted"])
+def test_low_voltage_node_extremes(case):
+    values = figures(case, "--nodes", "--lv-nodes")
     assert {name: values.pop(name) for name in LV_NODES} == pytest.approx(LV_NODES, rel=TOLERANCE)
     assert values.pop("node_low") == pytest.approx(-0.5, rel=TOLERANCE)
     assert values.pop("node_high") == pytest.approx(0.2, rel=TOLERANCE)
-    assert values == figures("lv_nodes")
+    assert values == figures(case)
 
 
 def test_low_voltage_node_extremes_with_low_voltage_figures():

@@ -121,6 +121,8 @@ def main():
 
     # Node extremes
     write("lv_nodes", HEADER + NODES, with_nodes(core_first(62, {})))
+    write("lv_nodes_extracted", HEADER + [name.replace("xlvshift.", "xlvshift_") for name in NODES],
+          with_nodes(core_first(62, {})))
 
     # Bad files
     rows = core_first(62, {})
