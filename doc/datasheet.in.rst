@@ -28,18 +28,20 @@ power-up.
 Ports
 -----
 
-==========  =========  =======================================  ====================================================
-Port        Direction  Level                                    Notes
-==========  =========  =======================================  ====================================================
-``vdd``     supply     0 V to 3.6 V, settled at 3.0 V to 3.6 V  the supply that is watched and that powers the macro
-``vss``     ground     0 V                                      ties the substrate
-``rst``     output     VDD during reset, 0 V after release      active high, drives 1 pF
-==========  =========  =======================================  ====================================================
+==========  =========  ==========================================  ===================================================================
+Port        Direction  Level                                       Notes
+==========  =========  ==========================================  ===================================================================
+``vdd``     supply     0 V to 3.6 V, settled at 3.0 V to 3.6 V     the supply that is watched and that powers the macro
+``vss``     ground     0 V                                         ties the substrate; shared by both outputs
+``rst``     output     VDD during reset, 0 V after release         active high, drives 1 pF
+``vdd_lv``  supply     1.2 V core supply, 1.08 V to 1.32 V         powers RST_LV only; not watched, must be up before RST is released
+``rst_lv``  output     VDD_LV during reset, 0 V after release      active high, drives 1 pF, asserted while VDD is absent
+==========  =========  ==========================================  ===================================================================
 
 RST is driven from the supply itself, so while VDD is still low RST can be no higher than
 VDD. Every figure below counts a reset pulse where RST crosses VDD/2 with VDD at 1.0 V or
-more. Keep the logic that RST resets on the same supply, or level-shift RST before it
-leaves the 3.3 V domain.
+more. Keep the logic that RST resets on the same supply. For logic on the 1.2 V core supply,
+use RST_LV, which the macro level-shifts for you (see Low-voltage output).
 
 Operating conditions
 --------------------
@@ -49,8 +51,9 @@ Condition                    Range                Notes
 ===========================  ===================  ======================================
 Settled supply               3.0 V to 3.6 V       every device is a 3.3 V sg13_hv device
 Supply ramp, 0 V to settled  1 V/ns to 0.25 V/ms  characterised down to 0.1 V/ms
+Core supply VDD_LV           1.08 V to 1.32 V     up before RST is released
 Junction temperature         -40 C to 125 C
-Load on RST                  up to 1 pF
+Load on RST and on RST_LV    up to 1 pF
 ===========================  ===================  ======================================
 
 Electrical characteristics
@@ -160,24 +163,64 @@ pulse, with both edges at 1 V/ns and at 1 V/us. Shallower dips give none.
 
 @supply_dips@
 
+Low-voltage output
+------------------
+
+RST_LV carries the reset into the 1.2 V core domain. It swings between 0 V and VDD_LV, is
+active high like RST and drives 1 pF from an sg13_lv output stage. A latch on VDD_LV holds
+its state, and the detector sets and clears it through thick-gate inputs, so RST_LV is
+released a few nanoseconds after RST. RST_LV is asserted whenever the feedback node FB of
+the detector is low, as it is during reset. A weak thick-gate pull on the VDD_LV side
+keeps it so while VDD is absent, when neither input can drive.
+
+Every figure below counts a reset pulse where RST_LV crosses VDD_LV/2, with VDD_LV at 1.0 V
+or more. The levels are given as RST_LV/VDD_LV: 1 means RST_LV sits at VDD_LV, 0 at 0 V.
+
+@low_voltage@
+
+The two current rows are budgeted at tt alone. The node extremes cover the two latch nodes and RST_LV, below 0 V and above VDD_LV, while VDD
+rises at 1 V/ns with VDD_LV already up.
+
+Supply order
+~~~~~~~~~~~~
+
+The macro does not watch VDD_LV. Bring VDD_LV up before RST is released: on a slow ramp
+before VDD reaches the release threshold, on a fast one within the pulse width. RST_LV is
+then asserted until RST is released. If VDD_LV comes up after RST has
+been released, RST_LV stays low: the core logic then gets no reset pulse from the macro,
+and you must reset it by other means. The row with VDD_LV up at 1 V/us after the release
+shows this case, with no pulse and RST_LV near 0 V.
+
+Loss of VDD
+~~~~~~~~~~~
+
+If VDD is lost while VDD_LV stays up, the default pull asserts RST_LV, and RST_LV stays
+asserted for as long as VDD is absent, so the core logic is held in reset. The row with
+VDD lost gives the lowest RST_LV/VDD_LV from 1 us after VDD has fallen below 0.1 V, the
+time the default pull is given to act. When VDD returns, the macro starts as in the
+power-up rows above, with VDD_LV already up.
+
 Real-number model
 -----------------
 
 ``model/por_model.sv`` is a timed real-number model of the macro for chip simulations. It
-reads the supply as a ``real`` and drives ``rst`` as a ``logic``, which is never X or Z.
+reads both supplies, ``vdd`` and ``vdd_lv``, as ``real`` and drives ``rst`` and ``rst_lv``
+as ``logic``, which is never X or Z.
 
-============  ======  =====================================================================
-Parameter     Unit    Meaning
-============  ======  =====================================================================
-``vth``       V       supply level at which the detector trips
-``t_rel``     s       delay from the trip to the release
-``v_hold``    V       the released state is lost below this supply
-``v_rearm``   V       a supply below this level for t_rearm re-arms the next power-up
-``t_rearm``   s       see v_rearm
-``v_bod``     V       after the release, a supply below this level for t_bod asserts RST again
-``t_bod``     s       see v_bod
-``v_drive``   V       below this supply the output does not drive and reads low
-============  ======  =====================================================================
+==============  ======  =====================================================================
+Parameter       Unit    Meaning
+==============  ======  =====================================================================
+``vth``         V       supply level at which the detector trips
+``t_rel``       s       delay from the trip to the release
+``v_hold``      V       the released state is lost below this supply
+``v_rearm``     V       a supply below this level for t_rearm re-arms the next power-up
+``t_rearm``     s       see v_rearm
+``v_bod``       V       after the release, a supply below this level for t_bod asserts RST again
+``t_bod``       s       see v_bod
+``v_drive``     V       below this supply the output does not drive and reads low
+``t_lv``        s       delay from RST to RST_LV, on both edges
+``v_drive_lv``  V       below this core supply RST_LV does not drive and reads low
+==============  ======  =====================================================================
 
 The model follows these rules. RST follows VDD (reads 1) while VDD is above v_drive and
 the macro is not released. The detector trips when VDD rises through vth, and RST is
@@ -185,7 +228,11 @@ released t_rel later, so a slow ramp releases at vth plus the ramp rate times t_
 fast one gives a pulse of about t_rel. A fall below v_hold before the release cancels it.
 Once released, RST stays low until VDD stays below v_bod for t_bod, falls below v_hold, or
 stays below v_rearm for t_rearm. RST then follows VDD again, and the next rise through vth
-releases it as on power-up.
+releases it as on power-up. RST_LV reads 1 while VDD_LV is above v_drive_lv, except once
+RST has been released with VDD above v_drive: it then reads 0 from t_lv after the release,
+and reads 1 again t_lv after RST is asserted or VDD falls below v_drive. A state of RST
+shorter than t_lv does not reach RST_LV. The model does not watch VDD_LV, so a rise of
+VDD_LV after the release leaves RST_LV at 0, as in the transistors.
 
 The bench ``model`` of signoff/por.toml takes the parameters from the extracted transistors
 at each corner. vth is the release on a 10 V/ms ramp less 10 V/ms times t_rel, and t_rel is
@@ -201,7 +248,11 @@ edges. v_bod therefore need not equal the V_bod of the brown-out table, which is
 supply at which RST rises on the 0.25 V/ms fall.
 The bench then runs the model in Icarus and the transistors on the same 1 V/ms
 ramp, and compares the two releases. The specification holds that error to 0.1 V at tt.
-v_drive is not characterised, because no pulse is counted below VDD = 1.0 V.
+v_drive is not characterised, because no pulse is counted below VDD = 1.0 V. Nor are t_lv and
+v_drive_lv: the bench does not measure them, and the instance below keeps their defaults
+of 20 ns and 0.5 V. The transistors
+release RST_LV after RST by the delay in the low-voltage table, and no pulse on RST_LV is
+counted below VDD_LV = 1.0 V.
 
 @model@
 
@@ -216,8 +267,8 @@ Using the model
 ~~~~~~~~~~~~~~~
 
 Instantiate ``por_model`` with the parameters of the corner that you simulate, drive
-``vdd`` from a ``real`` supply ramp in your testbench, and connect ``rst`` to the reset of
-your logic. The model uses ``timescale 1ns / 1ps``. With Icarus Verilog:
+``vdd`` and ``vdd_lv`` from ``real`` supplies in your testbench, and connect ``rst`` and
+``rst_lv`` to the resets of your logic. The model uses ``timescale 1ns / 1ps``. With Icarus Verilog:
 
 .. code-block:: sh
 
@@ -237,7 +288,8 @@ An instance at ff_hot, for example, is
 
    por_model #(.vth(@ff_hot_vth@), .t_rel(@ff_hot_t_rel@), .v_hold(@ff_hot_v_hold@),
                .v_rearm(@ff_hot_v_rearm@), .t_rearm(@ff_hot_t_rearm@),
-               .v_bod(@ff_hot_v_bod@), .t_bod(@ff_hot_t_bod@)) u_por (.vdd(vdd), .rst(rst));
+               .v_bod(@ff_hot_v_bod@), .t_bod(@ff_hot_t_bod@))
+       u_por (.vdd(vdd), .rst(rst), .vdd_lv(vdd_lv), .rst_lv(rst_lv));
 
 ``make model-test`` runs the model's own testbench (model/tb/) in both simulators: the four
 ramps of the specification, the supply sine, a collapse and second power-up, dips above and
@@ -250,8 +302,23 @@ Layout
 @layout@
 
 The macro is drawn with the kit's PCells only and has its own substrate ties, so it can be
-placed in any free space of the 3.3 V domain. The labels vdd and vss sit on
-Metal1 and rst on Metal2 in the top cell.
+placed in any free space of the 3.3 V domain. Every pin reaches the bottom edge of the
+cell: vdd and vss on Metal3, and rst, vdd_lv and rst_lv on Metal2, each with its label in
+the top cell. Route VDD_LV and RST_LV to the core domain from there.
+
+Views
+-----
+
+=================  =====================  ====================================================
+View               File                   Notes
+=================  =====================  ====================================================
+Layout             build/gds/por.gds      built by ``make gds``; top cell ``por``
+SPICE netlist      cells/por.spice        ``.subckt por vdd vss rst vdd_lv rst_lv``, with the
+                                          cells it includes from cells/
+Real-number model  model/por_model.sv     see Real-number model
+Abstract           build/lef/por.lef      built from the GDS with Magic by ``make lef``
+Symbol             xschem/por.sym         for xschem; xschem/por_top.sch instantiates it
+=================  =====================  ====================================================
 
 Records
 -------

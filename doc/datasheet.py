@@ -51,6 +51,38 @@ MODEL_FIGURES = (
     ("error", "Error (mV)", None),
 )
 HYSTERESIS_TOLERANCE = 2e-3
+LOW_VOLTAGE_COLUMNS = ("bench", "corner", "setting", "vdd", "vdd_lv", "temp", "figure", "value", "unit", "source")
+LOW_VOLTAGE_RECORD = "runs/low_voltage.txt"
+COLD = "temp=-40"
+
+# Parameter, condition, bench, figure, the setting of its run, scale, format, unit and row
+LOW_VOLTAGE_FIGURES = (
+    ("Reset pulses on RST_LV", "VDD_LV up first, VDD at 1 V/ms", "lv_power_up", "pulses", "", 1, "{:.0f}", "",
+     "lv_function"),
+    ("RST_LV/VDD_LV during reset", "VDD_LV at 1.0 V or more, up to 1 us before release", "lv_power_up", "hold_lv",
+     "", 1, "{:.4f}", "V/V", "lv_hold"),
+    ("Release of RST_LV after RST", "VDD at 1 V/ms", "lv_power_up", "delay_lv", "", 1, "{:.1f}", "ns", "lv_delay"),
+    ("Current from VDD_LV, asserted", "VDD at 0 V", "lv_power_up", "idd_lv_reset", "", 1e3, "{:.3g}", "nA",
+     "lv_reset_current"),
+    ("Current from VDD_LV, released", "after release", "idle", "idd_lv", "", 1e3, "{:.3g}", "nA", "lv_idle_current"),
+    ("RST_LV/VDD_LV with VDD lost", "VDD lost at 1 V/us, from 1 us after VDD < 0.1 V", "lv_vdd_loss",
+     "hold_lv_absent", "", 1, "{:.4f}", "V/V", "lv_absent_hold"),
+    ("Reset pulses on RST_LV", "VDD_LV up at 1 V/us after release", "lv_late", "pulses", "", 1, "{:.0f}", "",
+     "lv_late_pulses"),
+    ("Highest RST_LV/VDD_LV", "VDD_LV up at 1 V/us after release", "lv_late", "peak_lv", "", 1, "{:.2g}", "V/V",
+     "lv_late_peak"),
+    ("Lowest low-voltage node", "VDD at 1 V/ns", "ramp_1vns", "lv_node_low", "", 1, "{:.3f}", "V",
+     "lv_nodes_low_1vns"),
+    ("Lowest low-voltage node", "VDD at 1 V/ns, -40 C", "ramp_1vns", "lv_node_low", COLD, 1, "{:.3f}", "V",
+     "lv_nodes_low_1vns"),
+    ("Highest low-voltage node above VDD_LV", "VDD at 1 V/ns", "ramp_1vns", "lv_node_high", "", 1, "{:.3f}", "V",
+     "lv_nodes_high_1vns"),
+    ("Highest low-voltage node above VDD_LV", "VDD at 1 V/ns, -40 C", "ramp_1vns", "lv_node_high", COLD, 1,
+     "{:.3f}", "V", "lv_nodes_high_1vns"),
+)
+
+# The corner whose run at a setting the record must hold; the other corners show theirs where run
+SETTING_CORNERS = {COLD: "ff_hot"}
 
 Limit = namedtuple("Limit", "spec own")
 
@@ -152,6 +184,33 @@ def limits():
                     raise DatasheetError(f"{path}: row {spec['name']} given twice")
                 found[spec["name"]] = Limit(spec, own)
     return found
+
+
+def read_low_voltage(path):
+    """{(bench, corner, setting, figure): value} and each corner's (vdd, vdd_lv, temp) from the low-voltage table."""
+    values, conditions = {}, {}
+    for line, fields in csv_lines(path, LOW_VOLTAGE_COLUMNS):
+        bench, corner, setting, vdd, vdd_lv, temp, name, text, _, _ = fields
+        numbers = []
+        for what, cell in (("vdd", vdd), ("vdd_lv", vdd_lv), ("temp", temp), (name, text)):
+            try:
+                numbers.append(float(cell))
+            except ValueError:
+                raise DatasheetError(f"{path}:{line}: {what} is not a number: {cell!r}")
+            if not math.isfinite(numbers[-1]):
+                raise DatasheetError(f"{path}:{line}: {what} is not finite: {cell!r}")
+        key = (bench, corner, setting, name)
+        if key in values:
+            raise DatasheetError(f"{path}:{line}: {bench} {corner} {setting or 'own'} {name} given twice")
+        values[key] = numbers[3]
+
+        # Check that a corner's own runs agree on its conditions
+        if not setting:
+            if conditions.setdefault(corner, tuple(numbers[:3])) != tuple(numbers[:3]):
+                raise DatasheetError(f"{path}:{line}: conditions of {corner} differ from an earlier line")
+    if not values:
+        raise DatasheetError(f"{path}: no figures")
+    return values, conditions
 
 
 def read_brown_out_dips(path):
@@ -446,6 +505,34 @@ def brown_out_dip_table(found):
                    f"{grid[0] * 1e6:g} us to {grid[-1] * 1e6:g} us.")
 
 
+def low_voltage_table(values, conditions, specs):
+    """The figures of the low-voltage output, corners across, from runs/low_voltage.csv."""
+    record = "runs/low_voltage.csv"
+    for corner in CORNERS:
+        if corner not in conditions:
+            raise DatasheetError(f"{record}: no runs at {corner}")
+    rows = []
+    for name, condition, bench, what, setting, scale, form, unit, row in LOW_VOLTAGE_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            value = values.get((bench, corner, setting, what))
+            if value is None and (not setting or SETTING_CORNERS[setting] == corner):
+                where = corner + (f" {setting}" if setting else "")
+                raise DatasheetError(f"{record}: no {what} of {bench} at {where}")
+            cells.append("not run" if value is None else form.format(value * scale))
+        limit = limit_cell(specs, row, unit, scale)
+        judged = specs[row].spec.get("corners")
+        if judged:
+            limit += f", at {', '.join(judged)}"
+        rows.append([name, condition, *cells, unit, limit])
+    header = ["Parameter", "Condition",
+              *[f"{corner} ({conditions[corner][0]:g} V, {conditions[corner][1]:g} V, {conditions[corner][2]:g} C)"
+                for corner in CORNERS], "Unit", "Limit"]
+    return table(header, rows) + (f"\n\nSource: extracted layout, no mismatch, {LOW_VOLTAGE_RECORD}. Each corner "
+                                  "gives VDD, VDD_LV and the temperature; the rows at -40 C keep the corner's "
+                                  "process, supplies and rhigh.")
+
+
 def model_table(values):
     rows = []
     for name, label, form in MODEL_FIGURES:
@@ -492,6 +579,7 @@ def render(template):
     values = read_characteristics(RUNS / "characteristics.csv")
     dips = read_dips(RUNS / "supply_dip.csv")
     brown_out_dips = read_brown_out_dips(RUNS / "brownout_dip.csv")
+    low_voltage, conditions = read_low_voltage(RUNS / "low_voltage.csv")
     specs = limits()
 
     temperature, temps = temperature_table(temp_sweep)
@@ -508,10 +596,11 @@ def render(template):
         "brown_out": brown_out_table(values),
         "standing_current": f"{figure(values, 'idle', TYPICAL, 'idd'):.2f}",
         "brown_out_dips": brown_out_dip_table(brown_out_dips),
+        "low_voltage": low_voltage_table(low_voltage, conditions, specs),
         "model": model_table(values),
         "layout": layout_table(values),
         "records": records_table(["sweep_ramp.txt", "sweep_temp.txt", "supply_dip.txt", "brownout_dip.txt",
-                                  "characteristics.txt"]),
+                                  "characteristics.txt", "low_voltage.txt"]),
     }
     filled.update(model_values(values, "ff_hot"))
 

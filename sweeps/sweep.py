@@ -36,7 +36,8 @@ Run = namedtuple("Run", "command code stdout stderr seconds")
 Start = namedtuple("Start", "commit digest date")
 RunLine = namedtuple("RunLine", "corner settings text kind")
 Release = namedtuple("Release", "status pulses vrel width reason")
-Record = namedtuple("Record", "title notes runs table problems generator", defaults=(None, (), None))
+Record = namedtuple("Record", "title notes runs table problems generator configuration",
+                    defaults=(None, (), None, CONFIG))
 Sweep = namedtuple("Sweep", "run record table jobs axes")
 
 
@@ -176,9 +177,9 @@ def signoff_sim(arguments):
                time.monotonic() - started)
 
 
-def simulate(bench, corners, folder, jobs=1, samples=0, at=()):
+def simulate(bench, corners, folder, jobs=1, samples=0, at=(), config=CONFIG):
     """One signoff sim call, run in its own folder under BUILD."""
-    arguments = [CONFIG, bench, "--corner", corners, "--samples", str(samples), "-j", str(jobs)]
+    arguments = [config, bench, "--corner", corners, "--samples", str(samples), "-j", str(jobs)]
     for setting in at:
         arguments += ["--at", setting]
     return signoff_sim([*arguments, "--out", f"{BUILD}/{folder}"])
@@ -365,7 +366,7 @@ def record_lines(record, command, start):
         f"| Started | {start.date} |",
         f"| Netlist | {netlist(runs)} |",
         f"| Command | {command} |",
-        f"| Configuration | {CONFIG} |",
+        f"| Configuration | {record.configuration} |",
         "",
     ]
     if record.notes:
@@ -1512,6 +1513,229 @@ def characterise(options):
                   [(None, run, []) for run in runs.values()], (CHARACTERISTIC_COLUMNS, table), failures)
 
 
+# Low-voltage output
+LOW_VOLTAGE_CONFIG = "signoff/por.toml"
+LOW_VOLTAGE_COLUMNS = (
+    "bench", "corner", "setting", "vdd", "vdd_lv", "temp", "figure", "value", "unit", "source",
+)
+
+# Bench and the figures of the low-voltage output that it prints, with their units
+LOW_VOLTAGE = (
+    ("lv_power_up", (("pulses", ""), ("hold_lv", "V/V"), ("delay_lv", "ns"), ("idd_lv_reset", "uA"))),
+    ("lv_late", (("pulses", ""), ("peak_lv", "V/V"))),
+    ("lv_vdd_loss", (("hold_lv_absent", "V/V"),)),
+    ("idle", (("idd_lv", "uA"),)),
+    ("ramp_1vns", (("lv_node_low", "V"), ("lv_node_high", "V"))),
+)
+
+LowVoltage = namedtuple("LowVoltage", "bench corner temp figure value")
+
+
+def low_voltage_supply(name):
+    for entry in load(LIMITS).get("corner", []):
+        if entry.get("name") == name:
+            supply = entry.get("params", {}).get("vdd_lv")
+            if supply is None:
+                raise SweepError(f"{LIMITS}: corner {name} has no parameter vdd_lv")
+            return finite(supply, f"vdd_lv of {name}")
+    raise SweepError(f"{LIMITS}: no corner {name}")
+
+
+def figure_rows(bench, name):
+    """The rows that judge one figure of a bench, from the locked rows and the project's own."""
+    return [spec for path in (LIMITS, OWN_ROWS) for spec in load(path).get("spec", [])
+            if spec.get("figure") == f"{bench}.{name}"]
+
+
+def added_temperatures(bench, corners):
+    """(corner, temperature) runs that the rows of a bench add at the corners asked, from their own temp sweeps."""
+    added = []
+    for path in (LIMITS, OWN_ROWS):
+        for spec in load(path).get("spec", []):
+            if not spec.get("figure", "").startswith(f"{bench}.") or "at" not in spec:
+                continue
+            if set(spec["at"]) != {"temp"}:
+                raise SweepError(f"{path}: row {spec['name']} sweeps {', '.join(spec['at'])}, only temp is read")
+            for corner in spec.get("corners", corners):
+                for temp in spec["at"]["temp"]:
+                    if corner in corners and (corner, float(temp)) not in added:
+                        added.append((corner, float(temp)))
+    return added
+
+
+def low_voltage_figures(run, bench, corners, names, added=()):
+    """Figures of one signoff sim call, one per run and name; temperature None is the corner's own.
+
+    Runs at other temperatures than those named in added are kept as well, since signoff runs a row's temp
+    sweep at every corner asked.
+    """
+    reason = problem(run, bench)
+    if reason:
+        raise SweepError(f"{bench}: {reason}")
+    found = {}
+    for line in run_lines(run.stdout, bench):
+        if line.settings.keys() - {"temp"}:
+            raise SweepError(f"{bench} at {line.corner}: unexpected settings {line.settings}")
+        temp = float(line.settings["temp"]) if "temp" in line.settings else None
+        where = line.corner + ("" if temp is None else f", {temp:g} C")
+        if line.corner not in corners:
+            raise SweepError(f"{bench}: run at {where} was not asked for")
+        if (line.corner, temp) in found:
+            raise SweepError(f"{bench}: run at {where} given twice")
+        if line.kind != "figures":
+            raise SweepError(f"{bench} at {where}: {line.text}")
+        try:
+            found[line.corner, temp] = figures(line.text)
+        except SweepError as error:
+            raise SweepError(f"{bench} at {where}: {error}")
+
+    # Check the runs asked for, then read each figure
+    for corner, temp in [(corner, None) for corner in corners] + list(added):
+        if (corner, temp) not in found:
+            raise SweepError(f"{bench}: no run line at {corner}" + ("" if temp is None else f", {temp:g} C"))
+    order = {corner: index for index, corner in enumerate(corners)}
+    rows = []
+    for corner, temp in sorted(found, key=lambda run: (run[1] is not None, order[run[0]], run[1] or 0)):
+        where = corner + ("" if temp is None else f", {temp:g} C")
+        for name in names:
+            text = found[corner, temp].get(name)
+            if text is None:
+                raise SweepError(f"{bench} at {where}: no figure {name}")
+            try:
+                value = float(text)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise SweepError(f"{bench} at {where}: {name}={text} is not a number")
+            rows.append(LowVoltage(bench, corner, temp, name, value))
+    return rows
+
+
+def layout_name():
+    return str(GDS.relative_to(ROOT)) if GDS.is_relative_to(ROOT) else str(GDS)
+
+
+def gds_digest():
+    if not GDS.is_file():
+        raise SweepError(f"{layout_name()} is missing")
+    return hashlib.sha256(GDS.read_bytes()).hexdigest()
+
+
+def make_gds():
+    log(f"{layout_name()} is missing, running make gds")
+    result = subprocess.run(["make", "gds"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        lines = (result.stderr or result.stdout).strip().splitlines()
+        raise SweepError(f"make gds failed with exit code {result.returncode}: {lines[-1] if lines else 'no output'}")
+
+
+def limit_words(spec, unit):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g} {unit}".rstrip() if low != high else f"exactly {low:g}"
+    if low is not None:
+        return f"at least {low:g} {unit}".rstrip()
+    if high is not None:
+        return f"at most {high:g} {unit}".rstrip()
+    return "printed only"
+
+
+def low_voltage(options):
+    benches = pick(options, "bench", [bench for bench, _ in LOW_VOLTAGE])
+    corners = pick(options, "corner", THREE)
+    cases = [(bench, names) for bench, names in LOW_VOLTAGE if bench in benches]
+    supplies = {corner: (*corner_conditions(corner), low_voltage_supply(corner)) for corner in corners}
+    added = {bench: added_temperatures(bench, corners) for bench, _ in cases}
+
+    # Build the layout where it is missing, since every run is on its extraction
+    if not GDS.is_file():
+        make_gds()
+    digest = gds_digest()
+
+    runs = run_all({bench: (f"{bench} at {','.join(corners)}", dict(
+        bench=bench, corners=",".join(corners), folder=f"low_voltage/{bench}", jobs=options.jobs,
+        config=LOW_VOLTAGE_CONFIG)) for bench, _ in cases})
+
+    # Read the figures, and what each deck included
+    found, failures, cells = {}, [], {}
+    for bench, names in cases:
+        cells[bench] = deck_cells(f"{BUILD}/low_voltage/{bench}") if runs[bench].code is not None else ""
+        try:
+            found[bench] = low_voltage_figures(runs[bench], bench, corners, [name for name, _ in names],
+                                               added[bench])
+        except SweepError as error:
+            failures.append(str(error))
+            continue
+        if "extracted" not in cells[bench]:
+            failures.append(f"{bench}: the decks include {cells[bench] or 'no cells'}, not the extracted layout")
+            del found[bench]
+
+    # Tabulate one line a figure, one column a run
+    columns = [(corner, None) for corner in corners]
+    columns += sorted({run for runs_added in added.values() for run in runs_added} |
+                      {(row.corner, row.temp) for rows in found.values() for row in rows if row.temp is not None},
+                      key=lambda run: (corners.index(run[0]), run[1]))
+    heading = ["Bench", "Figure", "Unit"]
+    for corner, temp in columns:
+        vdd, own, supply = supplies[corner]
+        heading.append(f"{corner} ({vdd:g} V, {supply:g} V, {own if temp is None else temp:g} C)")
+    heading += ["Row", "Limit", "Verdict"]
+    verdicts = {bench: row_words(runs[bench].stdout) for bench, _ in cases}
+    body, missed = [], []
+    for bench, names in cases:
+        values = {(row.corner, row.temp, row.figure): row.value for row in found.get(bench, [])}
+        for name, unit in names:
+            rows = figure_rows(bench, name)
+            missed += [f"{bench}: row {spec['name']} {verdicts[bench][spec['name']]}" for spec in rows
+                       if bench in found and verdicts[bench].get(spec["name"], "met") != "met"]
+            cells_of_runs = []
+            for corner, temp in columns:
+                if (corner, temp, name) in values:
+                    cells_of_runs.append(f"{values[corner, temp, name]:.4g}")
+                else:
+                    cells_of_runs.append("failed" if bench not in found else "not run")
+            body.append((bench, [name, unit, *cells_of_runs, ", ".join(spec["name"] for spec in rows) or "none",
+                                 "; ".join(limit_words(spec, unit) for spec in rows) or "none",
+                                 ", ".join(verdicts[bench].get(spec["name"], "not printed") for spec in rows)
+                                 or "none"]))
+
+    extra_runs = [f"{bench} at {corner}, {temp:g} C" for bench, runs_added in added.items()
+                  for corner, temp in runs_added]
+    notes = [
+        "## Scope",
+        "",
+        f"Each bench runs once at {', '.join(corners)} with --samples 0, in one signoff sim call per bench on "
+        f"{LOW_VOLTAGE_CONFIG}, without --schematic. The decks include the macro as their cells.spice names it: "
+        f"{', '.join(sorted(set(cells.values()) - {''})) or 'no deck was written'}. The layout is "
+        f"{layout_name()}, sha256 {digest}.",
+        "",
+        "A column gives the corner with VDD, VDD_LV and the temperature. "
+        + (f"Rows with a temperature sweep of their own add the runs {', '.join(extra_runs)}, and signoff runs that "
+           "sweep at every corner asked, so those runs stand in the table as well. " if extra_runs else "")
+        + "Row, limit and verdict are signoff's, for the rows that judge the figure; a row limited to some corners "
+        "is judged there alone. A figure of a run that failed or printed none is written as failed and carries no "
+        f"number. {Path(options.table).name} holds the figures for doc/datasheet.py, with the setting of a run "
+        "that a row's sweep added.",
+        "",
+        "## Figures",
+        "",
+        *figure_table(heading, body),
+        "",
+        "## Failures",
+        "",
+        *([f"- {failure}" for failure in failures] or ["None."]),
+        *(["", "## Rows not met", "", *[f"- {text}" for text in missed]] if missed else []),
+    ]
+    table = [(row.bench, row.corner, "" if row.temp is None else f"temp={row.temp:g}", f"{supplies[row.corner][0]:g}",
+              f"{supplies[row.corner][2]:g}",
+              f"{supplies[row.corner][1] if row.temp is None else row.temp:g}", row.figure, f"{row.value:.7g}",
+              dict(names)[row.figure], "extracted layout")
+             for bench, names in cases for row in found.get(bench, [])]
+    return Record("# Low-voltage output of the power-on reset", notes,
+                  [(f"{bench} at {', '.join(corners)}", runs[bench], []) for bench, _ in cases],
+                  (LOW_VOLTAGE_COLUMNS, table), failures, configuration=LOW_VOLTAGE_CONFIG)
+
+
 SWEEPS = {
     "crossings": Sweep(crossings, "crossings.txt", None, 2, ("corner", "bench")),
     "mismatch": Sweep(mismatch, "mismatch.txt", None, 2, ("bench", "corner")),
@@ -1521,6 +1745,7 @@ SWEEPS = {
     "sweep-temp": Sweep(sweep_temp, "sweep_temp.txt", "sweep_temp.csv", 2, ("bench", "temp")),
     "brownout-dip": Sweep(brownout, "brownout_dip.txt", "brownout_dip.csv", 2, ("corner", "vfloor")),
     "characterise": Sweep(characterise, "characteristics.txt", "characteristics.csv", 3, ("bench", "corner")),
+    "low-voltage": Sweep(low_voltage, "low_voltage.txt", "low_voltage.csv", 2, ("bench", "corner")),
 }
 
 

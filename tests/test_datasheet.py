@@ -263,6 +263,79 @@ def test_brown_out_dip_table_bad_input_fails(name, message):
         datasheet.brown_out_dip_table(datasheet.read_brown_out_dips(CASES / name))
 
 
+# Low-voltage output
+def low_voltage_rows(name="datasheet_low_voltage.csv"):
+    values, conditions = datasheet.read_low_voltage(CASES / name)
+    text = datasheet.low_voltage_table(values, conditions, datasheet.limits())
+    return [" ".join(line.split()) for line in text.splitlines()]
+
+
+def test_low_voltage_known_answer():
+    values, conditions = datasheet.read_low_voltage(CASES / "datasheet_low_voltage.csv")
+    assert conditions == {"tt": (3.3, 1.2, 27.0), "ss_cold": (3.0, 1.08, -40.0), "ff_hot": (3.6, 1.32, 125.0)}
+    assert values["lv_power_up", "ff_hot", "", "delay_lv"] == -2.75
+    assert values["ramp_1vns", "ff_hot", "temp=-40", "lv_node_high"] == 0.0172
+    assert len(values) == 36
+
+
+def test_low_voltage_table_known_answer():
+    rows = low_voltage_rows()
+    assert rows[1] == ("Parameter Condition tt (3.3 V, 1.2 V, 27 C) ss_cold (3 V, 1.08 V, -40 C) "
+                       "ff_hot (3.6 V, 1.32 V, 125 C) Unit Limit")
+    for line in [
+        "Reset pulses on RST_LV VDD_LV up first, VDD at 1 V/ms 1 1 1 exactly 1",
+        "RST_LV/VDD_LV during reset VDD_LV at 1.0 V or more, up to 1 us before release 0.9988 0.9986 0.9991 V/V "
+        "at least 0.9 V/V (own)",
+        "Release of RST_LV after RST VDD at 1 V/ms 4.4 5.4 -2.8 ns at most 100 ns (own)",
+        "Current from VDD_LV, asserted VDD at 0 V 0.173 0.0021 21.3 nA at most 50 nA (own), at tt",
+        "Current from VDD_LV, released after release 0.183 0.0031 24.7 nA at most 50 nA (own), at tt",
+        "RST_LV/VDD_LV with VDD lost VDD lost at 1 V/us, from 1 us after VDD < 0.1 V 1.0000 0.9999 0.9987 V/V "
+        "at least 0.9 V/V (own)",
+        "Reset pulses on RST_LV VDD_LV up at 1 V/us after release 0 0 0 exactly 0 (own)",
+        "Highest RST_LV/VDD_LV VDD_LV up at 1 V/us after release 1.5e-06 2e-07 0.00042 V/V at most 0.1 V/V (own)",
+        "Lowest low-voltage node VDD at 1 V/ns -0.012 -0.030 -0.009 V at least -0.3 V (own)",
+        "Lowest low-voltage node VDD at 1 V/ns, -40 C -0.014 -0.030 -0.016 V at least -0.3 V (own)",
+        "Highest low-voltage node above VDD_LV VDD at 1 V/ns 0.015 0.009 0.021 V at most 0.3 V (own)",
+        "Highest low-voltage node above VDD_LV VDD at 1 V/ns, -40 C 0.013 0.009 0.017 V at most 0.3 V (own)",
+    ]:
+        assert line in rows, line
+    assert "runs/low_voltage.txt" in rows[-1]
+
+
+def test_low_voltage_cold_runs_need_only_ff_hot():
+    rows = low_voltage_rows("datasheet_low_voltage_cold_ff_hot.csv")
+    assert "Lowest low-voltage node VDD at 1 V/ns, -40 C not run not run -0.016 V at least -0.3 V (own)" in rows
+
+
+@pytest.mark.parametrize("name, message", [
+    ("datasheet_low_voltage_twice.csv", "lv_power_up ss_cold own pulses given twice"),
+    ("datasheet_low_voltage_garbled.csv", "delay_lv is not a number: '5.35.0188'"),
+    ("datasheet_low_voltage_conditions.csv", "conditions of ss_cold differ"),
+    ("datasheet_characteristics.csv", "header"),
+    ("datasheet_header_only.csv", "header"),
+    ("datasheet_missing.csv", "no such file"),
+])
+def test_low_voltage_bad_input_fails(name, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_low_voltage(CASES / name)
+
+
+@pytest.mark.parametrize("bench, corner, setting, name", [
+    ("lv_power_up", "ff_hot", "", "delay_lv"),
+    ("lv_power_up", "tt", "", "idd_lv_reset"),
+    ("lv_vdd_loss", "ss_cold", "", "hold_lv_absent"),
+    ("idle", "tt", "", "idd_lv"),
+    ("lv_late", "ff_hot", "", "peak_lv"),
+    ("ramp_1vns", "ff_hot", "temp=-40", "lv_node_low"),
+])
+def test_low_voltage_without_a_figure_fails(bench, corner, setting, name):
+    values, conditions = datasheet.read_low_voltage(CASES / "datasheet_low_voltage.csv")
+    del values[bench, corner, setting, name]
+    where = corner + (f" {setting}" if setting else "")
+    with pytest.raises(datasheet.DatasheetError, match=f"no {name} of {bench} at {where}$"):
+        datasheet.low_voltage_table(values, conditions, datasheet.limits())
+
+
 # Whole datasheet from synthetic records
 RECORDS = {
     "sweep_ramp.csv": "datasheet_ramp.csv",
@@ -270,8 +343,10 @@ RECORDS = {
     "supply_dip.csv": "datasheet_dips.csv",
     "brownout_dip.csv": "datasheet_bod_dips.csv",
     "characteristics.csv": "datasheet_characteristics.csv",
+    "low_voltage.csv": "datasheet_low_voltage.csv",
 }
-HEADERS = ("sweep_ramp.txt", "sweep_temp.txt", "supply_dip.txt", "brownout_dip.txt", "characteristics.txt")
+HEADERS = ("sweep_ramp.txt", "sweep_temp.txt", "supply_dip.txt", "brownout_dip.txt", "characteristics.txt",
+           "low_voltage.txt")
 
 
 def synthetic_runs(folder, monkeypatch, leave_out=()):
@@ -305,13 +380,18 @@ def test_synthetic_datasheet_has_the_brown_out_rows(tmp_path, monkeypatch):
         "Standing supply current 3.3 V, 27 C, after release 7.81 uA at most 20 uA extracted runs/characteristics.txt",
         "ff_hot 1.569 1.422 147 31.6 2",
         "1.0 56 82 12",
-        ".v_bod(1.431), .t_bod(2.983e-05)) u_por (.vdd(vdd), .rst(rst));",
+        ".v_bod(1.431), .t_bod(2.983e-05))",
+        "u_por (.vdd(vdd), .rst(rst), .vdd_lv(vdd_lv), .rst_lv(rst_lv));",
         "runs/brownout_dip.txt 0123abc 2026-12-25 12:00 UTC synthetic",
     ]:
         assert line in lines, line
     assert "The standing supply current after release is 7.81 uA at 3.3 V, 27 C and tt" in " ".join(lines)
+    assert "Release of RST_LV after RST VDD at 1 V/ms 4.4 5.4 -2.8 ns at most 100 ns (own)" in lines
+    assert "runs/low_voltage.txt 0123abc 2026-12-25 12:00 UTC synthetic" in lines
     sections = [lines[number - 1] for number, line in enumerate(lines) if line and set(line) == {"-"}]
     assert sections.index("Brown-out detection") == sections.index("Electrical characteristics") + 1
+    assert sections.index("Low-voltage output") < sections.index("Real-number model")
+    assert sections[-3:] == ["Layout", "Views", "Records"]
 
 
 @pytest.mark.parametrize("bench, corner, name", [
@@ -334,7 +414,8 @@ def test_synthetic_datasheet_without_a_brown_out_figure_fails(tmp_path, monkeypa
         datasheet.render(datasheet.TEMPLATE.read_text(encoding="utf-8"))
 
 
-@pytest.mark.parametrize("name", ["brownout_dip.csv", "brownout_dip.txt", "characteristics.csv"])
+@pytest.mark.parametrize("name", ["brownout_dip.csv", "brownout_dip.txt", "characteristics.csv", "low_voltage.csv",
+                                  "low_voltage.txt"])
 def test_synthetic_datasheet_without_a_record_fails(tmp_path, monkeypatch, name):
     with pytest.raises(datasheet.DatasheetError, match=f"{name}: no such file"):
         rendered(tmp_path, monkeypatch, leave_out=[name])

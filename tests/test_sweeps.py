@@ -1429,3 +1429,253 @@ def test_window_reads_locked_and_own_rows():
     assert sweep.window("bod_level") == (1.25, 2.5)
     with pytest.raises(sweep.SweepError):
         sweep.window("nokit_row")
+
+
+# Low-voltage output
+LOW_VOLTAGE_FIGURES = {
+    "lv_power_up": {
+        "tt": "pulses=1, hold_lv=0.99987, delay_lv=14.2, idd_lv_reset=2.31e-05",
+        "ss_cold": "pulses=1, hold_lv=0.99962, delay_lv=-3.5, idd_lv_reset=1.2e-07",
+        "ff_hot": "pulses=1, hold_lv=0.99991, delay_lv=8.75, idd_lv_reset=0.0031",
+    },
+    "lv_late": {corner: f"pulses=0, peak_lv={peak}" for corner, peak in zip(CORNERS, ("1.5e-06", "2e-07", "0.00042"))},
+    "lv_vdd_loss": {corner: "hold_lv_absent=1" for corner in CORNERS},
+    "idle": {corner: f"idd={idd}, idd_lv={idd_lv}" for corner, idd, idd_lv in zip(
+        CORNERS, ("7.81", "5.2", "14.9"), ("4.5e-05", "2.2e-07", "0.0071"))},
+    "ramp_1vns": {
+        **{corner: f"pulses=1, vrel=3.3, width=771.5, lv_node_low={low}, lv_node_high={high}"
+           for corner, low, high in zip(CORNERS, ("-0.0122", "-0.0301", "-0.0085"), ("0.0151", "0.0092", "0.0213"))},
+        **{(corner, "-40"): f"pulses=1, vrel=3.3, width=585.4, lv_node_low=-0.0144, lv_node_high={high}"
+           for corner, high in zip(CORNERS, ("0.0125", "0.0092", "0.0172"))},
+    },
+}
+LOW_VOLTAGE_ROWS = {
+    "lv_power_up": ["row lv_function, met: 1 (at least 1, at most 1) at tt; 3 values from 1 to 1",
+                    "row lv_delay, met: 14.2 ns (at most 100) at tt; 3 values from -3.5 to 14.2"],
+    "ramp_1vns": ["row lv_nodes_high_1vns, missed: 0.0213 V (at most 0.01) at ff_hot"],
+}
+
+
+def low_voltage_run(bench, figures, corners=CORNERS, code=0):
+    lines = [f"{bench} {corner}: {text}" for corner, text in figures.items() if isinstance(corner, str)
+             and corner in corners]
+    lines += [f"{bench} {corner[0]} temp={corner[1]}: {text}" for corner, text in figures.items()
+              if not isinstance(corner, str) and corner[0] in corners]
+    return sweep.Run("signoff sim", code, [*lines, *LOW_VOLTAGE_ROWS.get(bench, []), TRAILER], [], 1.0)
+
+
+def low_voltage_signoff(figures, code=0):
+    """signoff sim of the low-voltage benches, printing the given figures."""
+    def simulate(arguments):
+        return low_voltage_run(arguments[1], figures[arguments[1]], setting(arguments, "--corner").split(","),
+                               1 if arguments[1] == "ramp_1vns" else code)
+    return simulate
+
+
+def run_low_voltage(tmp_path, monkeypatch, figures, cells=EXTRACTED):
+    layout = tmp_path / "por.gds"
+    layout.write_bytes(b"layout")
+    monkeypatch.setattr(sweep, "GDS", layout)
+    arguments = ["low-voltage", "--jobs", "2", "--output", str(tmp_path / "low_voltage.txt"),
+                 "--table", str(tmp_path / "low_voltage.csv")]
+    code, calls = drive(monkeypatch, arguments, low_voltage_signoff(figures))
+    monkeypatch.setattr(sweep, "deck_cells", lambda folder: cells)
+    table = (tmp_path / "low_voltage.csv").read_text().splitlines()
+    return code, calls, table, (tmp_path / "low_voltage.txt").read_text()
+
+
+def test_low_voltage_benches_and_figures():
+    cases = {bench: [name for name, _ in names] for bench, names in sweep.LOW_VOLTAGE}
+    assert cases == {
+        "lv_power_up": ["pulses", "hold_lv", "delay_lv", "idd_lv_reset"],
+        "lv_late": ["pulses", "peak_lv"],
+        "lv_vdd_loss": ["hold_lv_absent"],
+        "idle": ["idd_lv"],
+        "ramp_1vns": ["lv_node_low", "lv_node_high"],
+    }
+
+
+def test_low_voltage_supply_of_each_corner():
+    assert [sweep.low_voltage_supply(corner) for corner in CORNERS] == [1.2, 1.08, 1.32]
+    with pytest.raises(sweep.SweepError, match="no corner no_such_corner"):
+        sweep.low_voltage_supply("no_such_corner")
+
+
+def test_rows_of_the_low_voltage_figures():
+    assert [spec["name"] for spec in sweep.figure_rows("lv_power_up", "delay_lv")] == ["lv_delay"]
+    assert [spec["name"] for spec in sweep.figure_rows("lv_power_up", "pulses")] == ["lv_function"]
+    assert sweep.figure_rows("lv_power_up", "no_such_figure") == []
+    assert sweep.limit_words({"max": 100}, "ns") == "at most 100 ns"
+    assert sweep.limit_words({"min": 0, "max": 0}, "") == "exactly 0"
+    assert sweep.limit_words({"min": -0.3}, "V") == "at least -0.3 V"
+
+
+def test_added_temperatures_of_the_fast_ramp():
+    assert sweep.added_temperatures("ramp_1vns", CORNERS) == [("ff_hot", -40.0)]
+    assert sweep.added_temperatures("ramp_1vns", ("tt",)) == []
+    assert sweep.added_temperatures("lv_power_up", CORNERS) == []
+
+
+def test_low_voltage_figures_known_answer():
+    found = low_voltage_run("lv_power_up", LOW_VOLTAGE_FIGURES["lv_power_up"])
+    rows = sweep.low_voltage_figures(found, "lv_power_up", CORNERS, ("delay_lv", "idd_lv_reset"))
+    assert rows == [
+        sweep.LowVoltage("lv_power_up", "tt", None, "delay_lv", 14.2),
+        sweep.LowVoltage("lv_power_up", "tt", None, "idd_lv_reset", 2.31e-05),
+        sweep.LowVoltage("lv_power_up", "ss_cold", None, "delay_lv", -3.5),
+        sweep.LowVoltage("lv_power_up", "ss_cold", None, "idd_lv_reset", 1.2e-07),
+        sweep.LowVoltage("lv_power_up", "ff_hot", None, "delay_lv", 8.75),
+        sweep.LowVoltage("lv_power_up", "ff_hot", None, "idd_lv_reset", 0.0031),
+    ]
+
+
+def test_low_voltage_figures_keep_the_temperatures_apart():
+    found = low_voltage_run("ramp_1vns", LOW_VOLTAGE_FIGURES["ramp_1vns"], code=1)
+    rows = sweep.low_voltage_figures(found, "ramp_1vns", CORNERS, ("lv_node_high",), [("ff_hot", -40.0)])
+    assert [(row.corner, row.temp, row.value) for row in rows] == [
+        ("tt", None, 0.0151), ("ss_cold", None, 0.0092), ("ff_hot", None, 0.0213),
+        ("tt", -40.0, 0.0125), ("ss_cold", -40.0, 0.0092), ("ff_hot", -40.0, 0.0172),
+    ]
+
+
+@pytest.mark.parametrize(
+    "lines, reason",
+    [
+        (["lv_power_up tt: pulses=1, hold_lv=0.9999", "lv_power_up ss_cold: pulses=1, delay_lv=2",
+          "lv_power_up ff_hot: pulses=1, delay_lv=3"], "lv_power_up at tt: no figure delay_lv"),
+        (["lv_power_up tt: delay_lv=14.2", "lv_power_up ss_cold: delay_lv=1.4.2",
+          "lv_power_up ff_hot: delay_lv=3"], "at ss_cold: delay_lv=1.4.2 is not a number"),
+        (["lv_power_up tt: delay_lv=nan", "lv_power_up ss_cold: delay_lv=2", "lv_power_up ff_hot: delay_lv=3"],
+         "at tt: delay_lv=nan is not a number"),
+        (["lv_power_up tt: delay_lv=14.2", "lv_power_up ss_cold: delay_lv=2"], "no run line at ff_hot"),
+        (["lv_power_up tt: delay_lv=14.2", "lv_power_up ss_cold: delay_lv=2",
+          "lv_power_up ff_hot: ngspice: doAnalyses: TRAN:  Timestep too small"], "at ff_hot: ngspice: doAnalyses"),
+        (["lv_power_up tt: delay_lv=14.2", "lv_power_up tt: delay_lv=14.2"], "run at tt given twice"),
+        (["lv_power_up tt dip=0.5: delay_lv=14.2"], "unexpected settings"),
+        (["lv_power_up ss_hot: delay_lv=14.2"], "run at ss_hot was not asked for"),
+        (["lv_power_up tt: delay_lv=14.2, idd lv reset 2"], "not a figure"),
+        ([], "no run line at tt"),
+    ],
+)
+def test_garbled_or_missing_low_voltage_figure_fails(lines, reason):
+    with pytest.raises(sweep.SweepError, match=reason):
+        sweep.low_voltage_figures(sweep.Run("signoff sim", 0, lines, [], 1.0), "lv_power_up", CORNERS,
+                                  ("delay_lv",))
+
+
+def test_missing_run_at_an_added_temperature_fails():
+    figures = {corner: text for corner, text in LOW_VOLTAGE_FIGURES["ramp_1vns"].items() if isinstance(corner, str)}
+    with pytest.raises(sweep.SweepError, match="ramp_1vns: no run line at ff_hot, -40 C"):
+        sweep.low_voltage_figures(low_voltage_run("ramp_1vns", figures), "ramp_1vns", CORNERS, ("lv_node_low",),
+                                  [("ff_hot", -40.0)])
+
+
+@pytest.mark.parametrize("code, stderr, reason", [
+    (None, ["cannot start signoff: no such file"], "idle: cannot start signoff"),
+    (2, [], "idle: exit code 2"),
+    (1, [], "idle: exit code 1, yet every row met"),
+])
+def test_broken_low_voltage_call_fails(code, stderr, reason):
+    found = sweep.Run("signoff sim", code, low_voltage_run("idle", LOW_VOLTAGE_FIGURES["idle"]).stdout, stderr, 1.0)
+    with pytest.raises(sweep.SweepError, match=reason):
+        sweep.low_voltage_figures(found, "idle", CORNERS, ("idd_lv",))
+
+
+def test_low_voltage_record_known_answer(tmp_path, monkeypatch):
+    code, calls, table, text = run_low_voltage(tmp_path, monkeypatch, LOW_VOLTAGE_FIGURES)
+    assert code == 0
+    assert [call[1] for call in calls] == [bench for bench, _ in sweep.LOW_VOLTAGE]
+    assert all(call[0] == "signoff/por.toml" and "--schematic" not in call for call in calls)
+    assert all(setting(call, "--corner") == "tt,ss_cold,ff_hot" and setting(call, "-j") == "2" for call in calls)
+    assert table[0] == "bench,corner,setting,vdd,vdd_lv,temp,figure,value,unit,source"
+    for line in [
+        "lv_power_up,tt,,3.3,1.2,27,pulses,1,,extracted layout",
+        "lv_power_up,ss_cold,,3,1.08,-40,delay_lv,-3.5,ns,extracted layout",
+        "lv_power_up,ff_hot,,3.6,1.32,125,idd_lv_reset,0.0031,uA,extracted layout",
+        "lv_late,ss_cold,,3,1.08,-40,peak_lv,2e-07,V/V,extracted layout",
+        "lv_vdd_loss,ff_hot,,3.6,1.32,125,hold_lv_absent,1,V/V,extracted layout",
+        "idle,tt,,3.3,1.2,27,idd_lv,4.5e-05,uA,extracted layout",
+        "ramp_1vns,ff_hot,,3.6,1.32,125,lv_node_high,0.0213,V,extracted layout",
+        "ramp_1vns,ff_hot,temp=-40,3.6,1.32,-40,lv_node_high,0.0172,V,extracted layout",
+    ]:
+        assert line in table, line
+    assert len(table) == 1 + 3 * (4 + 2 + 1 + 1) + 6 * 2
+    lines = text.splitlines()
+    assert lines[0] == "# Low-voltage output of the power-on reset"
+    assert "| Configuration | signoff/por.toml |" in lines
+    assert "| Command | make low-voltage, which runs python3 sweeps/sweep.py low-voltage --jobs 2 " \
+           f"--output {tmp_path}/low_voltage.txt --table {tmp_path}/low_voltage.csv |" in lines
+    assert "| Bench | Figure | Unit | tt (3.3 V, 1.2 V, 27 C) | ss_cold (3 V, 1.08 V, -40 C) | " \
+           "ff_hot (3.6 V, 1.32 V, 125 C) | tt (3.3 V, 1.2 V, -40 C) | ss_cold (3 V, 1.08 V, -40 C) | " \
+           "ff_hot (3.6 V, 1.32 V, -40 C) | Row | Limit | Verdict |" in lines
+    assert "| lv_power_up | delay_lv | ns | 14.2 | -3.5 | 8.75 | not run | not run | not run | lv_delay | " \
+           "at most 100 ns | met |" in lines
+    assert "| lv_power_up | idd_lv_reset | uA | 2.31e-05 | 1.2e-07 | 0.0031 | not run | not run | not run | " \
+           "lv_reset_current | at most 0.05 uA | not printed |" in lines
+    assert "| ramp_1vns | lv_node_high | V | 0.0151 | 0.0092 | 0.0213 | 0.0125 | 0.0092 | 0.0172 | " \
+           "lv_nodes_high_1vns | at most 0.3 V | missed |" in lines
+    assert "## Failures\n\nNone." in text
+    assert "- ramp_1vns: row lv_nodes_high_1vns missed" in lines
+    assert f"The layout is {tmp_path}/por.gds, sha256 " in text
+    assert sum(line.startswith("exit code ") for line in lines) == 5
+
+
+def test_low_voltage_record_without_a_figure_fails(tmp_path, monkeypatch):
+    figures = {**LOW_VOLTAGE_FIGURES, "lv_late": dict(LOW_VOLTAGE_FIGURES["lv_late"])}
+    figures["lv_late"]["ss_cold"] = "pulses=0"
+    code, _, table, text = run_low_voltage(tmp_path, monkeypatch, figures)
+    assert code == 1
+    assert "- lv_late at ss_cold: no figure peak_lv" in text
+    assert not any(line.startswith("lv_late,") for line in table)
+    assert "| lv_late | peak_lv | V/V | failed | failed | failed |" in text
+    assert "lv_power_up,tt,,3.3,1.2,27,delay_lv,14.2,ns,extracted layout" in table
+
+
+def test_low_voltage_record_with_a_garbled_figure_fails(tmp_path, monkeypatch):
+    figures = {**LOW_VOLTAGE_FIGURES, "idle": dict(LOW_VOLTAGE_FIGURES["idle"])}
+    figures["idle"]["ff_hot"] = "idd=14.9, idd_lv=7.1e-0.3"
+    code, _, table, text = run_low_voltage(tmp_path, monkeypatch, figures)
+    assert code == 1
+    assert "- idle at ff_hot: idd_lv=7.1e-0.3 is not a number" in text
+    assert not any(line.startswith("idle,") for line in table)
+
+
+def test_low_voltage_on_the_schematic_fails(tmp_path, monkeypatch):
+    layout = tmp_path / "por.gds"
+    layout.write_bytes(b"layout")
+    monkeypatch.setattr(sweep, "GDS", layout)
+    calls = []
+    monkeypatch.setattr(sweep, "signoff_sim", lambda call: calls.append(call) or low_voltage_signoff(
+        LOW_VOLTAGE_FIGURES)(call))
+    monkeypatch.setattr(sweep, "deck_cells", lambda folder: "por, schematic")
+    code = sweep.main(["low-voltage", "--bench", "idle", "--output", str(tmp_path / "low_voltage.txt"),
+                       "--table", str(tmp_path / "low_voltage.csv")])
+    assert code == 1
+    assert "- idle: the decks include por, schematic, not the extracted layout" in (
+        tmp_path / "low_voltage.txt").read_text()
+    assert (tmp_path / "low_voltage.csv").read_text().splitlines() == [",".join(sweep.LOW_VOLTAGE_COLUMNS)]
+
+
+def test_low_voltage_without_a_layout_runs_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "GDS", tmp_path / "por.gds")
+
+    def make_fails():
+        raise sweep.SweepError("make gds failed with exit code 2: no rule")
+
+    monkeypatch.setattr(sweep, "make_gds", make_fails)
+    code, calls = drive(monkeypatch, ["low-voltage", "--output", str(tmp_path / "low_voltage.txt")],
+                        low_voltage_signoff(LOW_VOLTAGE_FIGURES))
+    assert (code, calls) == (2, [])
+    assert not (tmp_path / "low_voltage.txt").exists()
+
+
+def test_low_voltage_builds_a_missing_layout(tmp_path, monkeypatch):
+    layout = tmp_path / "por.gds"
+    monkeypatch.setattr(sweep, "GDS", layout)
+    monkeypatch.setattr(sweep, "make_gds", lambda: layout.write_bytes(b"layout"))
+    code, calls = drive(monkeypatch, ["low-voltage", "--bench", "lv_vdd_loss", "--output",
+                                      str(tmp_path / "low_voltage.txt"), "--table", str(tmp_path / "low_voltage.csv")],
+                        low_voltage_signoff(LOW_VOLTAGE_FIGURES))
+    assert code == 0
+    assert [call[1] for call in calls] == ["lv_vdd_loss"]
+    assert layout.read_bytes() == b"layout"
