@@ -6,7 +6,7 @@ B ?= power_up
 C ?= tt
 SWEEP_JOBS ?= 2
 
-.PHONY: all power_up test build chain gds layout-png unit model-test signoff bench crossings mismatch rearm-level supply-dip sweep-ramp sweep-temp brownout-dip low-voltage plots characterise datasheet
+.PHONY: all power_up test build chain gds lef views layout-png unit model-test signoff bench crossings mismatch rearm-level supply-dip sweep-ramp sweep-temp brownout-dip low-voltage plots characterise datasheet
 
 # Run the power-up bench at the typical corner
 all: power_up
@@ -73,13 +73,22 @@ datasheet:
 	$(PYTHON) doc/datasheet.py
 
 # Build the generated netlist and the layout
-build: chain gds
+build: chain gds lef
 
 chain:
 	$(PYTHON) cells/make_chain.py build/cells/por_chain.spice
 
 gds:
 	$(PYTHON) layout/por.py
+
+# Write the LEF view from the GDS with Magic and read it back in OpenROAD
+lef: gds
+	$(PYTHON) layout/lef.py
+	$(PYTHON) layout/lef_check.py
+
+# Run the tests of the LEF view and the schematic symbol
+views: gds
+	$(PYTHON) -m pytest -q tests/test_views.py
 
 # Plot the layout
 layout-png: gds

@@ -14,7 +14,6 @@ SCRIPT = Path(__file__).with_suffix(".tcl")
 GDS = ROOT / "build/gds/por.gds"
 LEF = ROOT / "build/lef/por.lef"
 CELL = "por"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 
 def fail(message):
@@ -23,7 +22,10 @@ def fail(message):
 
 def outline(gds):
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        fail(f"cannot read {gds}: {error}")
     cell = layout.cell(CELL)
     if cell is None:
         fail(f"{gds} holds no cell {CELL}")
@@ -40,17 +42,20 @@ def main():
     args = parser.parse_args()
     gds, lef = args.gds.resolve(), args.lef.resolve()
 
-    # Inputs and tools
+    # Check inputs and tools
     if not gds.is_file():
         fail(f"{gds} is missing; run make gds first")
     if shutil.which("magic") is None:
         fail("magic is not on PATH")
-    if not MAGICRC.is_file():
-        fail(f"the kit's Magic setup {MAGICRC} is missing")
+    if not os.environ.get("PDK_ROOT"):
+        fail("PDK_ROOT is not set")
+    magicrc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    if not magicrc.is_file():
+        fail(f"the kit's Magic setup {magicrc} is missing")
     box = outline(gds)
     print(f"lef: {CELL} in {gds} is {box.width():.3f} um by {box.height():.3f} um")
 
-    # Magic writes beside its working folder, so it runs in a scratch folder next to the LEF
+    # Run Magic in a scratch folder next to the LEF, since it writes beside its working folder
     scratch = lef.parent / "magic"
     shutil.rmtree(scratch, ignore_errors=True)
     scratch.mkdir(parents=True)
@@ -61,7 +66,7 @@ def main():
         "LEF_OUTPUT": str(lef),
         "LEF_OUTLINE": " ".join(f"{value:.3f}um" for value in (box.left, box.bottom, box.right, box.top)),
     }
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(SCRIPT)], cwd=scratch,
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(SCRIPT)], cwd=scratch,
                           env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = scratch / "magic.log"
     log.write_text(done.stdout + done.stderr)
@@ -71,12 +76,15 @@ def main():
         if line.startswith("lef: "):
             print(line)
     for line in done.stderr.splitlines():
-        if line.startswith("lef: "):
+        if line.startswith("lef: ") or line.startswith("Error"):
             print(line, file=sys.stderr)
     if done.returncode != 0:
         fail(f"Magic stopped with exit code {done.returncode}; its log is {log}")
-    if not lef.is_file() or lef.stat().st_size == 0:
-        fail(f"Magic wrote no {lef}; its log is {log}")
+    if "lef: done" not in done.stdout.splitlines():
+        fail(f"Magic did not finish the script; its log is {log}")
+    text = lef.read_text() if lef.is_file() else ""
+    if f"MACRO {CELL}" not in text or "END LIBRARY" not in text:
+        fail(f"Magic wrote no complete {lef}; its log is {log}")
     print(f"lef: wrote {lef}")
 
 
