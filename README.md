@@ -1,8 +1,10 @@
 # Capacitor-free power-on reset for IHP SG13G2
 
-This is a power-on reset hard macro for power-management chips on IHP SG13G2. It holds its active-high output RST at the supply while VDD rises and releases it once, at a supply level between 1.4 V and 2.7 V, for ramps from 1 V/ns to 0.25 V/ms. After the release a brown-out detector keeps watching the supply, and RST is asserted again once VDD has stayed below a lower brown-out level V_bod for the brown-out delay t_bod. It uses no capacitor. Every device is a 3.3 V sg13_hv device, and the macro runs from -40 C to 125 C on a supply that settles between 3.0 V and 3.6 V.
+This is a power-on reset hard macro for power-management chips on IHP SG13G2. It holds its active-high output RST at the supply while VDD rises and releases it once, at a supply level between 1.4 V and 2.7 V, for ramps from 1 V/ns to 0.25 V/ms. After the release a brown-out detector keeps watching the supply, and RST is asserted again once VDD has stayed below a lower brown-out level V_bod for the brown-out delay t_bod. A second output, RST_LV, gives the same reset on the 1.2 V supply VDD_LV of the chip's core. The macro uses no capacitor. Every device on VDD is a 3.3 V sg13_hv device, the output stage of RST_LV uses 1.2 V sg13_lv devices, and the macro runs from -40 C to 125 C on a supply that settles between 3.0 V and 3.6 V.
 
 Two diode-connected PMOS devices over a diode-connected NMOS (M6) hold node A low until VDD exceeds three device drops. M5 mirrors the stack current into the rhigh resistor R3, and once X has fallen about one PMOS threshold below VDD the boost PMOS M7 pulls A to the rail and the cut device stops the full stack current. The first buffer stage releases RST only after a starved chain of 24 short PMOS devices, each in its own n-well, has charged about 0.5 pF of MOS gate, which sets the pulse width on fast ramps. A weak keeper at the foot of the chain completes a release that falls on a supply crest.
+
+por_lvshift turns FB and N2 into RST_LV. Two thick-gate inputs set a cross-coupled latch on VDD_LV, whose output inverter drives RST_LV, and a weak thick-gate pull on the VDD_LV side sets the latch to the asserted state whenever FB is low, including while VDD is absent. No sg13_lv device sees more than VDD_LV, and FB and N2 drive only sg13_hv gates. The macro does not watch VDD_LV: bring VDD_LV up before RST is released, because if VDD_LV rises later, RST_LV stays low.
 
 Once RST is released, FB switches the stack onto a small foot bias (MF1) instead of cutting it off, so M5 keeps X low while VDD stays above V_bod. V_bod comes from the same three drops at a smaller stack current, so it follows the release threshold with a hysteresis below it. When VDD falls below V_bod, X rises, a second foot device (MF2) makes that edge regenerate, and a slow assert path discharges the slow node. Its gate G holds the level that A had when X rose, so the assert current does not follow the supply. RST is asserted once VDD has stayed below V_bod for t_bod, and it is released again on the next rise, as on power-up. A shorter dip, such as a trough of the supply sine, gives no second pulse.
 
@@ -14,11 +16,16 @@ Once RST is released, FB switches the stack onto a small foot bias (MF1) instead
         |   | foot bias     |<--------| inverters, G     |                | path, FB and N2 |
         |   | MF1, MF2      |  X, XR  | holds A          |                | stages          |
         |   +---------------+         +------------------+                +-----------------+
-        |           ^                          ^           FB, N2                  |
-        |           +--------------------------+-----------------------------------+
+        |           ^                          ^           FB, N2             |        |
+        |           +--------------------------+------------------------------+        | FB, N2
+        |                                                                              v
+        |                                                                     +-----------------+
+  VDD_LV -------------------------------------------------------------------->|   por_lvshift   |--> RST_LV (1 pF)
+        |                                                                     | default pull,   |
+        |                                                                     | latch, output   |
+        |                                                                     +-----------------+
   VSS --+---------------------------------------------------------------------------------------
 ```
-
 The datasheet for chip integrators is doc/datasheet.rst. It gives the ports, the operating conditions, the electrical characteristics against ramp rate, corner and temperature, the brown-out level, hysteresis, delay and dip immunity, and the parameters of the real-number model model/por_model.sv for each corner.
 
 The macro has no clocked logic and no trim, so it has no logic configuration and goes through no OpenROAD flow. signoff's logic check prints N/A for that reason, and the model_error row judges the model instead.
@@ -30,6 +37,14 @@ The macro has no clocked logic and no trim, so it has no logic configuration and
 | vdd | supply | 0 to 3.6 V, settles at 3.0 to 3.6 V | ramps from 1 V/ns to 0.1 V/ms |
 | vss | ground | 0 V | substrate ground |
 | rst | output | VDD while in reset, 0 V after release | drives 1 pF, active high |
+| vdd_lv | supply | 1.08 to 1.32 V | the core supply; up before RST is released |
+| rst_lv | output | VDD_LV while in reset, 0 V after release | drives 1 pF, active high, sg13_lv output stage |
+
+Every pin reaches the bottom edge of the cell: vdd and vss on Metal3, rst, vdd_lv and rst_lv on Metal2.
+
+## Views
+
+Besides the GDS (build/gds/por.gds, from `make gds`), the SPICE netlist cells/por.spice and the model model/por_model.sv, the macro comes with two views for use in a chip. `make lef` writes the LEF abstract build/lef/por.lef from the GDS with Magic, with each pin on its metal, its direction and use, and an obstruction over the rest, then reads it back in OpenROAD with the kit's technology LEF and checks its size and its five pins against the GDS. The LEF is generated, so it is not committed. xschem/por.sym is the macro's symbol, with its pins in the order of the subcircuit, and xschem/por_top.sch instantiates it. Start xschem in the xschem/ folder, or pass `--rcfile xschem/xschemrc`, to load the kit's setup and the symbol. `make views` runs the tests of both views, which need Magic, OpenROAD and xschem.
 
 ## Results
 
@@ -90,9 +105,11 @@ You need the signoff command, which is the project's sign-off and is installed o
 | Command | What it does |
 |---|---|
 | `make` | Runs the power-up bench at the typical corner and prints its figures. |
-| `make test` | Builds the chain netlist and the GDS, runs the unit tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
+| `make test` | Builds the chain netlist, the GDS and the LEF, runs the model testbench and the unit tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
 | `make bench B=ramp_1vns C=ff_hot` | Runs one bench at one corner. |
 | `make gds` | Draws the macro into build/gds/por.gds. |
+| `make lef` | Writes the LEF view build/lef/por.lef from build/gds/por.gds with Magic and reads it back in OpenROAD. |
+| `make views` | Runs the tests of the LEF view and the xschem symbol. |
 | `make layout-png` | Renders the layout to doc/por_layout.png. |
 | `make crossings` | Runs the benches at the crossing corners and writes runs/crossings.txt. |
 | `make mismatch` | Runs 40 mismatch samples at ss_cold and ff_hot and writes runs/mismatch.txt. |
@@ -102,22 +119,24 @@ You need the signoff command, which is the project's sign-off and is installed o
 | `make sweep-temp` | Runs the same at tt from -40 C to 125 C and writes runs/sweep_temp.txt and .csv. |
 | `make supply-dip` | Runs single 2 us supply dips with 1 V/ns and 1 V/us edges at tt, ss_cold and ff_hot and writes runs/supply_dip.txt and .csv. |
 | `make brownout-dip` | Finds, at tt, ss_cold and ff_hot and for dip floors from 0.5 V to 2.4 V, the shortest dip with 1 V/us edges that gives a second reset pulse, brackets V_bod between two floors, and writes runs/brownout_dip.txt and .csv. |
+| `make low-voltage` | Runs the low-voltage benches on the extracted layout at tt, ss_cold and ff_hot and writes runs/low_voltage.txt and .csv. |
 | `make characterise` | Runs the model bench, the glitch, collapse, power-cycle, brown-out and idle benches and the mismatch sigma for the datasheet, and writes runs/characteristics.txt and .csv. |
 | `make plots` | Plots the recorded sweeps into doc/*.png. |
 | `make datasheet` | Writes doc/datasheet.rst from doc/datasheet.in.rst and the records under runs/. |
 
-The unit tests and the layout scripts need Python 3 with pytest and the klayout module, the model needs Icarus Verilog and Verilator 5, and the plots need matplotlib. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+The unit tests and the layout scripts need Python 3 with pytest and the klayout module, the views need Magic, OpenROAD and xschem, the model needs Icarus Verilog and Verilator 5, and the plots need matplotlib. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | the macro `por` and its blocks, one SPICE subcircuit a file; make_chain.py writes the starved chain por_chain.spice |
-| layout/ | por.py, which draws the macro with the kit's PCells; rules.py, which measures LU.b and the wide-metal spacing rules; render.py, which plots the layout |
+| layout/ | por.py, which draws the macro with the kit's PCells; rules.py, which measures LU.b and the wide-metal spacing rules; render.py, which plots the layout; lef.py and lef.tcl, which write the LEF view with Magic; lef_check.py and lef_check.tcl, which read it back in OpenROAD |
 | benches/ | one ngspice deck a bench, pulses.py, which measures the reset pulses from each deck's waveform, and model.py, which takes the model's parameters from the transistors and compares the two |
 | model/ | the real-number model por_model.sv and its testbench in tb/ |
 | signoff/ | the configurations por.toml (every row, on the extracted layout) and por_drawn.toml (DRC, LVS and the rule script), their locked rows, and the pending list |
-| sweeps/ | the crossing corners (sweeps.toml) and the scripts of the longer runs outside CI |
+| sweeps/ | the crossing corners and sweep-only benches (sweeps.toml), the extra ramp decks, and sweep.py, which runs each longer sweep outside CI (`python3 sweeps/sweep.py NAME`, NAME being its make target) and writes its record under runs/ |
 | runs/ | the records of those runs, each naming its commit and command |
 | tests/ | the tests of the project's own measurements, their inputs and generators in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its template, generator and plots, the design notes (each failure met, with its cause and fix) and the design review table |
+| xschem/ | the macro's symbol por.sym, an example schematic por_top.sch and the xschemrc that loads the kit's setup |
