@@ -249,10 +249,10 @@ supply at which RST rises on the 0.25 V/ms fall.
 The bench then runs the model in Icarus and the transistors on the same 1 V/ms
 ramp, and compares the two releases. The specification holds that error to 0.1 V at tt.
 v_drive is not characterised, because no pulse is counted below VDD = 1.0 V. Nor are t_lv and
-v_drive_lv: the bench does not measure them, and the instance below keeps their defaults
-of 20 ns and 0.5 V. The transistors
-release RST_LV after RST by the delay in the low-voltage table, and no pulse on RST_LV is
-counted below VDD_LV = 1.0 V.
+v_drive_lv, which the bench does not measure. The default of t_lv, 5 ns, is rounded from the
+release of RST_LV after RST at tt in the low-voltage table (2 ns to 5 ns over the corners).
+v_drive_lv keeps its default of 0.5 V, because no pulse on RST_LV is counted below
+VDD_LV = 1.0 V.
 
 @model@
 

@@ -10,7 +10,7 @@ module por_model_ramp #(
     parameter real v_drive = 0.5,     // below this supply the output does not drive and reads low, V
     parameter real v_bod = vth - 0.2, // after release, a supply below this level for t_bod re-asserts rst, V
     parameter real t_bod = 50e-6,     // time below v_bod that re-asserts rst, s
-    parameter real t_lv = 20e-9,      // delay from rst to rst_lv, both edges, s
+    parameter real t_lv = 5e-9,       // delay from rst to rst_lv, both edges, s
     parameter real v_drive_lv = 0.5,  // below this core supply rst_lv does not drive and reads low, V
     parameter real slew = 1e3,        // supply ramp rate, V/s
     parameter real v_final = 3.3      // supply level after the ramp, V

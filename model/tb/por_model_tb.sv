@@ -9,7 +9,7 @@ module por_model_tb;
   localparam real V_FINAL = 3.3;
   localparam real V_DRIVE = 0.5;
   localparam real V_LV = 1.2;
-  localparam real T_LV = 20e-9;
+  localparam real T_LV = 5e-9;
   localparam real T_LV_LONG = 60e-9;
 
   int finished;
@@ -262,7 +262,7 @@ module por_model_tb;
 
     // Brown out to 1.5 V under vdd_lv, with t_lv at 60 ns
     // As in bod_dip, rst rises again 1.4 us plus t_bod after the fall starts, and rst_lv
-    // follows 60 ns later. The default t_lv of 20 ns would be 40 ns early.
+    // follows 60 ns later. The default t_lv of 5 ns would be 55 ns early.
     lv_bod.ramp_lv(V_LV, 1e6);
     lv_bod.hold(1e-6);
     t_start = lv_bod.now();

@@ -11,7 +11,7 @@ module por_probe #(
     parameter real v_drive = 0.5,
     parameter real v_bod = vth - 0.2,
     parameter real t_bod = 50e-6,
-    parameter real t_lv = 20e-9,
+    parameter real t_lv = 5e-9,
     parameter real v_drive_lv = 0.5
 );
 
