@@ -57,16 +57,16 @@ The macro is drawn (doc/por_layout.png, 46.6 um by 42.6 um) and every row is jud
 | Release threshold, 0.25 V/ms ramp | 1.4 to 2.7 | 1.573 to 2.528 | ff_hot, ss_cold | V |
 | Lowest RST/VDD from VDD = 1.0 V up to release, 0.25 V/ms | at least 0.9 | 1.0 | every corner | V/V |
 | Reset pulses at a 1 V/ns ramp | exactly 1 | 1 | every corner | |
-| Reset pulse width at a 1 V/ns ramp | at least 200 | 674 | ss_cold | ns |
+| Reset pulse width at a 1 V/ns ramp | at least 200 | 675 | ss_cold | ns |
 | Reset pulses at a 1 V/us ramp | exactly 1 | 1 | every corner | |
 | Supply at release, 1 V/us ramp | at least 1.4 | 3.00 | ss_cold | V |
 | Reset pulses with an 800 mVpp, 100 kHz sine on a 10 V/ms ramp | exactly 1 | 1 | every corner | |
 | Reset pulses for a power-up, a 300 us dip to 1.1 V and recovery | exactly 2 | 2 | every corner | |
 | Standing supply current after release, 3.3 V, 27 C | at most 20 | 7.51 | tt | uA |
-| Release-threshold sigma, 40 mismatch samples | at most 0.060 | 0.0160 | tt | V |
+| Release-threshold sigma, 40 mismatch samples | at most 0.060 | 0.0142 | tt | V |
 | Model against transistors, 1 V/ms | at most 0.1 | 0.0111 | tt | V |
 | Model against transistors, 1 V/ms, ss_cold and ff_hot (stretch, own) | at most 0.1 | 0.0206 | ff_hot | V |
-| Pulses on RST_LV at a 1 V/ms ramp | exactly 1 | not built | | |
+| Pulses on RST_LV at a 1 V/ms ramp, VDD_LV up first | exactly 1 | 1 | every corner | |
 | Re-arm after 50 us at 0 V (stretch) | exactly 2 | 2 | every corner | |
 | Release threshold, 0.1 V/ms (stretch) | 1.4 to 2.7 | 1.572 to 2.527 | ff_hot, ss_cold | V |
 | Area (stretch, reported) | | 1985 | 46.6 um by 42.6 um | um2 |
@@ -77,12 +77,21 @@ The project holds its own rows in the same run:
 |---|---|---|---|---|
 | Pulses with the sine at 36 phases, counted from VDD = 0.8 V | exactly 1 | 1 | every corner and phase | |
 | Pulses through a slow power cycle (up, down at 0.25 V/ms, 100 us at 0 V, up) | exactly 2 | 2 | every corner | |
-| Width at 1 V/ns, ff, 3.6 V, -40 C | at least 400 | 529 | ff_hot at -40 C | ns |
-| Lowest inner node at 1 V/ns | at least -0.3 | -0.132 | ss_cold | V |
-| Largest inner node above VDD at 1 V/ns | at most 0.3 | 0.180 | tt | V |
+| Width at 1 V/ns, ff, 3.6 V, -40 C | at least 400 | 530 | ff_hot at -40 C | ns |
+| Lowest inner node at 1 V/ns | at least -0.3 | -0.136 | ss_cold | V |
+| Largest inner node above VDD at 1 V/ns | at most 0.3 | 0.179 | tt | V |
 | Brown-out level V_bod, falling at 0.25 V/ms | 1.25 to 2.5 | 1.374 to 2.347 | ff_hot, ss_cold | V |
 | Hysteresis V_rel - V_bod, 10 V/ms up and 0.25 V/ms down | 0.1 to 0.3 | 0.196 to 0.232 | ss_cold, ff_hot | V |
 | Brown-out delay t_bod, 1 V/us dip to 1.1 V, from V_rel | 12 to 150 | 42.8 to 64.4 | ff_hot, tt | us |
+| Lowest RST_LV/VDD_LV from VDD_LV = 1.0 V up to 1 us before release | at least 0.9 | 0.9986 | ss_cold | V/V |
+| Release of RST_LV after that of RST | at most 100 | 5.35 | ss_cold | ns |
+| Current from VDD_LV after release, tt | at most 0.05 | 0.00020 | tt | uA |
+| Current from VDD_LV while asserted, VDD at 0 V, tt | at most 0.05 | 0.00017 | tt | uA |
+| Pulses on RST_LV when VDD_LV rises at 1 V/us after the release | exactly 0 | 0 | every corner | |
+| Highest RST_LV/VDD_LV when VDD_LV rises after the release | at most 0.1 | 2.3e-5 | ff_hot | V/V |
+| Lowest RST_LV/VDD_LV with VDD lost at 1 V/us, from 1 us after VDD < 0.1 V | at least 0.9 | 1.0 | every corner | V/V |
+| Lowest sg13_lv node at 1 V/ns, VDD_LV up | at least -0.3 | -0.018 | ss_cold | V |
+| Largest sg13_lv node above VDD_LV at 1 V/ns | at most 0.3 | 0.015 | tt | V |
 
 The brown-out figures at each corner are these:
 
@@ -94,9 +103,9 @@ The brown-out figures at each corner are these:
 
 The standing current rose from 3.77 uA to 7.51 uA with the brown-out detector, because the stack now carries its diode current after release (doc/design_notes.rst). The schematic was simulated during design with ngspice on copies of the netlist with estimated wire loads; those runs are summarised in the design notes and are not kept.
 
-The drawn cell is checked by `signoff run signoff/por_drawn.toml`: DRC has no marker, LVS matches all 62 devices, function_drawn gives one pulse at every corner, and the project's own rule script (layout/rules.py) measures LU.b and the wide-metal spacing rules.
+The drawn cell is checked by `signoff run signoff/por_drawn.toml`: DRC has no marker, LVS matches all 70 devices, function_drawn gives one pulse at every corner, signoff's LEF check passes on build/lef/por.lef, and the project's own rule script (layout/rules.py) measures LU.b and the wide-metal spacing rules.
 
-Items not met are listed in signoff/pending with their reasons: the main-function row of the low-voltage output, lv_function, whose circuit comes next; the kit's DRC deck, which does not flag wide-metal spacing, so layout/rules.py measures it instead; and, outside CI, what the crossing corners and the dip sweep found and this revision did not mend (two pulses at 3 of 36 sine phases at ff, 125 C with rhigh bcs, a brown-out delay above the plan's 150 us at the cold fast crossings, solver stalls in runs made before the slow-fall decks took a tighter reltol, and dips to 0.8 V that reset the macro within microseconds). signoff/por.toml lists four planted faults for `signoff run`: M6 with its gate on X (caught by function_tt), R3 drawn with stripes a tenth of their length (caught by threshold_10vms), the keeper of the released state left out (caught by glitch_pulses, with two pulses at ff_hot), and the foot bias with its gate on vss (caught by bod_function, with one pulse at every corner). The crossings, the mismatch samples, the brown-out dip immunity, the ramp, temperature and supply-dip sweeps and the datasheet's other figures are recorded under runs/, and doc/design_notes.rst and doc/design_review.rst give the reasons for the design choices.
+Items not met are listed in signoff/pending with their reasons: the kit's DRC deck, which does not flag wide-metal spacing, so layout/rules.py measures it instead; and, outside CI, what the crossing corners and the dip sweep found and this revision did not mend (two pulses at 3 of 36 sine phases at ff, 125 C with rhigh bcs, a brown-out delay above the plan's 150 us at the cold fast crossings, solver stalls in runs made before the slow-fall decks took a tighter reltol, and dips to 0.8 V that reset the macro within microseconds). signoff/por.toml lists five planted faults for `signoff run`: M6 with its gate on X (caught by function_tt), R3 drawn with stripes a tenth of their length (caught by threshold_10vms), the keeper of the released state left out (caught by glitch_pulses, with two pulses at ff_hot), the foot bias with its gate on vss (caught by bod_function, with one pulse at every corner), and the default pull of the low-voltage output left out (caught by lv_absent_hold, with RST_LV/VDD_LV at 1e-9 to 2e-5 at every corner). That last fault passes lv_hold and lv_function, because the latch settles asserted on its own at power-up, so it is aimed at the bench that loses VDD with VDD_LV up. The crossings, the mismatch samples, the brown-out dip immunity, the ramp, temperature and supply-dip sweeps and the datasheet's other figures are recorded under runs/, and doc/design_notes.rst and doc/design_review.rst give the reasons for the design choices.
 
 ## Use
 
