@@ -18,11 +18,11 @@ cloadlv rst_lv vss 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst) v(vdd_lv) v(rst_lv)
+save v(vdd) v(rst) v(vdd_lv) v(rst_lv) v(xdut.xlvshift.reset) v(xdut.xlvshift.release)
 * cap the step: longer steps landed on the regenerative edges of the detector, where
 * ngspice stopped with 'timestep too small' in about one run in five
 tran 1u 5.2m 0 0.2u
-wrdata wave.dat v(vdd) v(rst) v(vdd_lv) v(rst_lv)
+wrdata wave.dat v(vdd) v(rst) v(vdd_lv) v(rst_lv) v(xdut.xlvshift.reset) v(xdut.xlvshift.release)
 
 .endc
 .end
