@@ -26,10 +26,10 @@ cloadlv rst_lv vss 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(rst)
+save v(vdd) v(rst) v(vdd_lv) v(rst_lv)
 * cap the step: longer steps landed on the regenerative edges of the detector, where
 * ngspice stopped with 'timestep too small' in about one run in five
 tran 0.2u 1.17m 0 50n
-wrdata wave.dat v(vdd) v(rst)
+wrdata wave.dat v(vdd) v(rst) v(vdd_lv) v(rst_lv)
 .endc
 .end

@@ -207,7 +207,45 @@ def brownout(time, vdd, starts, release):
     return figures
 
 
-def measure(columns, x_lag, floor=VDD_READ, bod=False):
+def detector_delay(time, vdd, x, starts, release):
+    """Brown-out delay from X rising through VDD/2 on a falling supply to the next reset pulse."""
+    _, release_time, _ = release
+
+    # Trip of the detector
+    trips = [event for event in half_crossings(time, vdd, x)
+             if event[0] and event[1] > release_time and supply_falling(time, vdd, event[1])]
+    if not trips:
+        log("X never rises on a falling supply after the first release, no bod_delay_x")
+        return []
+    _, trip_time, trip_vdd = trips[0]
+    log(f"X rises at {trip_time * 1e6:.6g} us, VDD {trip_vdd:.6g} V")
+
+    # Next reset pulse
+    following = [event for event in starts if event[1] >= trip_time]
+    if not following:
+        log("no pulse starts after X rises, no bod_delay_x")
+        return []
+    _, start_time, start_vdd = following[0]
+    lowest = min([start_vdd] + [vdd[i] for i in range(len(time)) if trip_time <= time[i] <= start_time])
+    if start_vdd > lowest + SUPPLY_TOLERANCE:
+        log(f"next pulse starts on a rising supply at {start_time * 1e6:.6g} us, no bod_delay_x")
+        return []
+    log(f"pulse starts at {start_time * 1e6:.6g} us, VDD {start_vdd:.6g} V")
+    return [("bod_delay_x", (start_time - trip_time) * 1e6)]
+
+
+def brownout_figures(columns, starts, release, bod, bod_x):
+    time = columns["time"]
+    vdd = columns["v(vdd)"]
+    figures = []
+    if bod:
+        figures += brownout(time, vdd, starts, release)
+    if bod_x:
+        figures += detector_delay(time, vdd, columns[DETECTOR], starts, release)
+    return figures
+
+
+def measure(columns, x_lag, floor=VDD_READ, bod=False, bod_x=False):
     time = columns["time"]
     vdd = columns["v(vdd)"]
     rst = columns["v(rst)"]
@@ -217,9 +255,9 @@ def measure(columns, x_lag, floor=VDD_READ, bod=False):
     starts = [event for event in events if event[0]]
     releases = [event for event in events if not event[0]]
     if events and events[-1][0]:
-        if bod and releases:
+        if (bod or bod_x) and releases:
             log(f"run ends inside pulse {len(starts)}, brown-out figures only")
-            return [("vrel", releases[0][2])] + brownout(time, vdd, starts, releases[0]), False
+            return [("vrel", releases[0][2])] + brownout_figures(columns, starts, releases[0], bod, bod_x), False
         log(f"run ends inside pulse {len(starts)}, no figures")
         return [], False
 
@@ -242,8 +280,7 @@ def measure(columns, x_lag, floor=VDD_READ, bod=False):
         else:
             log("no sample 1 us before release, no hold")
 
-        if bod:
-            figures += brownout(time, vdd, starts, releases[0])
+        figures += brownout_figures(columns, starts, releases[0], bod, bod_x)
     else:
         log("no reset pulse")
 
@@ -305,6 +342,17 @@ def measure_low_voltage(columns):
     return figures
 
 
+def count_low_voltage(columns):
+    """Pulses on RST_LV at VDD_LV/2, beside the figures of RST."""
+    events = half_crossings(columns["time"], columns["v(vdd_lv)"], columns["v(rst_lv)"])
+    starts = sum(1 for event in events if event[0])
+    if events and events[-1][0]:
+        log(f"run ends inside RST_LV pulse {starts}, no pulses_lv")
+        return []
+    log(f"pulses on RST_LV: {starts}")
+    return [("pulses_lv", starts)]
+
+
 def measure_low_voltage_loss(columns):
     """Least RST_LV/VDD_LV while VDD is absent, from 1 us after it is lost following the first release of RST_LV."""
     time = columns["time"]
@@ -343,10 +391,14 @@ def main():
                         help="least VDD at which pulses are counted (default 1.0 V)")
     parser.add_argument("--bod", action="store_true",
                         help="also give the brown-out level, its hysteresis and the brown-out delay")
+    parser.add_argument("--bod-x", action="store_true",
+                        help="also give the brown-out delay from X rising through VDD/2 on a falling supply, as bod_delay_x")
     parser.add_argument("--lv", action="store_true",
                         help="count pulses on RST_LV at VDD_LV/2 instead, with hold_lv and delay_lv")
     parser.add_argument("--lv-absent", action="store_true",
                         help="give the least RST_LV/VDD_LV while VDD is below 0.1 V, from 1 us after it falls there, instead")
+    parser.add_argument("--lv-pulses", action="store_true",
+                        help="also count pulses on RST_LV at VDD_LV/2, as pulses_lv")
     parser.add_argument("--lv-nodes", action="store_true",
                         help="also give the extremes of the low-voltage nodes against VDD_LV")
     arguments = parser.parse_args()
@@ -355,12 +407,14 @@ def main():
         columns = read_wave(arguments.file)
         if arguments.x_lag and DETECTOR not in columns:
             raise WaveError(f"{arguments.file}: --x-lag needs column {DETECTOR}")
+        if arguments.bod_x and DETECTOR not in columns:
+            raise WaveError(f"{arguments.file}: --bod-x needs column {DETECTOR}")
         if arguments.nodes and not any(name.startswith(INNER) and not is_low_voltage(name) for name in columns):
             raise WaveError(f"{arguments.file}: --nodes needs columns {INNER}...)")
-        if arguments.lv or arguments.lv_nodes or arguments.lv_absent:
+        if arguments.lv or arguments.lv_nodes or arguments.lv_absent or arguments.lv_pulses:
             for name in LOW_VOLTAGE:
                 if name not in columns:
-                    raise WaveError(f"{arguments.file}: --lv, --lv-absent and --lv-nodes need column {name}")
+                    raise WaveError(f"{arguments.file}: --lv, --lv-absent, --lv-nodes and --lv-pulses need column {name}")
         if arguments.lv_nodes and not any(name.startswith(LOW_VOLTAGE_INNER[:2]) for name in columns):
             raise WaveError(f"{arguments.file}: --lv-nodes needs columns {LOW_VOLTAGE_INNER[0]}... or {LOW_VOLTAGE_INNER[1]}...)")
     except WaveError as error:
@@ -375,11 +429,13 @@ def main():
         figures = measure_low_voltage(columns)
         complete = bool(figures)
     else:
-        figures, complete = measure(columns, arguments.x_lag, arguments.floor, arguments.bod)
+        figures, complete = measure(columns, arguments.x_lag, arguments.floor, arguments.bod, arguments.bod_x)
     if arguments.nodes and complete:
         figures += node_extremes(columns)
     if arguments.lv_nodes and complete:
         figures += low_voltage_extremes(columns)
+    if arguments.lv_pulses:
+        figures += count_low_voltage(columns)
     for name, value in figures:
         if isinstance(value, int):
             print(f"{name} = {value}")

@@ -387,6 +387,85 @@ def test_low_voltage_node_extremes_with_low_voltage_figures():
     assert figures("lv_nodes", "--lv", "--lv-nodes") == pytest.approx(expected_values, rel=TOLERANCE)
 
 
+# Detector delay and RST_LV count through a brown-out
+def test_brownout_cases_match_their_generator(tmp_path):
+    spec = importlib.util.spec_from_file_location("make_bod_cases", CASES / "make_bod_cases.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    generator.HERE = tmp_path
+    generator.main()
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert len(written) == 8
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+# X rises between 2.0 V and 1.95 V on the falling supply, RST from 0 V to the 1.2 V floor
+X_TRIP, _ = crossing((60, 61), (2.0, 1.95), (0.0, 1.95))
+RST_BROWN_OUT, _ = crossing((100, 101), (1.2, 1.2), (0.0, 1.2))
+
+
+def test_detector_delay():
+    values = figures("bod_x_trip", "--bod-x")
+    assert values.pop("bod_delay_x") == pytest.approx(RST_BROWN_OUT - X_TRIP, rel=TOLERANCE)
+    assert RST_BROWN_OUT - X_TRIP == pytest.approx(39.99367, abs=1e-5)
+    assert values == figures("bod_x_trip")
+
+
+def test_detector_delay_beside_brownout_delay():
+    values = figures("bod_x_trip", "--bod", "--bod-x")
+    vrel = figures("bod_x_trip")["vrel"]
+    fall = falls_through((57, 58), (2.15, 2.1), vrel)
+    assert values["bod_delay"] == pytest.approx(RST_BROWN_OUT - fall, rel=TOLERANCE)
+    assert values["bod_delay_x"] == pytest.approx(RST_BROWN_OUT - X_TRIP, rel=TOLERANCE)
+
+
+def test_detector_delay_needs_the_option():
+    assert "bod_delay_x" not in figures("bod_x_trip", "--bod")
+
+
+@pytest.mark.parametrize(
+    "case, reason",
+    [
+        ("bod_x_never_rises", "X never rises"),
+        ("bod_x_no_reset", "no pulse starts after X rises"),
+        ("bod_x_reset_on_rise", "next pulse starts on a rising supply"),
+    ],
+)
+def test_detector_delay_without_brownout(case, reason):
+    result = run("--file", str(CASES / f"{case}.dat"), "--bod-x")
+    values = parse(result)
+    assert "bod_delay_x" not in values
+    assert values == figures(case)
+    assert reason in result.stderr and "no bod_delay_x" in result.stderr
+
+
+def test_low_voltage_count():
+    result = run("--file", str(CASES / "bod_x_trip.dat"), "--lv-pulses")
+    assert result.stdout.splitlines()[-1] == "pulses_lv = 2"
+    values = parse(result)
+    assert values.pop("pulses_lv") == 2
+    assert values == figures("bod_x_trip")
+
+
+def test_low_voltage_count_keeps_brownout_figures():
+    values = figures("bod_x_trip", "--bod", "--lv-pulses")
+    assert values.pop("pulses_lv") == 2
+    assert values == figures("bod_x_trip", "--bod")
+
+
+def test_low_voltage_count_one_pulse():
+    assert figures("bod_lv_one_pulse", "--lv-pulses")["pulses_lv"] == 1
+
+
+def test_low_voltage_count_run_ends_inside_pulse():
+    result = run("--file", str(CASES / "bod_lv_ends_inside.dat"), "--lv-pulses")
+    values = parse(result)
+    assert "pulses_lv" not in values
+    assert values == figures("bod_lv_ends_inside")
+    assert "no pulses_lv" in result.stderr
+
+
 # Bad input
 def check_failure(result):
     assert result.returncode == 1
@@ -459,6 +538,16 @@ def test_nodes_without_inner_columns():
 
 def test_x_lag_without_x():
     check_failure(run("--file", str(CASES / "clean_pulse.dat"), "--x-lag"))
+
+
+@pytest.mark.parametrize("case", ["bod_x_missing_x", "bod_x_garbled", "clean_pulse"])
+def test_bad_file_with_detector_delay(case):
+    check_failure(run("--file", str(CASES / f"{case}.dat"), "--bod-x"))
+
+
+@pytest.mark.parametrize("case", ["bod_x_garbled", "clean_pulse", "lv_missing_output", "lv_garbled"])
+def test_bad_file_with_low_voltage_count(case):
+    check_failure(run("--file", str(CASES / f"{case}.dat"), "--bod", "--lv-pulses"))
 
 
 # RST_LV while VDD is lost
