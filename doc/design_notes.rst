@@ -449,3 +449,39 @@ substrate tie between the output nMOS and the latch nMOS came within 0.30 um of 
 output pMOS and the latch pMOS (Gat.b). The drain bar of the latch ran 0.19 um under the
 wider gate bar over it for more than 1 um (M1.e) and is now 0.03 um shorter. The thin-gate
 PCells carry each shape twice, so layout/por.py keeps one copy of each strip and gate.
+
+Hysteresis of the second stage not landed
+-----------------------------------------
+
+A short deep dip asserts RST on the rising edge: with 1 V/us edges and 10 us at 0.7 V the
+deep_dip bench counts two pulses at every corner on the extraction, because the slow node
+is stored a few hundred millivolts above the floor and the second stage, whose threshold
+sits near VDD/2, flips before the release switch opens again. Hysteresis switched by FB
+cures the dip on the schematic and on the extraction, but each version tried so far made
+ngspice stop with 'timestep too small' somewhere else, so none is in the macro yet. The
+versions were drawn and run on the extraction outside the main line, and are recorded here
+so that the next one starts from them.
+
+- A switch on FB in series with the pull-up on slow, with a weak pull-up (0.3 um by 4 um)
+  on slow beside them, gave one pulse in the deep dip, but the node between switch and
+  pull-up floated once released, and the glitch bench at ss_cold (schematic) and the
+  power-up of the drawn cell at tt (extraction) stalled at the release.
+- A diode from vdd to that node removed that stall. As the only released pull-up it could
+  not lift n2 from a 1.1 V floor at ss_cold; beside the weak pull-up, the slow fall at tt
+  stalled at the brown-out edge of x on the extraction, and 4 of 108 glitch phases at
+  ss_cold on the schematic.
+- Taking the supply of the pull-up from rst moved an inner node to -0.34 V at 1 V/ns,
+  ff_hot (schematic).
+- The reset pull-up with its gate on FB and nothing in series, with the weak pull-up on
+  slow, met every row on the schematic. Its size is pinned from both sides on the
+  extraction: at 0.3 um by 0.7 um the sine gave two pulses at phase 230 at ff_hot, and at
+  0.3 um by 0.8 um the 1 V/ns width at ff, -40 C, 3.6 V fell to 399.8 ns; 0.3 um by
+  0.75 um gave 410.7 ns and one pulse at phases 200 to 290. At 0.5 um by 0.4 um the droop
+  deck stalled at the assert edge at ss_cold (schematic).
+- In that version the plain droop deck and the slow power cycle stalled at the brown-out
+  edge of x, where boost (between the boost switch and M7) and cut (between the cut device
+  and its n2 switch) both float once released. A PMOS from boost to a with its gate on n2
+  and an NMOS from cut to the foot with its gate on xb each removed a stall, after which the
+  power cycle still stalled at ss_cold at the brown-out edge. nsm, between the two
+  pull-downs of slow, is the last node left floating once released; a tie of nsm to vss
+  broke the release, and a tie to slow gated by xb is the next candidate.

@@ -7,7 +7,9 @@ entered as SR1, and a review of the first cut, whose cases are entered as RV1 to
 The plan for the brown-out detector was read once more in the same way, and its cases are
 entered as BR1 to BR4. The brown-out circuit as built departs from that plan in its foot
 bias, assert path and boost enable, so its schematic was read once more, by hand calculation
-and by a reader that had no part in it, and its cases are entered as BC1 to BC5. Each row gives the failing case, its severity, the fix in the design and the test or run
+and by a reader that had no part in it, and its cases are entered as BC1 to BC5. The built
+brown-out detector was then read with short runs, and its cases are entered as BL1 to
+BL6. Each row gives the failing case, its severity, the fix in the design and the test or run
 that covers it. Rows marked pending are not covered yet.
 
 .. list-table::
@@ -242,3 +244,42 @@ that covers it. Rows marked pending are not covered yet.
      - Open
      - Measured rather than argued.
      - runs/brownout_dip.txt, which starts at 0.5 V.
+   * - BL1
+     - A short deep dip asserts RST on the rising edge: the slow node is stored a few
+       hundred millivolts above the floor, below the second stage's threshold near VDD/2.
+     - Serious
+     - Pending. Hysteresis switched by FB cures the dip, but each version tried stalled
+       ngspice elsewhere (design notes, Hysteresis of the second stage not landed).
+     - deep_dip_pulses at every corner, missed on the extraction (2 pulses), and listed
+       in signoff/pending.
+   * - BL2
+     - The brown-out delay follows the fall rate and the temperature, because the assert
+       current comes from the level of a sampled as x rises.
+     - Serious
+     - Pending: a held level of defined current.
+     - bod_delay (1 V/us, 42.9 to 64.4 us) and bod_delay_slow_edge (0.05 V/us, 20.8 to
+       35.2 us) at every corner on the extraction; the crossings are not run again.
+   * - BL3
+     - The stack carries about 3.7 uA after release at 3.3 V, tt, with nothing to limit it.
+     - Moderate
+     - Pending: a limiter in series with the degenerated foot, biased from the stack.
+     - idle_current at tt (7.51 uA against the specification's 20 uA).
+   * - BL4
+     - A plain deck stalls the solver at nodes that sit between two devices that are both
+       off (boost, cut and nsm once released).
+     - Moderate
+     - Pending in the circuit; ties of boost and cut were tried (design notes).
+     - droop_pulses, a plain deck with no supply capacitance, step cap or options of its
+       own, at every corner on the extraction (droop toward 1.1 V).
+   * - BL5
+     - Runs of the crossings that stalled were not run again, and the re-arm level record
+       predates the brown-out detector.
+     - Minor
+     - Pending, with the circuit changes of BL1 to BL4.
+     - make crossings and make rearm-level, not run in this revision.
+   * - BL6
+     - The datasheet's smallest 1 V/ns width, the count of the supply-dip record at 1 V/ns
+       edges and the model's v_bod do not follow every run that they cite.
+     - Minor
+     - Pending, with the records of BL5.
+     - doc/datasheet.py and the model bench, not changed in this revision.

@@ -83,6 +83,10 @@ The project holds its own rows in the same run:
 | Brown-out level V_bod, falling at 0.25 V/ms | 1.25 to 2.5 | 1.374 to 2.347 | ff_hot, ss_cold | V |
 | Hysteresis V_rel - V_bod, 10 V/ms up and 0.25 V/ms down | 0.1 to 0.3 | 0.196 to 0.232 | ss_cold, ff_hot | V |
 | Brown-out delay t_bod, 1 V/us dip to 1.1 V, from V_rel | 12 to 150 | 42.8 to 64.4 | ff_hot, tt | us |
+| Brown-out delay, 0.05 V/us fall to 1.1 V, from X rising through VDD/2 | 12 to 150 | 20.8 to 35.2 | ff_hot, ss_cold | us |
+| Pulses for a 10 us dip to 0.7 V with 1 V/us edges (open, see below) | exactly 1 | 2 | every corner | |
+| Pulses for a 2 ms droop toward 1.1 V, plain deck | exactly 2 | 2 | every corner | |
+| Pulses on RST_LV for a power-up, a 300 us dip to 1.1 V and recovery | exactly 2 | 2 | every corner | |
 | Lowest RST_LV/VDD_LV from VDD_LV = 1.0 V up to 1 us before release | at least 0.9 | 0.9986 | ss_cold | V/V |
 | Release of RST_LV after that of RST | at most 100 | 5.35 | ss_cold | ns |
 | Current from VDD_LV after release, tt | at most 0.05 | 0.00020 | tt | uA |
@@ -105,7 +109,7 @@ The standing current rose from 3.77 uA to 7.51 uA with the brown-out detector, b
 
 The drawn cell is checked by `signoff run signoff/por_drawn.toml`: DRC has no marker, LVS matches all 70 devices, function_drawn gives one pulse at every corner, signoff's LEF check passes on build/lef/por.lef, and the project's own rule script (layout/rules.py) measures LU.b and the wide-metal spacing rules.
 
-Items not met are listed in signoff/pending with their reasons: the kit's DRC deck, which does not flag wide-metal spacing, so layout/rules.py measures it instead; and, outside CI, what the crossing corners and the dip sweep found and this revision did not mend (two pulses at 3 of 36 sine phases at ff, 125 C with rhigh bcs, a brown-out delay above the plan's 150 us at the cold fast crossings, solver stalls in runs made before the slow-fall decks took a tighter reltol, and dips to 0.8 V that reset the macro within microseconds). signoff/por.toml lists five planted faults for `signoff run`: M6 with its gate on X (caught by function_tt), R3 drawn with stripes a tenth of their length (caught by threshold_10vms), the keeper of the released state left out (caught by glitch_pulses, with two pulses at ff_hot), the foot bias with its gate on vss (caught by bod_function, with one pulse at every corner), and the default pull of the low-voltage output left out (caught by lv_absent_hold, with RST_LV/VDD_LV at 1e-9 to 2e-5 at every corner). That last fault passes lv_hold and lv_function, because the latch settles asserted on its own at power-up, so it is aimed at the bench that loses VDD with VDD_LV up. The crossings, the mismatch samples, the brown-out dip immunity, the ramp, temperature and supply-dip sweeps and the datasheet's other figures are recorded under runs/, and doc/design_notes.rst and doc/design_review.rst give the reasons for the design choices.
+Items not met are listed in signoff/pending with their reasons. In CI one row is open: a 10 us dip to 0.7 V with 1 V/us edges gives two pulses at every corner, because the second stage has no hysteresis yet, so its threshold near VDD/2 lies above the slow node when the supply comes back (the versions of the cure tried so far are in the design notes). The kit's DRC deck does not flag wide-metal spacing, so layout/rules.py measures it instead. Outside CI, the list holds what the crossing corners and the dip sweep found and this revision did not mend (two pulses at 3 of 36 sine phases at ff, 125 C with rhigh bcs, a brown-out delay above the plan's 150 us at the cold fast crossings, solver stalls in runs made before the slow-fall decks took a tighter reltol, and dips to 0.8 V that reset the macro within microseconds), and the parts of the brown-out work not built yet: an assert current from a held level of defined current, a limiter of the stack current, defined states for the nodes that float once released, and the records that follow them. signoff/por.toml lists five planted faults for `signoff run`: M6 with its gate on X (caught by function_tt), R3 drawn with stripes a tenth of their length (caught by threshold_10vms), the keeper of the released state left out (caught by glitch_pulses, with two pulses at ff_hot), the foot bias with its gate on vss (caught by bod_function, with one pulse at every corner), and the default pull of the low-voltage output left out (caught by lv_absent_hold, with RST_LV/VDD_LV at 1e-9 to 2e-5 at every corner). That last fault passes lv_hold and lv_function, because the latch settles asserted on its own at power-up, so it is aimed at the bench that loses VDD with VDD_LV up. The crossings, the mismatch samples, the brown-out dip immunity, the ramp, temperature and supply-dip sweeps and the datasheet's other figures are recorded under runs/, and doc/design_notes.rst and doc/design_review.rst give the reasons for the design choices.
 
 ## Use
 
