@@ -200,6 +200,27 @@ VDD lost gives the lowest RST_LV/VDD_LV from 1 us after VDD has fallen below 0.1
 time the default pull is given to act. When VDD returns, the macro starts as in the
 power-up rows above, with VDD_LV already up.
 
+Simulating the macro
+--------------------
+
+The figures of this datasheet come from ngspice with the kit's corner libraries and its
+compiled PSP models, with ``method=gear reltol=1e-4 trtol=1``. The benches drive the
+supply from a source through 1 ohm and put 10 pF from vdd to vss, which stands for the
+supply net of the chip around the macro. Most of them cap the time step, at 20 ns to 1 us,
+the brown-out, dip and re-arm decks tighten reltol to 1e-5, and the slow power cycle
+shunts every node with 1 Tohm. These settings are there because the regenerative edges of
+the detector are fast and several inner nodes float between two devices that are off once
+RST is released, and without them ngspice stopped with 'timestep too small' in a few runs
+of each kind. Use the same settings, or at least the supply capacitance and a step cap,
+when you simulate the macro in a chip netlist.
+
+A plain deck, with the supply from a source through 1 ohm, no capacitance on vdd, no step
+cap and no option beyond the ones above (bench ``droop``: a droop toward 1.1 V with a 0.5
+ms time constant), runs through at tt, ss_cold and ff_hot on the extracted netlist and
+gives its two reset pulses. A droop toward 1.0 V in such a deck stopped with 'timestep too
+small' at tt on the extracted netlist in the design review (BL4) and has not been run
+again.
+
 Real-number model
 -----------------
 

@@ -48,7 +48,7 @@ Besides the GDS (build/gds/por.gds, from `make gds`), the SPICE netlist cells/po
 
 ## Results
 
-The macro is drawn (doc/por_layout.png, 46.6 um by 42.6 um) and every row is judged on the netlist extracted from its layout, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs). The figures below are copied from spec/table.md and spec/values.csv of `signoff run signoff/por.toml`, run by `.ci/run` in a clean clone at commit 6ce4e0e (SIGNOFF PASS for both configurations, in 14.5 minutes on 8 cores). Where a row has two ends, both are given.
+The macro is drawn (doc/por_layout.png, 46.6 um by 42.6 um) and every row is judged on the netlist extracted from its layout, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs). The figures below are copied from spec/table.md and spec/values.csv of `signoff run signoff/por.toml`, run by `.ci/run` in a clean clone at commit 196665f (SIGNOFF OPEN for the macro, with only deep_dip_pulses open, and SIGNOFF PASS for the drawn cell, in 11.8 minutes on 8 cores). Where a row has two ends, both are given.
 
 | Row | Limit | Extracted | Where | Unit |
 |---|---|---|---|---|
