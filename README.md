@@ -102,7 +102,7 @@ The brown-out figures at each corner are these:
 | Corner | V_rel at 10 V/ms (V) | V_bod (V) | Hysteresis (V) | t_bod (us) |
 |---|---|---|---|---|
 | tt | 2.154 | 1.947 | 0.207 | 64.4 |
-| ss_cold | 2.543 | 2.347 | 0.196 | 60.2 |
+| ss_cold | 2.543 | 2.347 | 0.196 | 60.3 |
 | ff_hot | 1.606 | 1.374 | 0.232 | 42.8 |
 
 The standing current rose from 3.77 uA to 7.51 uA with the brown-out detector, because the stack now carries its diode current after release (doc/design_notes.rst). The schematic was simulated during design with ngspice on copies of the netlist with estimated wire loads; those runs are summarised in the design notes and are not kept.
