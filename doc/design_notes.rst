@@ -483,5 +483,15 @@ so that the next one starts from them.
   and its n2 switch) both float once released. A PMOS from boost to a with its gate on n2
   and an NMOS from cut to the foot with its gate on xb each removed a stall, after which the
   power cycle still stalled at ss_cold at the brown-out edge. nsm, between the two
-  pull-downs of slow, is the last node left floating once released; a tie of nsm to vss
-  broke the release, and a tie to slow gated by xb is the next candidate.
+  pull-downs of slow, is the last node left floating once released. A tie of nsm to vss
+  broke the release; an NMOS from nsm to slow with its gate on xb, added to the extracted
+  netlist of that stalled run, let it run through with its two pulses. It is not drawn.
+
+The last version, for the next attempt: xp2 (n2, fb, vdd) 0.3 um by 0.75 um in the gap
+between the boost switch and the keeper, the weak pull-up (n2, slow, vdd) 0.3 um by 4 um
+over the keeper, the boost tie (PMOS boost, n2, a) 0.3 um by 0.5 um over M7, the cut tie
+(NMOS cut, xb, foot) 0.3 um by 0.45 um under the cut device, and the nsm tie above. With
+its gate on xb instead of fb, xp2 fails deep_dip_pulses at every corner on the schematic,
+which makes a planted fault for the hysteresis. In that version the keeper fault no
+longer fails glitch_pulses, and glitch_phases, which does catch it, costs about ten minutes
+of a fault run.
