@@ -174,6 +174,21 @@ def falling_through(time, vdd, level, after):
     return None
 
 
+def delay_to_pulse(time, vdd, starts, since, name, after):
+    """Delay in us from since to the next reset pulse, or None when none starts, or it starts on a rising supply."""
+    following = [event for event in starts if event[1] >= since]
+    if not following:
+        log(f"no pulse starts after {after}, no {name}")
+        return None
+    _, start_time, start_vdd = following[0]
+    lowest = min([start_vdd] + [vdd[i] for i in range(len(time)) if since <= time[i] <= start_time])
+    if start_vdd > lowest + SUPPLY_TOLERANCE:
+        log(f"next pulse starts on a rising supply at {start_time * 1e6:.6g} us, no {name}")
+        return None
+    log(f"pulse starts at {start_time * 1e6:.6g} us, VDD {start_vdd:.6g} V")
+    return (start_time - since) * 1e6
+
+
 def brownout(time, vdd, starts, release):
     _, release_time, vrel = release
     figures = []
@@ -194,16 +209,9 @@ def brownout(time, vdd, starts, release):
         log("VDD never falls through vrel after the first release, no bod_delay")
         return figures
     log(f"VDD falls through vrel at {fall_time * 1e6:.6g} us")
-    following = [event for event in starts if event[1] >= fall_time]
-    if not following:
-        log("no pulse starts after VDD falls through vrel, no bod_delay")
-        return figures
-    _, start_time, start_vdd = following[0]
-    lowest = min([start_vdd] + [vdd[i] for i in range(len(time)) if fall_time <= time[i] <= start_time])
-    if start_vdd > lowest + SUPPLY_TOLERANCE:
-        log(f"next pulse starts on a rising supply at {start_time * 1e6:.6g} us, no bod_delay")
-        return figures
-    figures.append(("bod_delay", (start_time - fall_time) * 1e6))
+    delay = delay_to_pulse(time, vdd, starts, fall_time, "bod_delay", "VDD falls through vrel")
+    if delay is not None:
+        figures.append(("bod_delay", delay))
     return figures
 
 
@@ -220,18 +228,8 @@ def detector_delay(time, vdd, x, starts, release):
     _, trip_time, trip_vdd = trips[0]
     log(f"X rises at {trip_time * 1e6:.6g} us, VDD {trip_vdd:.6g} V")
 
-    # Next reset pulse
-    following = [event for event in starts if event[1] >= trip_time]
-    if not following:
-        log("no pulse starts after X rises, no bod_delay_x")
-        return []
-    _, start_time, start_vdd = following[0]
-    lowest = min([start_vdd] + [vdd[i] for i in range(len(time)) if trip_time <= time[i] <= start_time])
-    if start_vdd > lowest + SUPPLY_TOLERANCE:
-        log(f"next pulse starts on a rising supply at {start_time * 1e6:.6g} us, no bod_delay_x")
-        return []
-    log(f"pulse starts at {start_time * 1e6:.6g} us, VDD {start_vdd:.6g} V")
-    return [("bod_delay_x", (start_time - trip_time) * 1e6)]
+    delay = delay_to_pulse(time, vdd, starts, trip_time, "bod_delay_x", "X rises")
+    return [] if delay is None else [("bod_delay_x", delay)]
 
 
 def brownout_figures(columns, starts, release, bod, bod_x):

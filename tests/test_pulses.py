@@ -314,17 +314,21 @@ def test_no_brownout_in_older_cases(case):
     assert figures(case, "--bod") == figures(case)
 
 
-# Low-voltage output
-def test_low_voltage_cases_match_their_generator(tmp_path):
-    spec = importlib.util.spec_from_file_location("make_lv_cases", CASES / "make_lv_cases.py")
+# Cases written by a generator of their own
+@pytest.mark.parametrize("generator_name, count", [("make_lv_cases", 16), ("make_bod_cases", 8)])
+def test_cases_match_their_generator(tmp_path, generator_name, count):
+    spec = importlib.util.spec_from_file_location(generator_name, CASES / f"{generator_name}.py")
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
     generator.HERE = tmp_path
     generator.main()
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert len(written) == 16
+    assert len(written) == count
     for name in written:
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+# Low-voltage output
 
 
 LV_RST_RELEASE, _ = crossing((6.0, 6.1), (3.3, 3.3), (3.3, 0.0))
@@ -388,16 +392,6 @@ def test_low_voltage_node_extremes_with_low_voltage_figures():
 
 
 # Detector delay and RST_LV count through a brown-out
-def test_brownout_cases_match_their_generator(tmp_path):
-    spec = importlib.util.spec_from_file_location("make_bod_cases", CASES / "make_bod_cases.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    generator.HERE = tmp_path
-    generator.main()
-    written = sorted(path.name for path in tmp_path.iterdir())
-    assert len(written) == 8
-    for name in written:
-        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
 
 
 # X rises between 2.0 V and 1.95 V on the falling supply, RST from 0 V to the 1.2 V floor
