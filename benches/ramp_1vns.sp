@@ -22,6 +22,7 @@ set wr_vecnames
 set nodes = ( v(xdut.x) v(xdut.a) v(xdut.fb) v(xdut.slow) v(xdut.n2) v(xdut.xr) v(xdut.xb) v(xdut.g) v(xdut.xbuffer.s1) )
 set nodes = ( $nodes v(xdut.xclamp.n1) v(xdut.xclamp.foot) v(xdut.xclamp.cut) v(xdut.xclamp.bias) v(xdut.xclamp.drop) )
 set nodes = ( $nodes v(xdut.xdetect.boost) v(xdut.xbuffer.nsm) v(xdut.xbuffer.am) v(xdut.xbuffer.am1) )
+set nodes = ( $nodes v(xdut.xdetect.sample) v(xdut.xbuffer.pull) )
 set nodes = ( $nodes v(xdut.xlvshift.reset) v(xdut.xlvshift.release) v(rst_lv) )
 let index = 1
 while index < 24

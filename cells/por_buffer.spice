@@ -41,9 +41,17 @@ xam1 am1 xb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28
 * 120 um2 of gate, about 0.5 pF once inverted
 xmcs vss slow vss vss sg13_hv_nmos w=12u l=10u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* second stage
-xp2 n2 slow vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* second stage, with hysteresis
+* in reset the device on fb feeds the pull-up and the stage releases near VDD/2; once
+* released only the weak device feeds it, so above about 1.4 V the stage flips back at a
+* lower level of slow than it released at (0.77 V against 0.93 V at 2.0 V, tt)
+xp2 n2 slow pull vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn2 n2 slow vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* twice the width of xp2, so that the release threshold and the width at 1 V/ns barely move
+xp2f pull fb vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* always on, so that pull never floats; at 0.3 um by 8 um the assert edge at ss_cold
+* was slow enough for ngspice to stall in the droop deck
+xp2w pull vss vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * third stage, drives fb
 xp3 fb n2 vdd vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u

@@ -33,7 +33,12 @@ xrb xr xb vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xrn xr xb vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sample of a for the assert path, held once x rises
-xsa g xb a vss sg13_hv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* taken only once released: in reset the boost holds a at the rail, and that level, still
+* on g at a release in a supply trough, asserted RST again within a microsecond
+xsa g xb sample vss sg13_hv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsf sample fb a vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* clears the sample node in reset, so that it never floats and g starts from zero
+xsd sample n2 vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * coupling of x to vdd
 * gate on x, channel and well on vdd; keeps x near vdd on a 1 V/ns ramp

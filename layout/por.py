@@ -42,7 +42,9 @@ DEVICES = [
     ("xdetect.xin", "nmosHV", 1.0, 0.5, 1, "xb x vss vss"),
     ("xdetect.xrb", "pmosHV", 0.3, 2.0, 1, "xr xb vdd vdd"),
     ("xdetect.xrn", "nmosHV", 1.0, 0.5, 1, "xr xb vss vss"),
-    ("xdetect.xsa", "nmosHV", 0.3, 0.5, 1, "g xb a vss"),
+    ("xdetect.xsa", "nmosHV", 0.3, 0.5, 1, "g xb xdetect.sample vss"),
+    ("xdetect.xsf", "nmosHV", 0.3, 0.45, 1, "xdetect.sample fb a vss"),
+    ("xdetect.xsd", "nmosHV", 0.3, 0.45, 1, "xdetect.sample n2 vss vss"),
     ("xdetect.xmcx", "pmosHV", 8.0, 7.0, 1, "vdd x vdd vdd"),
     ("xbuffer.xps0", "pmosHV", 0.3, 0.4, 1, "slow xr xbuffer.s1 vdd"),
     ("xbuffer.xkp", "pmosHV", 0.3, 4.0, 1, "xbuffer.s1 n2 vdd vdd"),
@@ -54,8 +56,10 @@ DEVICES = [
     ("xbuffer.xam", "nmosHV", 0.3, 0.45, 1, "xbuffer.am xb vss vss"),
     ("xbuffer.xam1", "nmosHV", 0.3, 0.45, 1, "xbuffer.am1 xb vss vss"),
     ("xbuffer.xmcs", "nmosHV", 12.0, 10.0, 1, "vss slow vss vss"),
-    ("xbuffer.xp2", "pmosHV", 1.0, 0.4, 1, "n2 slow vdd vdd"),
+    ("xbuffer.xp2", "pmosHV", 1.0, 0.4, 1, "n2 slow xbuffer.pull vdd"),
     ("xbuffer.xn2", "nmosHV", 0.5, 0.45, 1, "n2 slow vss vss"),
+    ("xbuffer.xp2f", "pmosHV", 2.0, 0.4, 1, "xbuffer.pull fb vdd vdd"),
+    ("xbuffer.xp2w", "pmosHV", 0.3, 2.0, 1, "xbuffer.pull vss vdd vdd"),
     ("xbuffer.xp3", "pmosHV", 3.0, 0.4, 1, "fb n2 vdd vdd"),
     ("xbuffer.xn3", "nmosHV", 1.5, 0.45, 1, "fb n2 vss vss"),
     ("xbuffer.xp4", "pmosHV", 16.0, 0.4, 2, "rst fb vdd vdd"),
@@ -396,7 +400,9 @@ def main():
     rail_low = xn4_low + size("xbuffer.xn4")[1] + 0.55
     rail_high = rail_low + 0.8
     rail_y = (rail_low + rail_high) / 2
-    foot_top = rail_high + 0.2 + 0.55 + TABLE["xclamp.xmfs"]["w"]
+    # the sample switches stand in a band over the rail, heads down, under the foot bias
+    sample_low = rail_high + 0.85
+    foot_top = rail_high + 1.0 + TABLE["xclamp.xmfs"]["w"]
     foot_y = foot_top + 0.25 + TRACK / 2
     array_low = foot_y + TRACK / 2 + 0.25 + 0.55
     row_c = array_low + TABLE["xdetect.xm5"]["w"] / 2
@@ -432,6 +438,8 @@ def main():
     xr_lane = xmf2s.gates[0].center().x
     xmf2 = Device("xclamp.xmf2", xmf2s.active.right + 0.3, foot_top - size("xclamp.xmf2")[1])
     xsa = Device("xdetect.xsa", xmf2.active.right + 0.45, foot_top - 0.3)
+    xsf = Device("xdetect.xsf", 5.4, sample_low)
+    xsd = Device("xdetect.xsd", xsf.active.right + 0.32, sample_low)
 
     # assert devices beside the pair, one over the other with their heads facing, and the clamp of their
     # middle node under the second inverter's nMOS, whose gate it shares
@@ -452,7 +460,11 @@ def main():
     xmu = Device("xdetect.xmu", xmd1.active.left, row_b)
     xp2 = Device("xbuffer.xp2", xn2.active.right - size("xbuffer.xp2")[0], row_b)
     xp3 = Device("xbuffer.xp3", xn3.active.right - size("xbuffer.xp3")[0], row_b)
-    rect(PSD, xib.active.left - 0.18, row_b - 0.4, xp3.active.right + 0.18, row_b + size("xbuffer.xp3")[1] + 0.4)
+    # the second stage's pull-up on fb at the right end, its weak pull-up at the left end
+    xp2f = Device("xbuffer.xp2f", xp3.active.right + 0.3, row_b)
+    xp2w = Device("xbuffer.xp2w", WELL_ENC + 0.3, row_b)
+    rect(PSD, xib.active.left - 0.18, row_b - 0.4, xp2f.active.right + 0.18, row_b + size("xbuffer.xp3")[1] + 0.4)
+    rect(PSD, xp2w.active.left - 0.18, row_b - 0.4, xp2w.active.right + 0.18, row_b + 0.7)
 
     # coupling device and detector load over the vdd well; the x end of the load meets the head of the coupling device
     xmcx = Device("xdetect.xmcx", WELL_ENC, band_low + 0.55)
@@ -510,8 +522,9 @@ def main():
     rect(M1, width - 0.6, rail_high - 0.1, width - 0.3, line_y)
 
     # sources to the rails
-    for device in (xib, xrb, xkp, xmu, xp2, xp3):
+    for device in (xib, xrb, xkp, xmu, xp3, xp2w):
         device.extend(0, supply_low + 0.1)
+    xp2f.extend(1, supply_low + 0.1)
     m7s.extend(1, supply_low + 0.1)
     for device in (xmn, xmfs, xma2):
         device.extend(0, rail_high - 0.1)
@@ -657,11 +670,12 @@ def main():
 
     # fb: third stage drains, foot switch, output stage
     fb_track = tracks["fb"]
-    hline(M1, fb_track, fb_lane - VIA_PAD / 2, xp3.strips[1].right)
+    hline(M1, fb_track, fb_lane - VIA_PAD / 2, xp2f.gates[0].center().x + 0.2)
+    xp2f.stub(0, fb_track)
     top_via = xp3.strip_via(1)
     xn3.strip_via(1)
     via1(top_via.x, fb_track)
-    pad = xmfs.head(0, -1)
+    pad = pad_fb = xmfs.head(0, -1)
     via1(fb_lane, pad.center().y)
     via1(fb_lane, fb_track)
     vline(fb_lane, pad.center().y, fb_track)
@@ -688,7 +702,6 @@ def main():
     point = m7.strip_via(0)
     via1(point.x, a_bar.center().y)
     vline(point.x, point.y, a_bar.center().y)
-    xsa.extend(0, a_bar.top - 0.1)
     p2_pad = p2.head(0, +1)
     p2.extend(1, p2_pad.top)
     rect(M1, p2_pad.left, p2_pad.bottom, p2.strips[1].right, p2_pad.top)
@@ -704,6 +717,58 @@ def main():
     rect(POLY, span[0], xma2.active.top, span[1], xma1.active.bottom)
     xsa.extend(1, hold_pad.bottom)
     rect(M1, xsa.strips[1].left, hold_pad.bottom, hold_pad.right, hold_pad.top)
+
+    # sample: the two switches joined in the band, then on Metal3 to the sample switch, whose source strip runs down
+    rect(M1, xsf.strips[1].left, xsf.active.bottom, xsd.strips[0].right, xsf.active.top)
+    sample_y = xsf.active.top + 0.25
+    start = xsf.strips[1].center().x
+    rect(M1, start - VIA_PAD / 2, xsf.active.top - 0.1, start + VIA_PAD / 2, sample_y)
+    via2(start, sample_y)
+    turn_x = xsa.strips[0].left - 0.6
+    via2(turn_x, sample_y)
+    rect(M3, start - 0.2, sample_y - 0.2, turn_x + 0.2, sample_y + 0.2)
+    xsa.extend(0, sample_y - 0.15)
+    rect(M1, turn_x - VIA_PAD / 2, sample_y - 0.15, xsa.strips[0].right, sample_y + 0.15)
+    xsd.extend(1, rail_high - 0.1)
+
+    # a to the switch on fb, from the bar down a lane of its own
+    point = xsf.strips[0].center()
+    xsf.extend(0, sample_low + 0.75)
+    via1(point.x, sample_low + 0.6)
+    via1(point.x, a_bar.center().y)
+    vline(point.x, sample_low + 0.6, a_bar.center().y)
+
+    # fb down the foot switch's lane to the switch on fb; n2 down a lane of its own to the switch on n2
+    head = xsf.head(0, -1)
+    via1(head.center().x, head.center().y)
+    vline(fb_lane, head.center().y, pad_fb.center().y)
+    hline(M2, head.center().y, fb_lane, head.center().x, width=VIA_PAD)
+    head = xsd.head(0, -1)
+    via1(head.center().x, head.center().y)
+    via1(head.center().x, n2_track)
+    vline(head.center().x, head.center().y, n2_track)
+
+    # pull: the pull-up on fb, the weak pull-up and the source of the second stage's pMOS, on Metal3 over the row
+    # with a step down to Metal2 under the vdd strap
+    pull_y = supply_low - 0.65
+    ends = []
+    for device, strip in ((xp2w, 1), (xp2, 0), (xp2f, 0)):
+        x = device.strips[strip].center().x
+        device.extend(strip, pull_y + 0.2)
+        via2(x, pull_y)
+        ends.append(x)
+    hop = (strap_x - 0.75, strap_x + 0.75)
+    for x in hop:
+        via2_on(x, pull_y)
+    rect(M3, ends[0] - 0.2, pull_y - 0.2, hop[0] + 0.2, pull_y + 0.2)
+    hline(M2, pull_y, hop[0] - 0.2, hop[1] + 0.2, width=0.4)
+    rect(M3, hop[1] - 0.2, pull_y - 0.2, ends[2] + 0.2, pull_y + 0.2)
+
+    # vss to the gate of the weak pull-up, down a lane to the rail
+    head = xp2w.head(0, -1)
+    via1(head.center().x, head.center().y)
+    via1(head.center().x, rail_y)
+    vline(head.center().x, head.center().y, rail_y)
 
     # am1: the two assert devices and their middle clamp
     rect(M1, xma2.strips[1].left, xma2.active.bottom, xma2.strips[1].right, xma1.active.top)
