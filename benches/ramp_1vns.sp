@@ -1,5 +1,8 @@
 Power-up at 1 V per ns
 
+* load on rst and rst_lv
+.param cload=1p
+
 * supply and load
 vsrc src 0 pwl(0 0 {vdd*1n} {vdd})
 rsrc src vdd 1
@@ -11,8 +14,8 @@ vgnd vss 0 0
 vlv lvsrc 0 {vdd_lv}
 rlv lvsrc vdd_lv 1
 xdut vdd vss rst vdd_lv rst_lv por
-cload rst vss 1p
-cloadlv rst_lv vss 1p
+cload rst vss {cload}
+cloadlv rst_lv vss {cload}
 
 .control
 set wr_singlescale
