@@ -6,7 +6,7 @@ B ?= power_up
 C ?= tt
 SWEEP_JOBS ?= 2
 
-.PHONY: all power_up test build chain gds lef views layout-png unit model-test signoff bench crossings mismatch rearm-level supply-dip sweep-ramp sweep-temp brownout-dip low-voltage plots characterise datasheet
+.PHONY: all power_up test build chain gds lef views layout-png unit model-test signoff bench crossings mismatch rearm-level supply-dip sweep-ramp sweep-temp brownout-dip low-voltage glitch-jump plots characterise datasheet
 
 # Run the power-up bench at the typical corner
 all: power_up
@@ -57,6 +57,9 @@ sweep-temp: build
 
 brownout-dip: build
 	$(PYTHON) sweeps/sweep.py brownout-dip --jobs $(SWEEP_JOBS)
+
+glitch-jump: build
+	$(PYTHON) sweeps/sweep.py glitch-jump --jobs $(SWEEP_JOBS)
 
 # Run the low-voltage benches on the extracted layout for the datasheet
 low-voltage: build

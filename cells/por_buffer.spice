@@ -42,20 +42,39 @@ xam1 am1 xb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28
 xmcs vss slow vss vss sg13_hv_nmos w=12u l=10u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * second stage, with hysteresis
-* in reset the device on fb feeds the pull-up and the stage releases near VDD/2; once
-* released only the weak device feeds it, so above about 1.4 V the stage flips back at a
-* lower level of slow than it released at (0.77 V against 0.93 V at 2.0 V, tt)
+* the pMOS takes its source from pull: the reset pull-up feeds it in reset, the released
+* pull-up alone once released
 xp2 n2 slow pull vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn2 n2 slow vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* twice the width of xp2, so that the release threshold and the width at 1 V/ns barely move
-xp2f pull fb vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* always on, so that pull never floats; at 0.3 um by 8 um the assert edge at ss_cold
-* was slow enough for ngspice to stall in the droop deck
-xp2w pull vss vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* reset pull-ups, on fbn and on fb
+* fbn is low from the first nanoseconds of a fast power-up, while fb rides near VDD/2; at a
+* slow start below the device thresholds fb leans low sooner than fbn, and the pull-up on
+* fbn alone left n2 undecided under the supply sine at ss_cold
+xp2f pull fbn vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp2b pull fb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* released pull-up, a mirror of the current that the held gate g sets in xnr
+* that current does not grow with the supply, so the stage flips back where xn2 carries
+* it, a level of slow that moves by less than 60 mV from 1.6 V to 3.3 V (0.34 to 0.71 V over
+* corners and g); a pull-up on vss flipped back at a level that rose with the supply, past
+* where a late release leaves slow
+xp2m pull pb vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpr pb pb vdd vdd sg13_hv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* the narrowest and longest device, for the standing current
+xnr pb g vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* switch of the reset pull-up on fbn, an inverter of n2
+* the weak pMOS holds fbn low until n2 is well down
+xpfn fbn n2 vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xnfn fbn n2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * third stage, drives fb
 xp3 fb n2 vdd vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xn3 fb n2 vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* fb load, gate to vss
+* keeps fb low while a fast power-up is still below the device thresholds, so that an
+* unloaded RST follows VDD; 20 um2 of gate coupled RST down to 0.45 VDD near 1 V
+xmcb vss fb vss vss sg13_hv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * output stage into 1 pF
 xp4 rst fb vdd vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u

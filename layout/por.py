@@ -58,10 +58,16 @@ DEVICES = [
     ("xbuffer.xmcs", "nmosHV", 12.0, 10.0, 1, "vss slow vss vss"),
     ("xbuffer.xp2", "pmosHV", 1.0, 0.4, 1, "n2 slow xbuffer.pull vdd"),
     ("xbuffer.xn2", "nmosHV", 0.5, 0.45, 1, "n2 slow vss vss"),
-    ("xbuffer.xp2f", "pmosHV", 2.0, 0.4, 1, "xbuffer.pull fb vdd vdd"),
-    ("xbuffer.xp2w", "pmosHV", 0.3, 2.0, 1, "xbuffer.pull vss vdd vdd"),
+    ("xbuffer.xp2f", "pmosHV", 2.0, 0.4, 1, "xbuffer.pull xbuffer.fbn vdd vdd"),
+    ("xbuffer.xp2b", "pmosHV", 1.0, 0.4, 1, "xbuffer.pull fb vdd vdd"),
+    ("xbuffer.xp2m", "pmosHV", 0.3, 3.0, 1, "xbuffer.pull xbuffer.pb vdd vdd"),
+    ("xbuffer.xpr", "pmosHV", 0.3, 3.0, 1, "xbuffer.pb xbuffer.pb vdd vdd"),
+    ("xbuffer.xnr", "nmosHV", 0.3, 10.0, 1, "xbuffer.pb g vss vss"),
+    ("xbuffer.xpfn", "pmosHV", 0.3, 1.0, 1, "xbuffer.fbn n2 vdd vdd"),
+    ("xbuffer.xnfn", "nmosHV", 1.0, 0.45, 1, "xbuffer.fbn n2 vss vss"),
     ("xbuffer.xp3", "pmosHV", 3.0, 0.4, 1, "fb n2 vdd vdd"),
     ("xbuffer.xn3", "nmosHV", 1.5, 0.45, 1, "fb n2 vss vss"),
+    ("xbuffer.xmcb", "nmosHV", 3.0, 2.0, 1, "vss fb vss vss"),
     ("xbuffer.xp4", "pmosHV", 16.0, 0.4, 2, "rst fb vdd vdd"),
     ("xbuffer.xn4", "nmosHV", 8.0, 0.45, 2, "rst fb vss vss"),
 ]
@@ -448,6 +454,8 @@ def main():
     xma2 = Device("xbuffer.xma2", assert_x, rail_high + 0.5)
     xma1 = Device("xbuffer.xma1", assert_x, xma2.active.top + 0.74)
     xam1 = Device("xbuffer.xam1", xrn.gates[0].left - 0.34, xma2.active.bottom)
+    # reference of the released pull-up over them, on the same gate
+    xnr = Device("xbuffer.xnr", assert_x + 0.75, xma1.active.top + 0.91)
 
     # row B, pMOS over the channel, bottoms aligned; inverters stand over their nMOS where they fit,
     # the release switch shares its gate with the assert switch, and the keeper stands beside it on s1
@@ -460,11 +468,18 @@ def main():
     xmu = Device("xdetect.xmu", xmd1.active.left, row_b)
     xp2 = Device("xbuffer.xp2", xn2.active.right - size("xbuffer.xp2")[0], row_b)
     xp3 = Device("xbuffer.xp3", xn3.active.right - size("xbuffer.xp3")[0], row_b)
-    # the second stage's pull-up on fb at the right end, its weak pull-up at the left end
-    xp2f = Device("xbuffer.xp2f", xp3.active.right + 0.3, row_b)
-    xp2w = Device("xbuffer.xp2w", WELL_ENC + 0.3, row_b)
-    rect(PSD, xib.active.left - 0.18, row_b - 0.4, xp2f.active.right + 0.18, row_b + size("xbuffer.xp3")[1] + 0.4)
-    rect(PSD, xp2w.active.left - 0.18, row_b - 0.4, xp2w.active.right + 0.18, row_b + 0.7)
+    # the reset pull-up of the second stage and the pMOS of its switch at the left end, the switch's nMOS
+    # under the cut device's n2 switch, whose gate it shares
+    xp2f = Device("xbuffer.xp2f", WELL_ENC + 0.3, row_b)
+    xpfn = Device("xbuffer.xpfn", xp2f.active.right + 0.3, row_b)
+    xnfn = Device("xbuffer.xnfn", xmn.active.left, xmn.active.bottom - 1.0 - size("xbuffer.xnfn")[1])
+    # the reset pull-up on fb at the right end
+    xp2b = Device("xbuffer.xp2b", xp3.active.right + 0.3, row_b)
+    rect(PSD, xib.active.left - 0.18, row_b - 0.4, xp2b.active.right + 0.18, row_b + size("xbuffer.xp3")[1] + 0.4)
+    rect(PSD, xp2f.active.left - 0.18, row_b - 0.4, xpfn.active.right + 0.18, row_b + size("xbuffer.xp2f")[1] + 0.4)
+    # released pull-up over the keeper: the mirror's diode below, its output above
+    xpr = Device("xbuffer.xpr", 17.8, row_b + 0.9)
+    xp2m = Device("xbuffer.xp2m", xpr.active.left, xpr.active.top + 0.8)
 
     # coupling device and detector load over the vdd well; the x end of the load meets the head of the coupling device
     xmcx = Device("xdetect.xmcx", WELL_ENC, band_low + 0.55)
@@ -491,6 +506,7 @@ def main():
     xn4 = Device("xbuffer.xn4", xp4.active.right + 2 * WELL_ENC, xn4_low)
     vdd_tie = Device("tie", p1.active.left + 0.2, p1.active.bottom - 0.43 - 0.78, pcell="ntap1", w=unit(1.0), l=unit(0.78))
     rect(NWELL, well_left, xp4.active.bottom - WELL_ENC, xp4.active.right + WELL_ENC, p1.active.top + WELL_ENC)
+    xmcb = Device("xbuffer.xmcb", xn4.active.right + 0.4, xn4.active.bottom + 0.9)
     xmd2 = Device("xdetect.xmd2", xmd1.strips[0].center().x - size("xdetect.xmd2")[0] + 0.15, delay_low)
 
     # chain, to the right of the vdd well
@@ -522,9 +538,10 @@ def main():
     rect(M1, width - 0.6, rail_high - 0.1, width - 0.3, line_y)
 
     # sources to the rails
-    for device in (xib, xrb, xkp, xmu, xp3, xp2w):
+    for device in (xib, xrb, xkp, xmu, xp3, xp2f):
         device.extend(0, supply_low + 0.1)
-    xp2f.extend(1, supply_low + 0.1)
+    for device in (xpfn, xpr, xp2m, xp2b):
+        device.extend(1, supply_low + 0.1)
     m7s.extend(1, supply_low + 0.1)
     for device in (xmn, xmfs, xma2):
         device.extend(0, rail_high - 0.1)
@@ -670,8 +687,8 @@ def main():
 
     # fb: third stage drains, foot switch, output stage
     fb_track = tracks["fb"]
-    hline(M1, fb_track, fb_lane - VIA_PAD / 2, xp2f.gates[0].center().x + 0.2)
-    xp2f.stub(0, fb_track)
+    hline(M1, fb_track, fb_lane - VIA_PAD / 2, xp2b.gates[0].center().x + 0.2)
+    xp2b.stub(0, fb_track)
     top_via = xp3.strip_via(1)
     xn3.strip_via(1)
     via1(top_via.x, fb_track)
@@ -748,11 +765,11 @@ def main():
     via1(head.center().x, n2_track)
     vline(head.center().x, head.center().y, n2_track)
 
-    # pull: the pull-up on fb, the weak pull-up and the source of the second stage's pMOS, on Metal3 over the row
-    # with a step down to Metal2 under the vdd strap
+    # pull: the two reset pull-ups, the released pull-up and the source of the second stage's pMOS, on Metal3
+    # over the row with a step down to Metal2 under the vdd strap
     pull_y = supply_low - 0.65
     ends = []
-    for device, strip in ((xp2w, 1), (xp2, 0), (xp2f, 0)):
+    for device, strip in ((xp2f, 1), (xp2m, 0), (xp2, 0), (xp2b, 0)):
         x = device.strips[strip].center().x
         device.extend(strip, pull_y + 0.2)
         via2(x, pull_y)
@@ -762,13 +779,40 @@ def main():
         via2_on(x, pull_y)
     rect(M3, ends[0] - 0.2, pull_y - 0.2, hop[0] + 0.2, pull_y + 0.2)
     hline(M2, pull_y, hop[0] - 0.2, hop[1] + 0.2, width=0.4)
-    rect(M3, hop[1] - 0.2, pull_y - 0.2, ends[2] + 0.2, pull_y + 0.2)
+    rect(M3, hop[1] - 0.2, pull_y - 0.2, ends[-1] + 0.2, pull_y + 0.2)
 
-    # vss to the gate of the weak pull-up, down a lane to the rail
-    head = xp2w.head(0, -1)
-    via1(head.center().x, head.center().y)
-    via1(head.center().x, rail_y)
-    vline(head.center().x, head.center().y, rail_y)
+    # fbn: drains of the switch, up a lane of its own from the nMOS to the gate of the reset pull-up
+    jumper(xmn, xnfn, None)
+    xpfn.stub(0, n2_track)
+    fbn_pad = xp2f.head(0, -1)
+    xpfn.extend(0, fbn_pad.bottom)
+    rect(M1, fbn_pad.left, fbn_pad.bottom, xpfn.strips[0].right, fbn_pad.top)
+    point = xnfn.strip_via(1)
+    via1(point.x, fbn_pad.center().y)
+    vline(point.x, point.y, fbn_pad.center().y)
+
+    # pb: the mirror's diode through a contact on the poly that joins the two gates, and up a lane
+    # from the reference beside the assert devices, whose gate it shares
+    middle = (xpr.active.top + xp2m.active.bottom) / 2
+    x = max(xpr.gates[0].left, xp2m.gates[0].left) + CONT_SIZE / 2 + POLY_ENC
+    rect(POLY, x - CONT_SIZE / 2 - POLY_ENC, xpr.active.top, x + CONT_SIZE / 2 + POLY_ENC, xp2m.active.bottom)
+    rect(CONT, x - CONT_SIZE / 2, middle - CONT_SIZE / 2, x + CONT_SIZE / 2, middle + CONT_SIZE / 2)
+    xpr.extend(0, middle + CONT_SIZE / 2 + 0.07)
+    rect(M1, xpr.strips[0].left, middle - CONT_SIZE / 2 - 0.07, x + CONT_SIZE / 2 + 0.05, middle + CONT_SIZE / 2 + 0.07)
+    overlap = (max(xma1.gates[0].left, xnr.gates[0].left), min(xma1.gates[0].right, xnr.gates[0].right))
+    rect(POLY, overlap[0], xma1.active.top, overlap[0] + 0.5, xnr.active.bottom)
+    point = xnr.strip_via(0)
+    top_y = (xpr.active.top + xpr.active.bottom) / 2
+    via1(point.x, top_y)
+    vline(point.x, point.y, top_y)
+    rect(M1, point.x, xpr.active.bottom, xpr.strips[0].right, xpr.active.top)
+    xnr.extend(1, line_y)
+
+    # fb load: both strips to the rail, its gate down to the bar of the output stage
+    for strip in (0, 1):
+        xmcb.extend(strip, rail_low + 0.1)
+    load_pad = xmcb.head(0, -1)
+    rect(M1, load_pad.left, fb_bar.bottom, load_pad.left + 0.4, load_pad.top)
 
     # am1: the two assert devices and their middle clamp
     rect(M1, xma2.strips[1].left, xma2.active.bottom, xma2.strips[1].right, xma1.active.top)

@@ -1554,6 +1554,9 @@ def added_temperatures(bench, corners):
         for spec in load(path).get("spec", []):
             if not spec.get("figure", "").startswith(f"{bench}.") or "at" not in spec:
                 continue
+            # rows of the output load add runs that this record leaves out, as the notes say
+            if set(spec["at"]) == {"cload"}:
+                continue
             if set(spec["at"]) != {"temp"}:
                 raise SweepError(f"{path}: row {spec['name']} sweeps {', '.join(spec['at'])}, only temp is read")
             for corner in spec.get("corners", corners):
@@ -1574,6 +1577,8 @@ def low_voltage_figures(run, bench, corners, names, added=()):
         raise SweepError(f"{bench}: {reason}")
     found = {}
     for line in run_lines(run.stdout, bench):
+        if line.settings.keys() == {"cload"}:
+            continue
         if line.settings.keys() - {"temp"}:
             raise SweepError(f"{bench} at {line.corner}: unexpected settings {line.settings}")
         temp = float(line.settings["temp"]) if "temp" in line.settings else None
@@ -1709,7 +1714,8 @@ def low_voltage(options):
         f"{', '.join(sorted(set(cells.values()) - {''})) or 'no deck was written'}. The layout is "
         f"{layout_name()}, sha256 {digest}.",
         "",
-        "A column gives the corner with VDD, VDD_LV and the temperature. "
+        "A column gives the corner with VDD, VDD_LV and the temperature. Runs that the rows of the output load add "
+        "(cload set, with no load on RST and RST_LV) are left out; every figure here is taken with 1 pF. "
         + (f"Rows with a temperature sweep of their own add the runs {', '.join(extra_runs)}, and signoff runs that "
            "sweep at every corner asked, so those runs stand in the table as well. " if extra_runs else "")
         + "Row, limit and verdict are signoff's, for the rows that judge the figure; a row limited to some corners "
@@ -1736,6 +1742,178 @@ def low_voltage(options):
                   (LOW_VOLTAGE_COLUMNS, table), failures, configuration=LOW_VOLTAGE_CONFIG)
 
 
+# Jump of the release under the sine
+JUMP_SCAN = tuple(range(0, 360, 10))
+JUMP_STEP = 1e-5                    # degrees between the two sides when the search stops
+JUMP_OFFSETS = (1e-5, 1e-4, 1e-3, 1e-2)
+SINE_PERIOD_NS = 10000.0            # the deck's 100 kHz sine
+
+
+def jump_bracket(widths):
+    """The neighbouring scan phases, (low, high), between which the release moves by more than half a sine period.
+
+    widths maps phases in degrees to the first pulse width in ns; the turn closes from the last phase to the first
+    plus 360 degrees, which the deck runs as a phase of its own.
+    """
+    phases = sorted(widths)
+    if len(phases) < 2:
+        raise SweepError("fewer than two scan phases")
+    for phase in phases:
+        finite(phase, "scan phase")
+        finite(widths[phase], f"width at phase {phase:g}")
+    pairs = list(zip(phases, phases[1:])) + [(phases[-1], phases[0])]
+    jumps = [(low, high if high > low else high + 360) for low, high in pairs
+             if abs(widths[high] - widths[low]) > SINE_PERIOD_NS / 2]
+    if len(jumps) != 1:
+        raise SweepError(f"{len(jumps)} jumps of the release in the scan, one expected")
+    return jumps[0]
+
+
+def jump_side(width, low, high):
+    """'low' or 'high': the end of a bracket whose release a run shares, from the first pulse widths in ns."""
+    for name, value in (("width", width), ("width at the low end", low), ("width at the high end", high)):
+        finite(value, name)
+    if abs(high - low) <= SINE_PERIOD_NS / 2:
+        raise SweepError("the two ends of the bracket release on the same crest")
+    near_low, near_high = abs(width - low), abs(width - high)
+    if near_low == near_high:
+        raise SweepError(f"a width of {width:g} ns lies as near the one end as the other")
+    return "low" if near_low < near_high else "high"
+
+
+def late_end(low, high):
+    """Of the two ends (phase, vrel) of a bracket, the one whose release falls at the lower supply, with the sign of
+    a step away from the other end."""
+    (low_phase, low_vrel), (high_phase, high_vrel) = low, high
+    for name, value in (("low phase", low_phase), ("low vrel", low_vrel), ("high phase", high_phase),
+                        ("high vrel", high_vrel)):
+        finite(value, name)
+    if low_vrel == high_vrel:
+        raise SweepError("both ends release at the same supply")
+    return (low_phase, -1) if low_vrel < high_vrel else (high_phase, +1)
+
+
+def glitch_run(corner, phase, folder):
+    """One glitch_troughs run at one phase: the call and its release, or why it gave none."""
+    run = simulate("glitch_troughs", corner, folder, at=(f"phase={phase!r}",))
+    reason = problem(run, "glitch_troughs")
+    if reason:
+        return run, Release("failed", None, None, None, reason)
+    line = lines_at(run_lines(run.stdout, "glitch_troughs"), corner, {}, "phase", (phase,))[phase]
+    return run, release(line)
+
+
+def search_jump(corner, bracket, ends):
+    """Halve the bracket at one corner until its ends lie JUMP_STEP apart; the steps and the final ends."""
+    (low, high), (low_end, high_end) = bracket, ends
+    steps = []
+    while high - low > JUMP_STEP:
+        # a midpoint whose run stalls is replaced by a point a quarter of the way to either end
+        for fraction in (0.5, 0.375, 0.625):
+            phase = low + fraction * (high - low)
+            run, result = glitch_run(corner, phase, f"glitch_jump/{corner}.{len(steps)}")
+            steps.append((phase, run, result, None))
+            if result.status == "measured":
+                break
+        else:
+            raise SweepError(f"{corner}: three runs between {low!r} and {high!r} degrees gave no release")
+        side = jump_side(result.width, low_end.width, high_end.width)
+        steps[-1] = (phase, run, result, side)
+        if side == "low":
+            low, low_end = phase, result
+        else:
+            high, high_end = phase, result
+    return steps, (low, low_end), (high, high_end)
+
+
+def glitch_jump(options):
+    corners = pick(options, "corner", THREE)
+    scan = pick(options, "phase", JUMP_SCAN + (360,))
+    runs = run_all({corner: (f"{corner}, {len(scan)} phases", dict(
+        bench="glitch_troughs", corners=corner, folder=f"glitch_jump/{corner}.scan", jobs=options.jobs,
+        at=("phase=" + ",".join(f"{phase:g}" for phase in scan),))) for corner in corners})
+
+    # Scan a whole turn and bracket the jump at each corner
+    found, brackets, problems = {}, {}, []
+    for corner in corners:
+        reason = problem(runs[corner], "glitch_troughs")
+        if reason:
+            raise SweepError(f"{corner} scan: {reason}")
+        lines = lines_at(run_lines(runs[corner].stdout, "glitch_troughs"), corner, {}, "phase", scan)
+        found[corner] = {phase: release(line) for phase, line in lines.items()}
+        failed = [phase for phase, result in found[corner].items() if result.status != "measured"]
+        if failed:
+            raise SweepError(f"{corner} scan: no release at phases {', '.join(f'{phase:g}' for phase in failed)}")
+        turn = {phase: result.width for phase, result in found[corner].items() if phase < 360}
+        low, high = jump_bracket(turn)
+        brackets[corner] = (low, high), (found[corner][low], found[corner][high])
+
+    # Halve each bracket, the corners side by side
+    def one(corner):
+        return search_jump(corner, *brackets[corner])
+
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        searches = dict(zip(corners, pool.map(one, corners)))
+
+    # Run the late side at the offsets
+    late = {}
+    for corner in corners:
+        _, (low, low_end), (high, high_end) = searches[corner]
+        start, sign = late_end((low, low_end.vrel), (high, high_end.vrel))
+        phases = [round(start + sign * offset, 7) for offset in JUMP_OFFSETS]
+        call = simulate("glitch_troughs", corner, f"glitch_jump/{corner}.late", jobs=options.jobs,
+                        at=("phase=" + ",".join(repr(phase) for phase in phases),))
+        reason = problem(call, "glitch_troughs")
+        lines = {} if reason else lines_at(run_lines(call.stdout, "glitch_troughs"), corner, {}, "phase", phases)
+        late[corner] = (start, sign, phases, call, {phase: release(lines.get(phase)) for phase in phases})
+        for phase, result in late[corner][4].items():
+            if result.status != "measured":
+                problems.append(f"{corner}, phase {phase}: {result.reason or reason}")
+
+    # Tables
+    def cells(result):
+        if result.status != "measured":
+            return ["failed", "", ""]
+        return [str(result.pulses), f"{result.vrel:.4f}", f"{result.width:.1f}"]
+
+    notes = [
+        "## Jump of the release under the sine",
+        "",
+        "The deck is benches/glitch.sp (the 800 mV peak-to-peak, 100 kHz sine on a 10 V/ms ramp), run as "
+        "glitch_troughs, which counts pulses from VDD = 0.8 V. A scan over a whole turn of the phase brackets the one "
+        "place where the release moves by more than half a sine period, from one crest to the other. The bracket is "
+        f"halved, one run at a time, until its ends lie {JUMP_STEP:g} degree apart; each run is put on the side of "
+        "the end whose first pulse width it lies nearer to. The late side is the end whose release falls at the lower "
+        f"supply, on the falling side of a crest; it is run again at {', '.join(f'{o:g}' for o in JUMP_OFFSETS)} "
+        "degree from that end, away from the other.",
+        "",
+        "| Corner | Bracket of the scan | Low end | High end | Late side from | Step |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        (scan_low, scan_high), _ = brackets[corner]
+        _, (low, _), (high, _) = searches[corner]
+        start, sign = late[corner][:2]
+        notes.append(f"| {corner} | {scan_low:g} to {scan_high:g} | {low!r} | {high!r} | {start!r} | "
+                     f"{'+' if sign > 0 else '-'} |")
+    for corner in corners:
+        notes += ["", f"### Late side at {corner}", "",
+                  *figure_table(["Phase", "Pulses", "vrel (V)", "Width (ns)"],
+                                [(repr(phase), cells(result)) for phase, result in late[corner][4].items()]),
+                  "", f"### Search at {corner}", "",
+                  *figure_table(["Phase", "Pulses", "vrel (V)", "Width (ns)", "Side"],
+                                [(repr(phase), [*cells(result), side or "no run"])
+                                 for phase, _, result, side in searches[corner][0]]),
+                  "", f"### Scan at {corner}", "",
+                  *figure_table(["Phase", "Pulses", "vrel (V)", "Width (ns)"],
+                                [(f"{phase:g}", cells(result)) for phase, result in found[corner].items()])]
+    record_runs = [(f"{corner}, scan", runs[corner], []) for corner in corners]
+    record_runs += [(f"{corner}, phase {phase!r}", run, []) for corner in corners
+                    for phase, run, _, _ in searches[corner][0]]
+    record_runs += [(f"{corner}, late side", late[corner][3], []) for corner in corners]
+    return Record("# Jump of the release under the supply sine", notes, record_runs, problems=problems)
+
+
 SWEEPS = {
     "crossings": Sweep(crossings, "crossings.txt", None, 2, ("corner", "bench")),
     "mismatch": Sweep(mismatch, "mismatch.txt", None, 2, ("bench", "corner")),
@@ -1746,6 +1924,7 @@ SWEEPS = {
     "brownout-dip": Sweep(brownout, "brownout_dip.txt", "brownout_dip.csv", 2, ("corner", "vfloor")),
     "characterise": Sweep(characterise, "characteristics.txt", "characteristics.csv", 3, ("bench", "corner")),
     "low-voltage": Sweep(low_voltage, "low_voltage.txt", "low_voltage.csv", 2, ("bench", "corner")),
+    "glitch-jump": Sweep(glitch_jump, "glitch_jump.txt", None, 3, ("corner", "phase")),
 }
 
 

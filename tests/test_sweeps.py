@@ -1679,3 +1679,132 @@ def test_low_voltage_builds_a_missing_layout(tmp_path, monkeypatch):
     assert code == 0
     assert [call[1] for call in calls] == ["lv_vdd_loss"]
     assert layout.read_bytes() == b"layout"
+
+
+# Jump of the release under the sine
+def turn(jump_after, drop=7500.0):
+    """First pulse widths over a turn of 10 degree steps: the release follows the sine's delay, which adds up to the
+    drop over the turn, and moves a crest earlier by the drop after a phase."""
+    return {phase: 70000.0 + drop * phase / 360 - (drop if phase > jump_after else 0.0)
+            for phase in range(0, 360, 10)}
+
+
+def test_jump_bracket_known_answer():
+    assert sweep.jump_bracket(turn(220)) == (220, 230)
+
+
+def test_jump_bracket_ignores_the_order_given():
+    widths = dict(reversed(list(turn(220).items())))
+    assert sweep.jump_bracket(widths) == (220, 230)
+
+
+def test_jump_bracket_across_the_end_of_the_turn():
+    assert sweep.jump_bracket(turn(360)) == (350, 360)
+
+
+def test_jump_bracket_sees_a_jump_either_way():
+    widths = {phase: 70000.0 - 7500.0 * phase / 360 + (7500.0 if phase > 100 else 0.0) for phase in range(0, 360, 10)}
+    assert sweep.jump_bracket(widths) == (100, 110)
+
+
+@pytest.mark.parametrize("widths", [{}, {0: 1.0}, {0: 70000.0, 10: math.nan}, {0: 70000.0, 10: "62500"},
+                                    {phase: 70000.0 for phase in range(0, 360, 10)}])
+def test_bad_or_jumpless_scan_fails(widths):
+    with pytest.raises(sweep.SweepError):
+        sweep.jump_bracket(widths)
+
+
+def test_two_jumps_fail():
+    widths = turn(220)
+    widths[100] = 62500.0
+    with pytest.raises(sweep.SweepError):
+        sweep.jump_bracket(widths)
+
+
+def test_jump_side_both_orders():
+    assert sweep.jump_side(69000.0, 70000.0, 62500.0) == "low"
+    assert sweep.jump_side(63000.0, 70000.0, 62500.0) == "high"
+    assert sweep.jump_side(69000.0, 62500.0, 70000.0) == "high"
+    assert sweep.jump_side(63000.0, 62500.0, 70000.0) == "low"
+
+
+@pytest.mark.parametrize("arguments", [(66250.0, 70000.0, 62500.0), (63000.0, 63000.0, 62000.0),
+                                       (math.nan, 70000.0, 62500.0), (None, 70000.0, 62500.0)])
+def test_jump_side_refuses(arguments):
+    with pytest.raises(sweep.SweepError):
+        sweep.jump_side(*arguments)
+
+
+def test_late_end_both_orders():
+    assert sweep.late_end((221.66, 1.9), (221.67, 0.97)) == (221.67, 1)
+    assert sweep.late_end((221.66, 0.97), (221.67, 1.9)) == (221.66, -1)
+
+
+@pytest.mark.parametrize("ends", [((221.66, 1.0), (221.67, 1.0)), ((221.66, math.nan), (221.67, 1.0)),
+                                  ((None, 1.0), (221.67, 0.9))])
+def test_late_end_refuses(ends):
+    with pytest.raises(sweep.SweepError):
+        sweep.late_end(*ends)
+
+
+def fake_glitch(jump, stalls=()):
+    """glitch_run answered as if the release moved to the falling side of the earlier crest above a phase."""
+    calls = []
+
+    def answer(corner, phase, folder):
+        calls.append(phase)
+        if any(abs(phase - stall) < 1e-12 for stall in stalls):
+            return None, sweep.Release("failed", None, None, None, "timestep too small")
+        if phase > jump:
+            return None, sweep.Release("measured", 2, 0.95, 62500.0 + phase, "")
+        return None, sweep.Release("measured", 1, 1.9, 70000.0 + phase, "")
+    return answer, calls
+
+
+def ends(low, high, answer):
+    return (low, high), (answer("tt", low, "")[1], answer("tt", high, "")[1])
+
+
+def test_search_jump_known_answer(monkeypatch):
+    answer, calls = fake_glitch(221.6617930)
+    monkeypatch.setattr(sweep, "glitch_run", answer)
+    steps, (low, low_end), (high, high_end) = sweep.search_jump("tt", *ends(220.0, 230.0, answer))
+    assert high - low <= sweep.JUMP_STEP
+    assert low <= 221.6617930 < high
+    assert low_end.pulses == 1 and high_end.pulses == 2
+    assert len(steps) == 20
+
+
+def test_search_jump_steps_round_a_stalled_run(monkeypatch):
+    answer, calls = fake_glitch(221.6617930, stalls=(225.0,))
+    monkeypatch.setattr(sweep, "glitch_run", answer)
+    steps, (low, _), (high, _) = sweep.search_jump("tt", *ends(220.0, 230.0, answer))
+    assert steps[0][3] is None and steps[1][0] == 223.75
+    assert low <= 221.6617930 < high
+
+
+def test_search_jump_gives_up_after_three_stalls(monkeypatch):
+    answer, _ = fake_glitch(221.6617930, stalls=(225.0, 223.75, 226.25))
+    monkeypatch.setattr(sweep, "glitch_run", answer)
+    with pytest.raises(sweep.SweepError):
+        sweep.search_jump("tt", *ends(220.0, 230.0, answer))
+
+
+def test_load_rows_add_no_temperatures(tmp_path, monkeypatch):
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\nname = "a"\nfigure = "ramp_1vns.pulses"\nat = {cload = [0]}\n'
+                   '[[spec]]\nname = "b"\nfigure = "ramp_1vns.width"\nat = {temp = [-40]}\ncorners = ["ff_hot"]\n')
+    monkeypatch.setattr(sweep, "OWN_ROWS", own)
+    monkeypatch.setattr(sweep, "LIMITS", tmp_path / "none.toml")
+    (tmp_path / "none.toml").write_text("")
+    assert sweep.added_temperatures("ramp_1vns", CORNERS) == [("ff_hot", -40.0)]
+
+
+def test_row_mixing_load_and_temperature_fails(tmp_path, monkeypatch):
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\nname = "a"\nfigure = "ramp_1vns.pulses"\nat = {cload = [0], temp = [-40]}\n')
+    monkeypatch.setattr(sweep, "OWN_ROWS", own)
+    monkeypatch.setattr(sweep, "LIMITS", tmp_path / "none.toml")
+    (tmp_path / "none.toml").write_text("")
+    with pytest.raises(sweep.SweepError):
+        sweep.added_temperatures("ramp_1vns", CORNERS)
