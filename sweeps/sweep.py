@@ -1747,26 +1747,33 @@ JUMP_SCAN = tuple(range(0, 360, 10))
 JUMP_STEP = 1e-5                    # degrees between the two sides when the search stops
 JUMP_OFFSETS = (1e-5, 1e-4, 1e-3, 1e-2)
 SINE_PERIOD_NS = 10000.0            # the deck's 100 kHz sine
+JUMP_VREL = 0.05                    # least change of the release supply at a jump of the release, V
 
 
-def jump_bracket(widths):
-    """The neighbouring scan phases, (low, high), between which the release moves by more than half a sine period.
+def jump_brackets(scan):
+    """The neighbouring scan phases, [(low, high)], between which the release moves to another crest.
 
-    widths maps phases in degrees to the first pulse width in ns; the turn closes from the last phase to the first
-    plus 360 degrees, which the deck runs as a phase of its own.
+    scan maps phases in degrees to (first pulse width in ns, supply at the first release in V); the turn closes from
+    the last phase to the first plus 360 degrees, which the deck runs as a phase of its own. The width changes by
+    more than half a sine period where the release moves to another crest, and also where the count, which starts
+    at VDD = 0.8 V, starts on another crest; only the first changes the supply at the release, by JUMP_VREL or more.
     """
-    phases = sorted(widths)
+    phases = sorted(scan)
     if len(phases) < 2:
         raise SweepError("fewer than two scan phases")
     for phase in phases:
         finite(phase, "scan phase")
-        finite(widths[phase], f"width at phase {phase:g}")
+        if not isinstance(scan[phase], tuple) or len(scan[phase]) != 2:
+            raise SweepError(f"phase {phase:g}: not a (width, vrel) pair: {scan[phase]!r}")
+        finite(scan[phase][0], f"width at phase {phase:g}")
+        finite(scan[phase][1], f"vrel at phase {phase:g}")
     pairs = list(zip(phases, phases[1:])) + [(phases[-1], phases[0])]
     jumps = [(low, high if high > low else high + 360) for low, high in pairs
-             if abs(widths[high] - widths[low]) > SINE_PERIOD_NS / 2]
-    if len(jumps) != 1:
-        raise SweepError(f"{len(jumps)} jumps of the release in the scan, one expected")
-    return jumps[0]
+             if abs(scan[high][0] - scan[low][0]) > SINE_PERIOD_NS / 2
+             and abs(scan[high][1] - scan[low][1]) >= JUMP_VREL]
+    if not jumps:
+        raise SweepError("no jump of the release in the scan")
+    return jumps
 
 
 def jump_side(width, low, high):
@@ -1806,12 +1813,13 @@ def glitch_run(corner, phase, folder):
 def search_jump(corner, bracket, ends):
     """Halve the bracket at one corner until its ends lie JUMP_STEP apart; the steps and the final ends."""
     (low, high), (low_end, high_end) = bracket, ends
+    label = f"{corner}.{low:g}"
     steps = []
     while high - low > JUMP_STEP:
         # a midpoint whose run stalls is replaced by a point a quarter of the way to either end
         for fraction in (0.5, 0.375, 0.625):
             phase = low + fraction * (high - low)
-            run, result = glitch_run(corner, phase, f"glitch_jump/{corner}.{len(steps)}")
+            run, result = glitch_run(corner, phase, f"glitch_jump/{label}.{len(steps)}")
             steps.append((phase, run, result, None))
             if result.status == "measured":
                 break
@@ -1844,29 +1852,30 @@ def glitch_jump(options):
         failed = [phase for phase, result in found[corner].items() if result.status != "measured"]
         if failed:
             raise SweepError(f"{corner} scan: no release at phases {', '.join(f'{phase:g}' for phase in failed)}")
-        turn = {phase: result.width for phase, result in found[corner].items() if phase < 360}
-        low, high = jump_bracket(turn)
-        brackets[corner] = (low, high), (found[corner][low], found[corner][high])
+        turn = {phase: (result.width, result.vrel) for phase, result in found[corner].items() if phase < 360}
+        for low, high in jump_brackets(turn):
+            brackets[corner, low] = (low, high), (found[corner][low], found[corner][high])
+    cases = list(brackets)
 
-    # Halve each bracket, the corners side by side
-    def one(corner):
-        return search_jump(corner, *brackets[corner])
+    # Halve each bracket, side by side
+    def one(case):
+        return search_jump(case[0], *brackets[case])
 
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        searches = dict(zip(corners, pool.map(one, corners)))
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        searches = dict(zip(cases, pool.map(one, cases)))
 
     # Run the late side at the offsets
     late = {}
-    for corner in corners:
-        _, (low, low_end), (high, high_end) = searches[corner]
+    for corner, scan_low in cases:
+        _, (low, low_end), (high, high_end) = searches[corner, scan_low]
         start, sign = late_end((low, low_end.vrel), (high, high_end.vrel))
         phases = [round(start + sign * offset, 7) for offset in JUMP_OFFSETS]
-        call = simulate("glitch_troughs", corner, f"glitch_jump/{corner}.late", jobs=options.jobs,
+        call = simulate("glitch_troughs", corner, f"glitch_jump/{corner}.{scan_low:g}.late", jobs=options.jobs,
                         at=("phase=" + ",".join(repr(phase) for phase in phases),))
         reason = problem(call, "glitch_troughs")
         lines = {} if reason else lines_at(run_lines(call.stdout, "glitch_troughs"), corner, {}, "phase", phases)
-        late[corner] = (start, sign, phases, call, {phase: release(lines.get(phase)) for phase in phases})
-        for phase, result in late[corner][4].items():
+        late[corner, scan_low] = (start, sign, phases, call, {phase: release(lines.get(phase)) for phase in phases})
+        for phase, result in late[corner, scan_low][4].items():
             if result.status != "measured":
                 problems.append(f"{corner}, phase {phase}: {result.reason or reason}")
 
@@ -1880,8 +1889,11 @@ def glitch_jump(options):
         "## Jump of the release under the sine",
         "",
         "The deck is benches/glitch.sp (the 800 mV peak-to-peak, 100 kHz sine on a 10 V/ms ramp), run as "
-        "glitch_troughs, which counts pulses from VDD = 0.8 V. A scan over a whole turn of the phase brackets the one "
-        "place where the release moves by more than half a sine period, from one crest to the other. The bracket is "
+        "glitch_troughs, which counts pulses from VDD = 0.8 V. A scan over a whole turn of the phase brackets each "
+        "place where the release moves to another crest: the first pulse width changes by more than half a sine "
+        f"period and the supply at the release by {JUMP_VREL:g} V or more. Where the width jumps with the supply at "
+        "the release unchanged, the count starts on another crest instead, and that place is not searched. "
+        "Each bracket is "
         f"halved, one run at a time, until its ends lie {JUMP_STEP:g} degree apart; each run is put on the side of "
         "the end whose first pulse width it lies nearer to. The late side is the end whose release falls at the lower "
         f"supply, on the falling side of a crest; it is run again at {', '.join(f'{o:g}' for o in JUMP_OFFSETS)} "
@@ -1890,27 +1902,28 @@ def glitch_jump(options):
         "| Corner | Bracket of the scan | Low end | High end | Late side from | Step |",
         "|---|---|---|---|---|---|",
     ]
-    for corner in corners:
-        (scan_low, scan_high), _ = brackets[corner]
-        _, (low, _), (high, _) = searches[corner]
-        start, sign = late[corner][:2]
-        notes.append(f"| {corner} | {scan_low:g} to {scan_high:g} | {low!r} | {high!r} | {start!r} | "
+    for case in cases:
+        (scan_low, scan_high), _ = brackets[case]
+        _, (low, _), (high, _) = searches[case]
+        start, sign = late[case][:2]
+        notes.append(f"| {case[0]} | {scan_low:g} to {scan_high:g} | {low!r} | {high!r} | {start!r} | "
                      f"{'+' if sign > 0 else '-'} |")
-    for corner in corners:
-        notes += ["", f"### Late side at {corner}", "",
+    for case in cases:
+        where = f"{case[0]}, jump after {case[1]:g} degrees"
+        notes += ["", f"### Late side at {where}", "",
                   *figure_table(["Phase", "Pulses", "vrel (V)", "Width (ns)"],
-                                [(repr(phase), cells(result)) for phase, result in late[corner][4].items()]),
-                  "", f"### Search at {corner}", "",
+                                [(repr(phase), cells(result)) for phase, result in late[case][4].items()]),
+                  "", f"### Search at {where}", "",
                   *figure_table(["Phase", "Pulses", "vrel (V)", "Width (ns)", "Side"],
                                 [(repr(phase), [*cells(result), side or "no run"])
-                                 for phase, _, result, side in searches[corner][0]]),
-                  "", f"### Scan at {corner}", "",
+                                 for phase, _, result, side in searches[case][0]])]
+    for corner in corners:
+        notes += ["", f"### Scan at {corner}", "",
                   *figure_table(["Phase", "Pulses", "vrel (V)", "Width (ns)"],
                                 [(f"{phase:g}", cells(result)) for phase, result in found[corner].items()])]
     record_runs = [(f"{corner}, scan", runs[corner], []) for corner in corners]
-    record_runs += [(f"{corner}, phase {phase!r}", run, []) for corner in corners
-                    for phase, run, _, _ in searches[corner][0]]
-    record_runs += [(f"{corner}, late side", late[corner][3], []) for corner in corners]
+    record_runs += [(f"{case[0]}, phase {phase!r}", run, []) for case in cases for phase, run, _, _ in searches[case][0]]
+    record_runs += [(f"{case[0]}, late side of the jump after {case[1]:g} degrees", late[case][3], []) for case in cases]
     return Record("# Jump of the release under the supply sine", notes, record_runs, problems=problems)
 
 

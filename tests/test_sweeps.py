@@ -1683,42 +1683,50 @@ def test_low_voltage_builds_a_missing_layout(tmp_path, monkeypatch):
 
 # Jump of the release under the sine
 def turn(jump_after, drop=7500.0):
-    """First pulse widths over a turn of 10 degree steps: the release follows the sine's delay, which adds up to the
-    drop over the turn, and moves a crest earlier by the drop after a phase."""
-    return {phase: 70000.0 + drop * phase / 360 - (drop if phase > jump_after else 0.0)
-            for phase in range(0, 360, 10)}
+    """(first pulse width, supply at release) over a turn of 10 degree steps: the release follows the sine's delay,
+    which adds up to the drop over the turn, and moves a crest earlier, to a lower supply, after a phase."""
+    return {phase: (70000.0 + drop * phase / 360 - (drop if phase > jump_after else 0.0),
+                    2.2 - (0.3 if phase > jump_after else 0.0)) for phase in range(0, 360, 10)}
 
 
 def test_jump_bracket_known_answer():
-    assert sweep.jump_bracket(turn(220)) == (220, 230)
+    assert sweep.jump_brackets(turn(220)) == [(220, 230)]
 
 
 def test_jump_bracket_ignores_the_order_given():
     widths = dict(reversed(list(turn(220).items())))
-    assert sweep.jump_bracket(widths) == (220, 230)
+    assert sweep.jump_brackets(widths) == [(220, 230)]
 
 
 def test_jump_bracket_across_the_end_of_the_turn():
-    assert sweep.jump_bracket(turn(360)) == (350, 360)
+    scan = {phase: (70000.0 + 7500.0 * phase / 360, 2.2 - 0.0008 * phase) for phase in range(0, 360, 10)}
+    assert sweep.jump_brackets(scan) == [(350, 360)]
 
 
 def test_jump_bracket_sees_a_jump_either_way():
-    widths = {phase: 70000.0 - 7500.0 * phase / 360 + (7500.0 if phase > 100 else 0.0) for phase in range(0, 360, 10)}
-    assert sweep.jump_bracket(widths) == (100, 110)
+    scan = {phase: (70000.0 - 7500.0 * phase / 360 + (7500.0 if phase > 100 else 0.0),
+                    2.2 + (0.2 if phase > 100 else 0.0)) for phase in range(0, 360, 10)}
+    assert sweep.jump_brackets(scan) == [(100, 110)]
 
 
-@pytest.mark.parametrize("widths", [{}, {0: 1.0}, {0: 70000.0, 10: math.nan}, {0: 70000.0, 10: "62500"},
-                                    {phase: 70000.0 for phase in range(0, 360, 10)}])
-def test_bad_or_jumpless_scan_fails(widths):
+@pytest.mark.parametrize("scan", [{}, {0: (1.0, 2.0)}, {0: (70000.0, 2.0), 10: (math.nan, 2.0)},
+                                  {0: (70000.0, 2.0), 10: ("62500", 2.0)}, {0: (70000.0, 2.0), 10: 62500.0},
+                                  {0: (70000.0, 2.0), 10: (62500.0, None)},
+                                  {phase: (70000.0, 2.0) for phase in range(0, 360, 10)}])
+def test_bad_or_jumpless_scan_fails(scan):
     with pytest.raises(sweep.SweepError):
-        sweep.jump_bracket(widths)
+        sweep.jump_brackets(scan)
 
 
-def test_two_jumps_fail():
-    widths = turn(220)
-    widths[100] = 62500.0
-    with pytest.raises(sweep.SweepError):
-        sweep.jump_bracket(widths)
+def test_two_release_jumps_in_a_turn():
+    scan = {phase: (140800.0, 2.24) if phase < 70 or phase >= 270 else (131700.0, 2.0) for phase in range(0, 360, 10)}
+    assert sweep.jump_brackets(scan) == [(60, 70), (260, 270)]
+
+
+def test_jump_of_the_count_start_is_not_searched():
+    scan = {phase: (140800.0 if phase < 70 or phase >= 270 else 131700.0,
+                    2.0 + (0.24 if phase < 70 else 0.0) + 0.001 * phase) for phase in range(0, 360, 10)}
+    assert sweep.jump_brackets(scan) == [(60, 70)]
 
 
 def test_jump_side_both_orders():
