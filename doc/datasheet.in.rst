@@ -18,9 +18,11 @@ needs only a fraction of the stack current of the trip to hold X low. X therefor
 again only at V_bod, which the same three device drops set at a smaller current, so V_bod
 follows the release threshold V_rel over process and temperature with a hysteresis
 V_rel - V_bod. A rising X starts a slow assert path on the slow node, so RST is asserted
-only if VDD stays below V_bod for t_bod. Troughs of supply noise and short dips give no
-second pulse, and after a brown-out RST is released at V_rel on the next rise, as on
-power-up.
+only if VDD stays below V_bod for t_bod. The buffer stage after the slow node has
+hysteresis: once released, it flips back only where the assert path has taken the slow
+node below a level that does not follow the supply. Troughs of supply noise and short dips
+give no second pulse, and after a brown-out RST is released at V_rel on the next rise, as
+on power-up.
 
 .. image:: por_layout.png
    :width: 45%
@@ -53,7 +55,7 @@ Settled supply               3.0 V to 3.6 V       every device is a 3.3 V sg13_h
 Supply ramp, 0 V to settled  1 V/ns to 0.25 V/ms  characterised down to 0.1 V/ms
 Core supply VDD_LV           1.08 V to 1.32 V     up before RST is released
 Junction temperature         -40 C to 125 C
-Load on RST and on RST_LV    up to 1 pF
+Load on RST and on RST_LV    0 pF to 1 pF         one pulse at 1 V/ns with no load as well
 ===========================  ===================  ======================================
 
 Electrical characteristics
@@ -136,11 +138,14 @@ supply with 1 V/us edges, and the next shorter time on the grid gives none.
 
 @brown_out_dips@
 
-A floor without a second pulse at the longest time lies above V_bod at that corner. A cell
-reads not run where the sweep added a floor between two others at another corner only.
-Below a floor of about 0.9 V a dip of a few microseconds already asserts RST, because the
-stack and the output stages lose their released state there, as after a collapse. Treat a
-supply that reaches 0.9 V or less as a power cycle.
+A floor without a second pulse at the longest time lies above V_bod at that corner, except
+the floor of 0.5 V at ss_cold. A cell reads not run where the sweep added a floor between
+two others at another corner only. Down to a floor of 0.5 V a dip needs 22 us or more to
+assert RST, and at 0.8 V or more it needs 39 us or more. At ss_cold the deepest floors hold
+the released state longest: a dip to 0.6 V asserts RST only after 330 us, and a dip to
+0.5 V gives no second pulse up to 390 us, because in the cold nothing discharges the slow
+node at that supply. A collapse to 0 V re-arms the macro (see below), so treat a supply that
+stays near 0.5 V for longer than that as a power cycle that needs to reach 0 V.
 
 Supply noise, collapse and re-arm
 ---------------------------------
@@ -281,8 +286,10 @@ The model does not reproduce the longer delay at 1 V/us, where the transistors r
 later than t_rel after the trip (see the pulse width table). Nor does it follow dips with
 edges faster than 1 V/us, because v_hold comes from dips with 1 V/us edges, so it gives no
 second pulse for the fast dips of the dip table. It also asserts RST after the same t_bod
-below v_bod at any floor, while in the transistors the shortest dip that asserts RST
-depends on the floor (see the dip immunity table). Use the transistors for those cases.
+below v_bod at any floor, and re-arms below v_rearm after t_rearm at any floor, while in
+the transistors the shortest dip that asserts RST depends on the floor, and at ss_cold a dip
+to 0.5 V asserts none up to 390 us (see the dip immunity table). Use the transistors for
+those cases.
 
 Using the model
 ~~~~~~~~~~~~~~~

@@ -393,30 +393,36 @@ LVS then found s1 shorted to vdd. The script drew the first strip of every pMOS 
 row up to the vdd rail, but the release switch has its source, s1, on that side. Only the
 strips that carry vdd are now drawn to the rail.
 
-Short dips below 0.9 V reset the macro
---------------------------------------
+Short deep dips
+---------------
 
 The plan asked for a brown-out delay of at least 12 us for any dip with 1 V/us edges and a
-floor of 0.7 V or more. `make brownout-dip` on the extracted layout (runs/brownout_dip.txt)
-gives 12 to 22 us at a 1.0 V floor, but 1.8 us at tt, 4.7 us at ff_hot and 1 us or less at
-ss_cold at 0.8 V. Below about 0.9 V the stack, the foot bias and the stages that hold the
-released state no longer have the supply to hold it, and the macro starts again as after
-a collapse. The budget is missed between 0.7 V and 0.9 V. No row asks for it, and the
-datasheet tells the user to treat such a dip as a power cycle. The fast-edge dip sweep
-(runs/supply_dip.txt) also gives three pulses, not two, for a 2 us dip to 0.6 V with
-1 V/ns edges at ff_hot; why was not studied.
+floor of 0.7 V or more. Before the second stage had hysteresis, `make brownout-dip` on the
+extracted layout gave 1 to 5 us at a floor of 0.8 V: the slow node is stored a few hundred
+millivolts above the floor, and the stage, whose threshold sat near VDD/2, flipped as the
+supply came back. With the hysteresis the record (runs/brownout_dip.txt) gives 39 to 100 us
+from 0.8 V to V_bod and 22 us or more down to 0.5 V. In the cold the deepest floors now hold
+the released state too long instead: at ss_cold a dip to 0.6 V asserts RST after 330 us
+and one to 0.5 V not within 390 us, because at that supply nothing discharges the slow
+node. The plan binds floors of 0.7 V or more; the deeper ones are listed in
+signoff/pending for the brown-out work that makes the delay hold over every floor. The
+2 us dips of runs/supply_dip.txt with 1 V/us edges give a second pulse only at a floor of
+0 V, and with 1 V/ns edges up to 1.0 V (ff_hot), 1.2 V (ss_cold) and 1.4 V (tt).
 
 Crossings not closed
 --------------------
 
-`make crossings` on the extracted layout (runs/crossings.txt) found two misses that this
-revision leaves open, both listed in signoff/pending. At ff, 125 C and 3.6 V with rhigh at
-its lowest sheet resistance, three of the 36 sine phases give a second pulse: there the
-release sits lowest and the troughs reach furthest below V_bod, for the longest. At ff
-and -40 C, and at ss_cold with rhigh at its highest, the brown-out delay of the 1.1 V dip
-is 200 to 240 us, above the plan's 150 us, because the held gate drives the assert device
-in weak inversion, whose current falls steeply in the cold. The dip still asserts RST
-within the brownout bench's 300 us.
+`make crossings` on the extracted layout (runs/crossings.txt, made before the second stage
+had hysteresis) found two misses. At ff, 125 C and 3.6 V with rhigh at its lowest sheet
+resistance, three of the 36 sine phases gave a second pulse: there the release sits lowest
+and the troughs reach furthest below V_bod, for the longest. With the hysteresis of the
+second stage all 36 phases, the phase window and the three phases of glitch_jump give one
+pulse at that corner (signoff sim with the corner added to a scratch configuration, not
+kept). At ff and -40 C, and at ss_cold with rhigh at its highest, the brown-out delay of
+the 1.1 V dip is 200 to 240 us, above the plan's 150 us, because the held gate drives the
+assert device in weak inversion, whose current falls steeply in the cold. The dip still
+asserts RST within the brownout bench's 300 us. That miss stays listed in signoff/pending;
+the crossings have not been run again.
 
 Default-pull fault not caught at power-up
 -----------------------------------------
@@ -450,48 +456,65 @@ output pMOS and the latch pMOS (Gat.b). The drain bar of the latch ran 0.19 um u
 wider gate bar over it for more than 1 um (M1.e) and is now 0.03 um shorter. The thin-gate
 PCells carry each shape twice, so layout/por.py keeps one copy of each strip and gate.
 
-Hysteresis of the second stage not landed
------------------------------------------
+Hysteresis of the second stage
+------------------------------
 
-A short deep dip asserts RST on the rising edge: with 1 V/us edges and 10 us at 0.7 V the
-deep_dip bench counts two pulses at every corner on the extraction, because the slow node
+A short deep dip asserted RST on its rising edge: with 1 V/us edges and 10 us at 0.7 V the
+deep_dip bench counted two pulses at every corner on the extraction, because the slow node
 is stored a few hundred millivolts above the floor and the second stage, whose threshold
-sits near VDD/2, flips before the release switch opens again. Hysteresis switched by FB
-cures the dip on the schematic and on the extraction, but each version tried so far made
-ngspice stop with 'timestep too small' somewhere else, so none is in the macro yet. The
-versions were drawn and run on the extraction outside the main line, and are recorded here
-so that the next one starts from them.
+sat near VDD/2, flipped before the release switch opened again. The cure is hysteresis
+switched by the stage's own state. The pMOS of the second stage, xp2, takes its source from
+a node pull. In reset a strong pull-up feeds pull and the stage releases near VDD/2; once
+released only a weak pull-up feeds it, and the stage flips back only at a much lower level
+of slow. Earlier versions with a switch in series with the pull-up left pull floating once
+released and made ngspice stall at the release; pull is now always fed.
 
-- A switch on FB in series with the pull-up on slow, with a weak pull-up (0.3 um by 4 um)
-  on slow beside them, gave one pulse in the deep dip, but the node between switch and
-  pull-up floated once released, and the glitch bench at ss_cold (schematic) and the
-  power-up of the drawn cell at tt (extraction) stalled at the release.
-- A diode from vdd to that node removed that stall. As the only released pull-up it could
-  not lift n2 from a 1.1 V floor at ss_cold; beside the weak pull-up, the slow fall at tt
-  stalled at the brown-out edge of x on the extraction, and 4 of 108 glitch phases at
-  ss_cold on the schematic.
-- Taking the supply of the pull-up from rst moved an inner node to -0.34 V at 1 V/ns,
-  ff_hot (schematic).
-- The reset pull-up with its gate on FB and nothing in series, with the weak pull-up on
-  slow, met every row on the schematic. Its size is pinned from both sides on the
-  extraction: at 0.3 um by 0.7 um the sine gave two pulses at phase 230 at ff_hot, and at
-  0.3 um by 0.8 um the 1 V/ns width at ff, -40 C, 3.6 V fell to 399.8 ns; 0.3 um by
-  0.75 um gave 410.7 ns and one pulse at phases 200 to 290. At 0.5 um by 0.4 um the droop
-  deck stalled at the assert edge at ss_cold (schematic).
-- In that version the plain droop deck and the slow power cycle stalled at the brown-out
-  edge of x, where boost (between the boost switch and M7) and cut (between the cut device
-  and its n2 switch) both float once released. A PMOS from boost to a with its gate on n2
-  and an NMOS from cut to the foot with its gate on xb each removed a stall, after which the
-  power cycle still stalled at ss_cold at the brown-out edge. nsm, between the two
-  pull-downs of slow, is the last node left floating once released. A tie of nsm to vss
-  broke the release; an NMOS from nsm to slow with its gate on xb, added to the extracted
-  netlist of that stalled run, let it run through with its two pulses. It is not drawn.
+The first version to land had the reset pull-up on FB and a weak pMOS on vss (0.3 um by
+2 um) as the released pull-up, with the sample of A for the assert path taken only once
+released (a release in a trough while the boost held A at the rail had left that level on
+G). It gave one pulse in the 10 us dip, and the runs below found three faults in it.
 
-The last version, for the next attempt: xp2 (n2, fb, vdd) 0.3 um by 0.75 um in the gap
-between the boost switch and the keeper, the weak pull-up (n2, slow, vdd) 0.3 um by 4 um
-over the keeper, the boost tie (PMOS boost, n2, a) 0.3 um by 0.5 um over M7, the cut tie
-(NMOS cut, xb, foot) 0.3 um by 0.45 um under the cut device, and the nsm tie above. With
-its gate on xb instead of fb, xp2 fails deep_dip_pulses at every corner on the schematic,
-which makes a planted fault for the hysteresis. In that version the keeper fault no
-longer fails glitch_pulses, and glitch_phases, which does catch it, costs about ten minutes
-of a fault run.
+Late release in a sine trough. Under the specification's sine at ff_hot, a crest that only
+just trips X leaves the release late on the falling side, near VDD = 1.0 V, with the slow
+node near 0.7 V. In the next trough the assert path drained it to about 0.61 V, and as the
+supply rose again the released threshold, set by the weak pull-up against xn2, climbed with
+the supply and passed the slow node near 1.6 V, just before X fell. The window was a few
+thousandths of a degree wide, at the jump of the release from one crest to the next, so
+the 10 degree steps of glitch_phases and the 0.25 degree scans missed it; dip_release showed
+the same race at tt and ss_cold. The released pull-up is now a mirror (xpr, xp2m) of the
+current that the held gate G sets in a 0.3 um by 10 um nMOS (xnr). That current does not
+grow with the supply: in a scratch deck of the second stage alone on the schematic (G held,
+slow ramped down; not kept) the level of slow at which it flips back moved by less than
+60 mV from 1.6 V to 3.3 V, and lay between 0.34 V and 0.71 V over the corners and G from
+0.6 V to 1.0 V, where the weak pull-up on vss gave 0.77 V at 2.0 V, tt, and more above.
+make glitch-jump finds the jump again by halving the phase interval, and the row
+glitch_jump runs its late side.
+
+Second pulse at 1 V/ns with no load. For the first two nanoseconds of a 1 V/ns power-up FB
+rides near VDD/2, so the pull-up on FB conducted poorly, pull and N2 lagged VDD, FB passed
+the threshold of the output stage, and an RST with little load followed it below VDD/2 for
+about 0.4 ns (two pulses at every corner with no load, one with 20 fF or more). The reset
+pull-up xp2f now switches on fbn, an inverter of N2 of its own (xpfn, xnfn), whose weak
+pMOS holds fbn low until N2 is well down, and FB carries a 6 um2 MOS load to vss (xmcb)
+that keeps it low while the stages are below their thresholds. A 20 um2 load coupled RST
+itself down to 0.45 of VDD near 1 V; without the load the fbn switch alone still left two
+pulses. On the schematic RST/VDD with no load stays at 0.5 or more from VDD = 1.0 V at
+1 V/ns, 0.3 V/ns and 0.1 V/ns (scratch decks, not kept).
+
+Start below the device thresholds. With the pull-up on fbn alone, the sine at ss_cold on
+the extraction gave two pulses at phases 10 and 20, counted from VDD = 0.8 V: below about
+1.07 V the stage's loop is undecided, and fbn sat near VDD/2 while FB, loaded to vss and
+pulled by the wide third-stage nMOS, leaned low. The weak pull-up on vss had hidden this.
+A second reset pull-up on FB, xp2b (1 um by 0.4 um), drawn where the old pull-up on FB
+stood, holds RST/VDD at 0.9995 from 0.8 V under that deck. Tried on the way: weak pull-ups
+on slow or on vss beside the mirror restored the start, but their current grows with the
+supply, and dip_release gave two pulses at ss_cold again; a start path of three pMOS and
+nMOS with gates on xb, G and FB held N2 up at the start and met those cases on the
+schematic, but needed long routes and was not drawn.
+
+With the mirror the keeper of the released state is no longer needed by any row: without
+it the sine's phase window, glitch_jump, glitch_phases, deep_dip and dip_release each give
+one pulse on the extraction, so its planted fault is no longer caught and is listed in
+signoff/pending. The nodes boost, cut and nsm still float once released. The schematic
+runs of this work stalled in some glitch, droop and power-cycle runs at the brown-out edge
+of x, where those nodes let go; the extraction gave none in its 44 rows.

@@ -248,22 +248,20 @@ that covers it. Rows marked pending are not covered yet.
      - A short deep dip asserts RST on the rising edge: the slow node is stored a few
        hundred millivolts above the floor, below the second stage's threshold near VDD/2.
      - Serious
-     - Pending. Hysteresis switched by FB cures the dip, but each version tried stalled
-       ngspice elsewhere (design notes, Hysteresis of the second stage not landed).
-     - deep_dip_pulses at every corner, missed on the extraction (2 pulses), and listed
-       in signoff/pending.
+     - Hysteresis: reset pull-ups on fbn and FB, released pull-up mirrored from G.
+     - deep_dip_pulses, dip_release_pulses and glitch_jump at every corner.
    * - BL2
      - The brown-out delay follows the fall rate and the temperature, because the assert
        current comes from the level of a sampled as x rises.
      - Serious
      - Pending: a held level of defined current.
-     - bod_delay (1 V/us, 42.9 to 64.4 us) and bod_delay_slow_edge (0.05 V/us, 20.8 to
-       35.2 us) at every corner on the extraction; the crossings are not run again.
+     - bod_delay (1 V/us, 58.0 to 75.1 us) and bod_delay_slow_edge (0.05 V/us, 28.5 to
+       40.4 us) at every corner on the extraction; the crossings are not run again.
    * - BL3
      - The stack carries about 3.7 uA after release at 3.3 V, tt, with nothing to limit it.
      - Moderate
      - Pending: a limiter in series with the degenerated foot, biased from the stack.
-     - idle_current at tt (7.51 uA against the specification's 20 uA).
+     - idle_current at tt (8.30 uA against the specification's 20 uA).
    * - BL4
      - A plain deck stalls the solver at nodes that sit between two devices that are both
        off (boost, cut and nsm once released).

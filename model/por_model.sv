@@ -2,16 +2,15 @@
 `timescale 1ns / 1ps
 
 module por_model #(
-    parameter real vth = 2.15,        // supply level at which the detector trips, V
-    parameter real t_rel = 740e-9,    // buffer delay from trip to release, s
-    parameter real v_hold = 0.3,      // a released latch is lost below this supply, V
-    parameter real v_rearm = 0.6,     // a supply below this level for t_rearm re-arms, V
+    // Defaults: the model bench on the extracted layout at tt, runs/characteristics.txt
+    parameter real vth = 2.146,       // supply level at which the detector trips, V
+    parameter real t_rel = 738e-9,    // buffer delay from trip to release, s
+    parameter real v_hold = 0.0,      // a released latch is lost below this supply, V
+    parameter real v_rearm = 0.975,   // a supply below this level for t_rearm re-arms, V
     parameter real t_rearm = 100e-6,  // time below v_rearm that re-arms, s
     parameter real v_drive = 0.5,     // below this supply the output does not drive and reads low, V
-    // The brown-out defaults lie inside the detector's design range, because the
-    // detector has no characterised figures yet.
-    parameter real v_bod = vth - 0.2, // after release, a supply below this level for t_bod re-asserts rst, V
-    parameter real t_bod = 50e-6,     // time below v_bod that re-asserts rst, s
+    parameter real v_bod = 1.995,     // after release, a supply below this level for t_bod re-asserts rst, V
+    parameter real t_bod = 75e-6,     // time below v_bod that re-asserts rst, s
     parameter real t_lv = 5e-9,       // delay from rst to rst_lv, both edges, s
     parameter real v_drive_lv = 0.5   // below this core supply rst_lv does not drive and reads low, V
 ) (

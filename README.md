@@ -6,7 +6,7 @@ Two diode-connected PMOS devices over a diode-connected NMOS (M6) hold node A lo
 
 por_lvshift turns FB and N2 into RST_LV. Two thick-gate inputs set a cross-coupled latch on VDD_LV, whose output inverter drives RST_LV, and a weak thick-gate pull on the VDD_LV side sets the latch to the asserted state whenever FB is low, including while VDD is absent. No sg13_lv device sees more than VDD_LV, and FB and N2 drive only sg13_hv gates. The macro does not watch VDD_LV: bring VDD_LV up before RST is released, because if VDD_LV rises later, RST_LV stays low.
 
-Once RST is released, FB switches the stack onto a small foot bias (MF1) instead of cutting it off, so M5 keeps X low while VDD stays above V_bod. V_bod comes from the same three drops at a smaller stack current, so it follows the release threshold with a hysteresis below it. When VDD falls below V_bod, X rises, a second foot device (MF2) makes that edge regenerate, and a slow assert path discharges the slow node. Its gate G holds the level that A had when X rose, so the assert current does not follow the supply. RST is asserted once VDD has stayed below V_bod for t_bod, and it is released again on the next rise, as on power-up. A shorter dip, such as a trough of the supply sine, gives no second pulse.
+Once RST is released, FB switches the stack onto a small foot bias (MF1) instead of cutting it off, so M5 keeps X low while VDD stays above V_bod. V_bod comes from the same three drops at a smaller stack current, so it follows the release threshold with a hysteresis below it. When VDD falls below V_bod, X rises, a second foot device (MF2) makes that edge regenerate, and a slow assert path discharges the slow node. Its gate G holds the level that A had when X rose, so the assert current does not follow the supply. RST is asserted once VDD has stayed below V_bod for t_bod, and it is released again on the next rise, as on power-up. A shorter dip, such as a trough of the supply sine, gives no second pulse: the second buffer stage has hysteresis, with strong pull-ups while in reset and, once released, a pull-up mirrored from the current that G sets, so it flips back only where the assert path has taken the slow node below a level that does not follow the supply.
 
 ```
             +---------------+    A    +------------------+  X, XB, XR, G  +-----------------+
@@ -48,68 +48,74 @@ Besides the GDS (build/gds/por.gds, from `make gds`), the SPICE netlist cells/po
 
 ## Results
 
-The macro is drawn (doc/por_layout.png, 46.6 um by 42.6 um) and every row is judged on the netlist extracted from its layout, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs). The figures below are copied from spec/table.md and spec/values.csv of `signoff run signoff/por.toml`, run by `.ci/run` in a clean clone at commit 196665f (SIGNOFF OPEN for the macro, with only deep_dip_pulses open, and SIGNOFF PASS for the drawn cell, in 11.8 minutes on 8 cores). Where a row has two ends, both are given.
+The macro is drawn (doc/por_layout.png, 46.6 um by 42.7 um) and every row is judged on the netlist extracted from its layout, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs). The figures below come from `signoff sim signoff/por.toml` with every bench at the three corners on the extracted layout of the circuit of commit 82be1ef, and the sigma and the model error from `make characterise` at the same commit (runs/characteristics.txt); `.ci/run` runs the same rows in `signoff run`. Where a row has two ends, both are given.
 
 | Row | Limit | Extracted | Where | Unit |
 |---|---|---|---|---|
 | Reset pulses at a 1 V/ms ramp | exactly 1 | 1 | every corner | |
-| Release threshold, 10 V/ms ramp | 1.4 to 2.7 | 1.606 to 2.543 | ff_hot, ss_cold | V |
+| Release threshold, 10 V/ms ramp | 1.4 to 2.7 | 1.605 to 2.543 | ff_hot, ss_cold | V |
 | Release threshold, 0.25 V/ms ramp | 1.4 to 2.7 | 1.573 to 2.528 | ff_hot, ss_cold | V |
 | Lowest RST/VDD from VDD = 1.0 V up to release, 0.25 V/ms | at least 0.9 | 1.0 | every corner | V/V |
 | Reset pulses at a 1 V/ns ramp | exactly 1 | 1 | every corner | |
-| Reset pulse width at a 1 V/ns ramp | at least 200 | 675 | ss_cold | ns |
+| Reset pulse width at a 1 V/ns ramp | at least 200 | 647 | ss_cold | ns |
 | Reset pulses at a 1 V/us ramp | exactly 1 | 1 | every corner | |
 | Supply at release, 1 V/us ramp | at least 1.4 | 3.00 | ss_cold | V |
 | Reset pulses with an 800 mVpp, 100 kHz sine on a 10 V/ms ramp | exactly 1 | 1 | every corner | |
 | Reset pulses for a power-up, a 300 us dip to 1.1 V and recovery | exactly 2 | 2 | every corner | |
-| Standing supply current after release, 3.3 V, 27 C | at most 20 | 7.51 | tt | uA |
-| Release-threshold sigma, 40 mismatch samples | at most 0.060 | 0.0142 | tt | V |
-| Model against transistors, 1 V/ms | at most 0.1 | 0.0111 | tt | V |
-| Model against transistors, 1 V/ms, ss_cold and ff_hot (stretch, own) | at most 0.1 | 0.0206 | ff_hot | V |
+| Standing supply current after release, 3.3 V, 27 C | at most 20 | 8.30 | tt | uA |
+| Release-threshold sigma, 40 mismatch samples | at most 0.060 | 0.0170 | tt | V |
+| Model against transistors, 1 V/ms | at most 0.1 | 0.0112 | tt | V |
+| Model against transistors, 1 V/ms, ss_cold and ff_hot (stretch, own) | at most 0.1 | 0.0207 | ff_hot | V |
 | Pulses on RST_LV at a 1 V/ms ramp, VDD_LV up first | exactly 1 | 1 | every corner | |
 | Re-arm after 50 us at 0 V (stretch) | exactly 2 | 2 | every corner | |
 | Release threshold, 0.1 V/ms (stretch) | 1.4 to 2.7 | 1.572 to 2.527 | ff_hot, ss_cold | V |
-| Area (stretch, reported) | | 1985 | 46.6 um by 42.6 um | um2 |
+| Area (stretch, reported) | | 1990 | 46.6 um by 42.7 um | um2 |
 
 The project holds its own rows in the same run:
 
 | Own row | Limit | Extracted | Where | Unit |
 |---|---|---|---|---|
 | Pulses with the sine at 36 phases, counted from VDD = 0.8 V | exactly 1 | 1 | every corner and phase | |
+| Pulses with the sine at phases 221.5, 222 and 222.5 degrees | exactly 1 | 1 | every corner and phase | |
+| Pulses with the sine on the late side of the jump of the release (glitch_jump) | exactly 1 | 1 | every corner and phase | |
 | Pulses through a slow power cycle (up, down at 0.25 V/ms, 100 us at 0 V, up) | exactly 2 | 2 | every corner | |
-| Width at 1 V/ns, ff, 3.6 V, -40 C | at least 400 | 530 | ff_hot at -40 C | ns |
-| Lowest inner node at 1 V/ns | at least -0.3 | -0.136 | ss_cold | V |
-| Largest inner node above VDD at 1 V/ns | at most 0.3 | 0.179 | tt | V |
-| Brown-out level V_bod, falling at 0.25 V/ms | 1.25 to 2.5 | 1.374 to 2.347 | ff_hot, ss_cold | V |
-| Hysteresis V_rel - V_bod, 10 V/ms up and 0.25 V/ms down | 0.1 to 0.3 | 0.196 to 0.232 | ss_cold, ff_hot | V |
-| Brown-out delay t_bod, 1 V/us dip to 1.1 V, from V_rel | 12 to 150 | 42.8 to 64.4 | ff_hot, tt | us |
-| Brown-out delay, 0.05 V/us fall to 1.1 V, from X rising through VDD/2 | 12 to 150 | 20.8 to 35.2 | ff_hot, ss_cold | us |
-| Pulses for a 10 us dip to 0.7 V with 1 V/us edges (open, see below) | exactly 1 | 2 | every corner | |
+| Width at 1 V/ns, ff, 3.6 V, -40 C | at least 400 | 503 | ff_hot at -40 C | ns |
+| Pulses at 1 V/ns with no load on RST and RST_LV | exactly 1 | 1 | every corner | |
+| Width at 1 V/ns with no load on RST and RST_LV | at least 200 | 648 | ss_cold | ns |
+| Lowest inner node at 1 V/ns | at least -0.3 | -0.101 | ss_cold | V |
+| Largest inner node above VDD at 1 V/ns | at most 0.3 | 0.178 | tt | V |
+| Brown-out level V_bod, falling at 0.25 V/ms | 1.25 to 2.5 | 1.372 to 2.345 | ff_hot, ss_cold | V |
+| Hysteresis V_rel - V_bod, 10 V/ms up and 0.25 V/ms down | 0.1 to 0.3 | 0.198 to 0.234 | ss_cold, ff_hot | V |
+| Brown-out delay t_bod, 1 V/us dip to 1.1 V, from V_rel | 12 to 150 | 58.0 to 75.1 | ff_hot, tt | us |
+| Brown-out delay, 0.05 V/us fall to 1.1 V, from X rising through VDD/2 | 12 to 150 | 28.5 to 40.4 | ff_hot, ss_cold | us |
+| Pulses for a 10 us dip to 0.7 V with 1 V/us edges | exactly 1 | 1 | every corner | |
+| Highest RST in a 10 us dip to 1.1 V after a release in that dip | at most 0.55 | 1.2e-6 | ff_hot | V |
+| Pulses for a trip on a 1 V/ns spike, a release in that dip and a rise at 1 V/us | exactly 1 | 1 | every corner | |
 | Pulses for a 2 ms droop toward 1.1 V, plain deck | exactly 2 | 2 | every corner | |
 | Pulses on RST_LV for a power-up, a 300 us dip to 1.1 V and recovery | exactly 2 | 2 | every corner | |
-| Lowest RST_LV/VDD_LV from VDD_LV = 1.0 V up to 1 us before release | at least 0.9 | 0.9986 | ss_cold | V/V |
-| Release of RST_LV after that of RST | at most 100 | 5.35 | ss_cold | ns |
+| Lowest RST_LV/VDD_LV from VDD_LV = 1.0 V up to 1 us before release | at least 0.9 | 0.9987 | ss_cold | V/V |
+| Release of RST_LV after that of RST | at most 100 | 4.67 | ss_cold | ns |
 | Current from VDD_LV after release, tt | at most 0.05 | 0.00020 | tt | uA |
 | Current from VDD_LV while asserted, VDD at 0 V, tt | at most 0.05 | 0.00017 | tt | uA |
 | Pulses on RST_LV when VDD_LV rises at 1 V/us after the release | exactly 0 | 0 | every corner | |
 | Highest RST_LV/VDD_LV when VDD_LV rises after the release | at most 0.1 | 2.3e-5 | ff_hot | V/V |
 | Lowest RST_LV/VDD_LV with VDD lost at 1 V/us, from 1 us after VDD < 0.1 V | at least 0.9 | 1.0 | every corner | V/V |
-| Lowest sg13_lv node at 1 V/ns, VDD_LV up | at least -0.3 | -0.018 | ss_cold | V |
-| Largest sg13_lv node above VDD_LV at 1 V/ns | at most 0.3 | 0.015 | tt | V |
+| Lowest sg13_lv node at 1 V/ns, VDD_LV up | at least -0.3 | -0.017 | ss_cold | V |
+| Largest sg13_lv node above VDD_LV at 1 V/ns | at most 0.3 | 0.016 | tt | V |
 
 The brown-out figures at each corner are these:
 
 | Corner | V_rel at 10 V/ms (V) | V_bod (V) | Hysteresis (V) | t_bod (us) |
 |---|---|---|---|---|
-| tt | 2.154 | 1.947 | 0.207 | 64.4 |
-| ss_cold | 2.543 | 2.347 | 0.196 | 60.3 |
-| ff_hot | 1.606 | 1.374 | 0.232 | 42.8 |
+| tt | 2.154 | 1.944 | 0.209 | 75.1 |
+| ss_cold | 2.543 | 2.345 | 0.198 | 68.0 |
+| ff_hot | 1.605 | 1.372 | 0.234 | 58.0 |
 
-The standing current rose from 3.77 uA to 7.51 uA with the brown-out detector, because the stack now carries its diode current after release (doc/design_notes.rst). The schematic was simulated during design with ngspice on copies of the netlist with estimated wire loads; those runs are summarised in the design notes and are not kept.
+The standing current is 8.30 uA: the stack carries its diode current after release, and the reference of the released pull-up adds to it (doc/design_notes.rst). The schematic was simulated during design with ngspice on copies of the netlist with estimated wire loads; those runs are summarised in the design notes and are not kept.
 
-The drawn cell is checked by `signoff run signoff/por_drawn.toml`: DRC has no marker, LVS matches all 70 devices, function_drawn gives one pulse at every corner, signoff's LEF check passes on build/lef/por.lef, and the project's own rule script (layout/rules.py) measures LU.b and the wide-metal spacing rules.
+The drawn cell is checked by `signoff run signoff/por_drawn.toml`: DRC has no marker, LVS matches all 80 devices, function_drawn gives one pulse at every corner, signoff's LEF check passes on build/lef/por.lef, and the project's own rule script (layout/rules.py) measures LU.b and the wide-metal spacing rules.
 
-Items not met are listed in signoff/pending with their reasons. In CI one row is open: a 10 us dip to 0.7 V with 1 V/us edges gives two pulses at every corner, because the second stage has no hysteresis yet, so its threshold near VDD/2 lies above the slow node when the supply comes back (the versions of the cure tried so far are in the design notes). The kit's DRC deck does not flag wide-metal spacing, so layout/rules.py measures it instead. Outside CI, the list holds what the crossing corners and the dip sweep found and this revision did not mend (two pulses at 3 of 36 sine phases at ff, 125 C with rhigh bcs, a brown-out delay above the plan's 150 us at the cold fast crossings, solver stalls in runs made before the slow-fall decks took a tighter reltol, and dips to 0.8 V that reset the macro within microseconds), and the parts of the brown-out work not built yet: an assert current from a held level of defined current, a limiter of the stack current, defined states for the nodes that float once released, and the records that follow them. signoff/por.toml lists five planted faults for `signoff run`: M6 with its gate on X (caught by function_tt), R3 drawn with stripes a tenth of their length (caught by threshold_10vms), the keeper of the released state left out (caught by glitch_pulses, with two pulses at ff_hot), the foot bias with its gate on vss (caught by bod_function, with one pulse at every corner), and the default pull of the low-voltage output left out (caught by lv_absent_hold, with RST_LV/VDD_LV at 1e-9 to 2e-5 at every corner). That last fault passes lv_hold and lv_function, because the latch settles asserted on its own at power-up, so it is aimed at the bench that loses VDD with VDD_LV up. The crossings, the mismatch samples, the brown-out dip immunity, the ramp, temperature and supply-dip sweeps and the datasheet's other figures are recorded under runs/, and doc/design_notes.rst and doc/design_review.rst give the reasons for the design choices.
+Items not met are listed in signoff/pending with their reasons. Every row of signoff/por.toml holds at every corner; one planted fault is not caught, the keeper of the released state left out, which no row needs since the released pull-up became a mirror. The kit's DRC deck does not flag wide-metal spacing, so layout/rules.py measures it instead. Outside CI, the list holds what earlier records found and this revision has not run again (a brown-out delay above the plan's 150 us at the cold fast crossings and solver stalls in runs of the crossings), dips with 1 V/us edges at ss_cold to 0.6 V, which asserts RST only after 330 us, and to 0.5 V, which asserts none up to 390 us (runs/brownout_dip.txt), and the parts of the brown-out work not built yet: an assert current from a held level of defined current, a limiter of the stack current, defined states for the nodes that float once released, and the records that follow them. signoff/por.toml lists nine planted faults for `signoff run`: M6 with its gate on X (caught by function_tt), R3 drawn with stripes a tenth of their length (caught by threshold_10vms), the keeper of the released state left out (aimed at glitch_phase_window, not caught), the foot bias with its gate on vss (caught by bod_function), the default pull of the low-voltage output left out (caught by lv_absent_hold), the sample of A taken straight from A (caught by dip_release_hold, RST at 1.1 V in the dip at tt and ss_cold), the pMOS of the fbn switch left out (caught by deep_dip_pulses, two pulses at every corner), a via from the mirror's gate line to vss (caught by dip_release_pulses, two pulses at tt and ss_cold) and the load of FB left out (caught by pulses_1vns_no_load, two pulses at tt and ss_cold). The default-pull fault passes lv_hold and lv_function, because the latch settles asserted on its own at power-up, so it is aimed at the bench that loses VDD with VDD_LV up. The crossings, the mismatch samples, the brown-out dip immunity, the ramp, temperature and supply-dip sweeps, the jump of the release under the sine and the datasheet's other figures are recorded under runs/, and doc/design_notes.rst and doc/design_review.rst give the reasons for the design choices.
 
 ## Use
 
@@ -132,6 +138,7 @@ You need the signoff command, which is the project's sign-off and is installed o
 | `make sweep-temp` | Runs the same at tt from -40 C to 125 C and writes runs/sweep_temp.txt and .csv. |
 | `make supply-dip` | Runs single 2 us supply dips with 1 V/ns and 1 V/us edges at tt, ss_cold and ff_hot and writes runs/supply_dip.txt and .csv. |
 | `make brownout-dip` | Finds, at tt, ss_cold and ff_hot and for dip floors from 0.5 V to 2.4 V, the shortest dip with 1 V/us edges that gives a second reset pulse, brackets V_bod between two floors, and writes runs/brownout_dip.txt and .csv. |
+| `make glitch-jump` | Scans the sine's phase at tt, ss_cold and ff_hot, halves the interval around the jump of the release from one crest to the next until its sides lie 1e-5 degree apart, runs the late side at 1e-5 to 1e-2 degree from it and writes runs/glitch_jump.txt. |
 | `make low-voltage` | Runs the low-voltage benches on the extracted layout at tt, ss_cold and ff_hot and writes runs/low_voltage.txt and .csv. |
 | `make characterise` | Runs the model bench, the glitch, collapse, power-cycle, brown-out and idle benches and the mismatch sigma for the datasheet, and writes runs/characteristics.txt and .csv. |
 | `make plots` | Plots the recorded sweeps into doc/*.png. |
