@@ -416,7 +416,7 @@ Crossings not closed
 had hysteresis) found two misses. At ff, 125 C and 3.6 V with rhigh at its lowest sheet
 resistance, three of the 36 sine phases gave a second pulse: there the release sits lowest
 and the troughs reach furthest below V_bod, for the longest. With the hysteresis of the
-second stage all 36 phases, the phase window and the three phases of glitch_jump give one
+second stage all 36 phases, the phase window and the phases 221.6618 to 221.6628 give one
 pulse at that corner (signoff sim with the corner added to a scratch configuration, not
 kept). At ff and -40 C, and at ss_cold with rhigh at its highest, the brown-out delay of
 the 1.1 V dip is 200 to 240 us, above the plan's 150 us, because the held gate drives the
@@ -487,8 +487,13 @@ grow with the supply: in a scratch deck of the second stage alone on the schemat
 slow ramped down; not kept) the level of slow at which it flips back moved by less than
 60 mV from 1.6 V to 3.3 V, and lay between 0.34 V and 0.71 V over the corners and G from
 0.6 V to 1.0 V, where the weak pull-up on vss gave 0.77 V at 2.0 V, tt, and more above.
-make glitch-jump finds the jump again by halving the phase interval, and the row
-glitch_jump runs its late side.
+make glitch-jump finds the jump again by halving the phase interval (runs/glitch_jump.txt):
+at 62.8027, 33.3573 and 221.6681 degrees at tt, ss_cold and ff_hot, where the release falls
+at 1.76 V, 2.29 V and 0.93 V 1e-5 degree past the jump, each with one pulse. A second place
+in each turn, where the first pulse width jumps by a period with the release unmoved, is
+where the count, which starts at VDD = 0.8 V, starts on another crest. The rows
+glitch_jump_tt, glitch_jump_ss_cold and glitch_jump_ff_hot run the late side of the jump at
+1e-5 to 1e-2 degree.
 
 Second pulse at 1 V/ns with no load. For the first two nanoseconds of a 1 V/ns power-up FB
 rides near VDD/2, so the pull-up on FB conducted poorly, pull and N2 lagged VDD, FB passed
@@ -512,9 +517,9 @@ supply, and dip_release gave two pulses at ss_cold again; a start path of three 
 nMOS with gates on xb, G and FB held N2 up at the start and met those cases on the
 schematic, but needed long routes and was not drawn.
 
-With the mirror the keeper of the released state is no longer needed by any row: without
-it the sine's phase window, glitch_jump, glitch_phases, deep_dip and dip_release each give
-one pulse on the extraction, so its planted fault is no longer caught and is listed in
-signoff/pending. The nodes boost, cut and nsm still float once released. The schematic
+With the mirror no row that was run without the keeper of the released state needs it:
+without it the sine's phase window, the phases 221.6618 to 221.6628, the glitch_jump rows,
+glitch_phases, deep_dip and dip_release each give one pulse on the extraction, so its
+planted fault is no longer caught and is listed in signoff/pending. The nodes boost, cut and nsm still float once released. The schematic
 runs of this work stalled in some glitch, droop and power-cycle runs at the brown-out edge
 of x, where those nodes let go; the extraction gave none in its 44 rows.

@@ -249,7 +249,7 @@ that covers it. Rows marked pending are not covered yet.
        hundred millivolts above the floor, below the second stage's threshold near VDD/2.
      - Serious
      - Hysteresis: reset pull-ups on fbn and FB, released pull-up mirrored from G.
-     - deep_dip_pulses, dip_release_pulses and glitch_jump at every corner.
+     - deep_dip_pulses, dip_release_pulses and the glitch_jump rows.
    * - BL2
      - The brown-out delay follows the fall rate and the temperature, because the assert
        current comes from the level of a sampled as x rises.

@@ -2,7 +2,7 @@
 
 This is a power-on reset hard macro for power-management chips on IHP SG13G2. It holds its active-high output RST at the supply while VDD rises and releases it once, at a supply level between 1.4 V and 2.7 V, for ramps from 1 V/ns to 0.25 V/ms. After the release a brown-out detector keeps watching the supply, and RST is asserted again once VDD has stayed below a lower brown-out level V_bod for the brown-out delay t_bod. A second output, RST_LV, gives the same reset on the 1.2 V supply VDD_LV of the chip's core. The macro uses no capacitor. Every device on VDD is a 3.3 V sg13_hv device, the output stage of RST_LV uses 1.2 V sg13_lv devices, and the macro runs from -40 C to 125 C on a supply that settles between 3.0 V and 3.6 V.
 
-Two diode-connected PMOS devices over a diode-connected NMOS (M6) hold node A low until VDD exceeds three device drops. M5 mirrors the stack current into the rhigh resistor R3, and once X has fallen about one PMOS threshold below VDD the boost PMOS M7 pulls A to the rail and the cut device stops the full stack current. The first buffer stage releases RST only after a starved chain of 24 short PMOS devices, each in its own n-well, has charged about 0.5 pF of MOS gate, which sets the pulse width on fast ramps. A weak keeper at the foot of the chain completes a release that falls on a supply crest.
+Two diode-connected PMOS devices over a diode-connected NMOS (M6) hold node A low until VDD exceeds three device drops. M5 mirrors the stack current into the rhigh resistor R3, and once X has fallen about one PMOS threshold below VDD the boost PMOS M7 pulls A to the rail and the cut device stops the full stack current. The first buffer stage releases RST only after a starved chain of 24 short PMOS devices, each in its own n-well, has charged about 0.5 pF of MOS gate, which sets the pulse width on fast ramps. A weak keeper at the foot of the chain completes a release that falls on a supply crest; since the second stage has hysteresis, no row needs it any more (signoff/pending).
 
 por_lvshift turns FB and N2 into RST_LV. Two thick-gate inputs set a cross-coupled latch on VDD_LV, whose output inverter drives RST_LV, and a weak thick-gate pull on the VDD_LV side sets the latch to the asserted state whenever FB is low, including while VDD is absent. No sg13_lv device sees more than VDD_LV, and FB and N2 drive only sg13_hv gates. The macro does not watch VDD_LV: bring VDD_LV up before RST is released, because if VDD_LV rises later, RST_LV stays low.
 
@@ -77,7 +77,7 @@ The project holds its own rows in the same run:
 |---|---|---|---|---|
 | Pulses with the sine at 36 phases, counted from VDD = 0.8 V | exactly 1 | 1 | every corner and phase | |
 | Pulses with the sine at phases 221.5, 222 and 222.5 degrees | exactly 1 | 1 | every corner and phase | |
-| Pulses with the sine on the late side of the jump of the release (glitch_jump) | exactly 1 | 1 | every corner and phase | |
+| Pulses with the sine 1e-5 to 1e-2 degree past the jump of the release at each corner (runs/glitch_jump.txt) | exactly 1 | 1 | every corner and phase | |
 | Pulses through a slow power cycle (up, down at 0.25 V/ms, 100 us at 0 V, up) | exactly 2 | 2 | every corner | |
 | Width at 1 V/ns, ff, 3.6 V, -40 C | at least 400 | 503 | ff_hot at -40 C | ns |
 | Pulses at 1 V/ns with no load on RST and RST_LV | exactly 1 | 1 | every corner | |
