@@ -48,7 +48,7 @@ Besides the GDS (build/gds/por.gds, from `make gds`), the SPICE netlist cells/po
 
 ## Results
 
-The macro is drawn (doc/por_layout.png, 46.6 um by 42.7 um) and every row is judged on the netlist extracted from its layout, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs). The figures below come from `signoff sim signoff/por.toml` with every bench at the three corners on the extracted layout of the circuit of commit 82be1ef, and the sigma and the model error from `make characterise` at the same commit (runs/characteristics.txt); `.ci/run` runs the same rows in `signoff run`. Where a row has two ends, both are given.
+The macro is drawn (doc/por_layout.png, 46.6 um by 42.7 um) and every row is judged on the netlist extracted from its layout, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, rhigh bcs) and ff_hot (3.6 V, 125 C, rhigh wcs). The figures below are those of `signoff run signoff/por.toml`, run by `.ci/run` in a clean clone at commit 8495da0 (SIGNOFF OPEN for the macro, with only the keeper fault open, and SIGNOFF PASS for the drawn cell, in 18.5 minutes on 8 cores); `signoff sim` on the same circuit at 82be1ef and `make characterise` (runs/characteristics.txt) gave the same values. The brown-out figures at each corner come from that `signoff sim` run. Where a row has two ends, both are given.
 
 | Row | Limit | Extracted | Where | Unit |
 |---|---|---|---|---|
