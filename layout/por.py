@@ -794,8 +794,7 @@ def main():
     # pb: the mirror's diode through a contact on the poly that joins the two gates, and up a lane
     # from the reference beside the assert devices, whose gate it shares
     middle = (xpr.active.top + xp2m.active.bottom) / 2
-    x = max(xpr.gates[0].left, xp2m.gates[0].left) + CONT_SIZE / 2 + POLY_ENC
-    rect(POLY, x - CONT_SIZE / 2 - POLY_ENC, xpr.active.top, x + CONT_SIZE / 2 + POLY_ENC, xp2m.active.bottom)
+    x = jumper(xp2m, xpr, None)
     rect(CONT, x - CONT_SIZE / 2, middle - CONT_SIZE / 2, x + CONT_SIZE / 2, middle + CONT_SIZE / 2)
     xpr.extend(0, middle + CONT_SIZE / 2 + 0.07)
     rect(M1, xpr.strips[0].left, middle - CONT_SIZE / 2 - 0.07, x + CONT_SIZE / 2 + 0.05, middle + CONT_SIZE / 2 + 0.07)
@@ -977,6 +976,7 @@ def jumper(upper, lower, y):
         rect(POLY, x - half, lower.active.top, x + half, upper.active.bottom)
     else:
         upper.stub(0, y, x=x, to=lower)
+    return x
 
 
 def lane(device, strip, y):

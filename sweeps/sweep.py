@@ -24,6 +24,7 @@ LIMITS = ROOT / "signoff" / "por.limits.toml"
 OWN_ROWS = ROOT / "signoff" / "por.toml"
 SIMULATED = ("cells", "benches", "signoff", "sweeps")
 THREE = ("tt", "ss_cold", "ff_hot")
+LOAD_SETTINGS = {"cload"}            # the output load, which the no-load rows set
 ROW_WORDS = re.compile(r"row (\S+), (met|missed|not measured)(?: (on [^:]+))?:")
 ROW_VALUE = re.compile(r"row (\S+), (?:met|missed)(?: on [^:]+)?: (\S+) ")
 SUMMARY = re.compile(r"Not a sign-off\. ([^;]+);")
@@ -1555,7 +1556,7 @@ def added_temperatures(bench, corners):
             if not spec.get("figure", "").startswith(f"{bench}.") or "at" not in spec:
                 continue
             # rows of the output load add runs that this record leaves out, as the notes say
-            if set(spec["at"]) == {"cload"}:
+            if set(spec["at"]) <= LOAD_SETTINGS:
                 continue
             if set(spec["at"]) != {"temp"}:
                 raise SweepError(f"{path}: row {spec['name']} sweeps {', '.join(spec['at'])}, only temp is read")
@@ -1577,7 +1578,7 @@ def low_voltage_figures(run, bench, corners, names, added=()):
         raise SweepError(f"{bench}: {reason}")
     found = {}
     for line in run_lines(run.stdout, bench):
-        if line.settings.keys() == {"cload"}:
+        if line.settings and line.settings.keys() <= LOAD_SETTINGS:
             continue
         if line.settings.keys() - {"temp"}:
             raise SweepError(f"{bench} at {line.corner}: unexpected settings {line.settings}")
@@ -1800,14 +1801,19 @@ def late_end(low, high):
     return (low_phase, -1) if low_vrel < high_vrel else (high_phase, +1)
 
 
+def phase_releases(run, corner, phases):
+    """{phase: release} of one glitch_troughs call at one corner; a call that can't be read fails every phase."""
+    reason = problem(run, "glitch_troughs")
+    if reason:
+        return {phase: Release("failed", None, None, None, reason) for phase in phases}
+    lines = lines_at(run_lines(run.stdout, "glitch_troughs"), corner, {}, "phase", phases)
+    return {phase: release(line) for phase, line in lines.items()}
+
+
 def glitch_run(corner, phase, folder):
     """One glitch_troughs run at one phase: the call and its release, or why it gave none."""
     run = simulate("glitch_troughs", corner, folder, at=(f"phase={phase!r}",))
-    reason = problem(run, "glitch_troughs")
-    if reason:
-        return run, Release("failed", None, None, None, reason)
-    line = lines_at(run_lines(run.stdout, "glitch_troughs"), corner, {}, "phase", (phase,))[phase]
-    return run, release(line)
+    return run, phase_releases(run, corner, (phase,))[phase]
 
 
 def search_jump(corner, bracket, ends):
@@ -1844,14 +1850,11 @@ def glitch_jump(options):
     # Scan a whole turn and bracket the jump at each corner
     found, brackets, problems = {}, {}, []
     for corner in corners:
-        reason = problem(runs[corner], "glitch_troughs")
-        if reason:
-            raise SweepError(f"{corner} scan: {reason}")
-        lines = lines_at(run_lines(runs[corner].stdout, "glitch_troughs"), corner, {}, "phase", scan)
-        found[corner] = {phase: release(line) for phase, line in lines.items()}
-        failed = [phase for phase, result in found[corner].items() if result.status != "measured"]
+        found[corner] = phase_releases(runs[corner], corner, scan)
+        failed = {phase: result.reason for phase, result in found[corner].items() if result.status != "measured"}
         if failed:
-            raise SweepError(f"{corner} scan: no release at phases {', '.join(f'{phase:g}' for phase in failed)}")
+            raise SweepError(f"{corner} scan: no release at phases {', '.join(f'{phase:g}' for phase in failed)}: "
+                             f"{next(iter(failed.values()))}")
         turn = {phase: (result.width, result.vrel) for phase, result in found[corner].items() if phase < 360}
         for low, high in jump_brackets(turn):
             brackets[corner, low] = (low, high), (found[corner][low], found[corner][high])
@@ -1872,12 +1875,10 @@ def glitch_jump(options):
         phases = [round(start + sign * offset, 7) for offset in JUMP_OFFSETS]
         call = simulate("glitch_troughs", corner, f"glitch_jump/{corner}.{scan_low:g}.late", jobs=options.jobs,
                         at=("phase=" + ",".join(repr(phase) for phase in phases),))
-        reason = problem(call, "glitch_troughs")
-        lines = {} if reason else lines_at(run_lines(call.stdout, "glitch_troughs"), corner, {}, "phase", phases)
-        late[corner, scan_low] = (start, sign, phases, call, {phase: release(lines.get(phase)) for phase in phases})
+        late[corner, scan_low] = (start, sign, phases, call, phase_releases(call, corner, phases))
         for phase, result in late[corner, scan_low][4].items():
             if result.status != "measured":
-                problems.append(f"{corner}, phase {phase}: {result.reason or reason}")
+                problems.append(f"{corner}, phase {phase}: {result.reason}")
 
     # Tables
     def cells(result):

@@ -1816,3 +1816,34 @@ def test_row_mixing_load_and_temperature_fails(tmp_path, monkeypatch):
     (tmp_path / "none.toml").write_text("")
     with pytest.raises(sweep.SweepError):
         sweep.added_temperatures("ramp_1vns", CORNERS)
+
+
+def test_low_voltage_figures_leave_out_the_load_runs():
+    found = low_voltage_run("lv_power_up", LOW_VOLTAGE_FIGURES["lv_power_up"])
+    extra = [f"lv_power_up {corner} cload=0: delay_lv=99" for corner in CORNERS]
+    found = found._replace(stdout=[*extra, *found.stdout])
+    plain = sweep.low_voltage_figures(low_voltage_run("lv_power_up", LOW_VOLTAGE_FIGURES["lv_power_up"]),
+                                      "lv_power_up", CORNERS, ("delay_lv",))
+    assert sweep.low_voltage_figures(found, "lv_power_up", CORNERS, ("delay_lv",)) == plain
+
+
+def test_low_voltage_figures_refuse_a_load_run_mixed_with_another_setting():
+    found = low_voltage_run("lv_power_up", LOW_VOLTAGE_FIGURES["lv_power_up"])
+    found = found._replace(stdout=["lv_power_up tt cload=0 dip=0.5: delay_lv=99", *found.stdout])
+    with pytest.raises(sweep.SweepError, match="unexpected settings"):
+        sweep.low_voltage_figures(found, "lv_power_up", CORNERS, ("delay_lv",))
+
+
+def test_phase_releases_of_a_broken_call_fail_every_phase():
+    run = sweep.Run("signoff sim", 2, [], [], 1.0)
+    results = sweep.phase_releases(run, "tt", (10.0, 20.0))
+    assert [result.status for result in results.values()] == ["failed", "failed"]
+    assert all("exit code 2" in result.reason for result in results.values())
+
+
+def test_phase_releases_known_answer():
+    run = sweep.Run("signoff sim", 0, ["glitch_troughs tt phase=10: pulses=1, vrel=2.2, width=140800, hold=1",
+                                       "glitch_troughs tt phase=20: pulses=2, vrel=0.93, width=74836, hold=1",
+                                       TRAILER], [], 1.0)
+    results = sweep.phase_releases(run, "tt", (10.0, 20.0))
+    assert [(r.pulses, r.vrel, r.width) for r in results.values()] == [(1, 2.2, 140800.0), (2, 0.93, 74836.0)]
