@@ -154,11 +154,12 @@ Once released, RST stays low through supply noise as long as VDD does not stay b
 for t_bod. Each trough of the 800 mVpp, 100 kHz sine stays below V_bod for less than the
 10 us period of the sine, which is shorter than t_bod, so the sine gives one pulse. A
 collapse to 0 V and a slow power cycle give a new pulse on the next power-up. A deep dip
-can give a second pulse sooner than t_bod. The real-number model describes this with two
-levels: a dip with 1 V/us edges gives a second pulse below v_hold even without time at the
-floor, and below v_rearm after 100 us there. The table gives the pulse count under the
-sine on a 10 V/ms ramp, after 50 us at 0 V, and through a slow power cycle, with both
-levels at each corner.
+can give a second pulse sooner than t_bod. The real-number model describes this with one
+level: once VDD has stayed below v_rearm for t_rearm, it gives a second pulse on the next
+rise. v_hold is 0 V at every corner, because a dip to 0 V with 1 V/us edges and no time at
+the floor leaves the macro released. The table gives the pulse count under the sine on a
+10 V/ms ramp, after 50 us at 0 V, and through a slow power cycle, with v_hold and v_rearm
+at each corner.
 
 @supply_events@
 
@@ -264,14 +265,14 @@ The bench ``model`` of signoff/por.toml takes the parameters from the extracted 
 at each corner. vth is the release on a 10 V/ms ramp less 10 V/ms times t_rel, and t_rel is
 the delay from VDD crossing vth to the release on a 1 V/ns ramp. v_hold and v_rearm lie
 midway between the lowest dip level that left RST released and the highest one that
-re-armed it, in steps of 50 mV. For v_hold the supply falls and returns at 1 V/us
-with no dwell. For v_rearm it falls at 1 V/us, stays 100 us and returns at 10 V/ms, as in
-the re-arm bench, because at ss_cold a faster return re-arms the macro from a higher dip.
-v_bod is the supply at which RST rises on a fall at 1 V/ms to 0.9 V, raised by 1 V/ms
-times t_bod, because the supply goes on falling while the delay runs. t_bod is the delay
-from VDD falling through v_bod to the rise of RST in a 300 us dip to 1.1 V with 1 V/us
-edges. v_bod therefore need not equal the V_bod of the brown-out table, which is the
-supply at which RST rises on the 0.25 V/ms fall.
+re-armed it, in steps of 50 mV, or at 0 V when no dip down to 0 V re-armed it. For v_hold
+the supply falls and returns at 1 V/us with no dwell. For v_rearm it falls at 1 V/us, stays
+100 us and returns at 10 V/ms, as in the re-arm bench, because at ss_cold a faster return
+re-arms the macro from a higher dip. v_bod is the supply at which RST rises on a fall at
+1 V/ms to 0.9 V, raised by 1 V/ms times t_bod, because the supply goes on falling while the
+delay runs. t_bod is the delay from VDD falling through v_bod to the rise of RST in a
+300 us dip to 1.1 V with 1 V/us edges. v_bod therefore need not equal the V_bod of the
+brown-out table, which is the supply at which RST rises on the 0.25 V/ms fall.
 The bench then runs the model in Icarus and the transistors on the same 1 V/ms
 ramp, and compares the two releases. The specification holds that error to 0.1 V at tt.
 v_drive is not characterised, because no pulse is counted below VDD = 1.0 V. Nor are t_lv and
@@ -285,11 +286,13 @@ VDD_LV = 1.0 V.
 The model does not reproduce the longer delay at 1 V/us, where the transistors release
 later than t_rel after the trip (see the pulse width table). Nor does it follow dips with
 edges faster than 1 V/us, because v_hold comes from dips with 1 V/us edges, so it gives no
-second pulse for the fast dips of the dip table. It also asserts RST after the same t_bod
-below v_bod at any floor, and re-arms below v_rearm after t_rearm at any floor, while in
-the transistors the shortest dip that asserts RST depends on the floor, and at ss_cold a dip
-to 0.5 V asserts none up to 390 us (see the dip immunity table). Use the transistors for
-those cases.
+second pulse for the fast dips of the dip table. Nor does it re-arm after a collapse to 0 V
+that keeps VDD below v_rearm for less than t_rearm, such as 50 us at 0 V with 1 V/us edges,
+while the transistors re-arm after a 2 us dip to 0 V with 1 V/us edges (see the table of
+2 us dips). It also asserts RST after the same t_bod below v_bod at any floor, and re-arms
+below v_rearm after t_rearm at any floor, while in the transistors the shortest dip that
+asserts RST depends on the floor, and at ss_cold a dip to 0.5 V asserts none up to 390 us
+(see the dip immunity table). Use the transistors for those cases.
 
 Using the model
 ~~~~~~~~~~~~~~~
