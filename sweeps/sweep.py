@@ -1754,8 +1754,8 @@ JUMP_VREL = 0.05                    # least change of the release supply at a ju
 def jump_brackets(scan):
     """The neighbouring scan phases, [(low, high)], between which the release moves to another crest.
 
-    scan maps phases in degrees to (first pulse width in ns, supply at the first release in V); the turn closes from
-    the last phase to the first plus 360 degrees, which the deck runs as a phase of its own. The width changes by
+    scan maps phases in degrees to (first pulse width in ns, supply at the first release in V); a scan of a whole
+    turn ends at its first phase plus 360 degrees, which the deck runs as a phase of its own. The width changes by
     more than half a sine period where the release moves to another crest, and also where the count, which starts
     at VDD = 0.8 V, starts on another crest; only the first changes the supply at the release, by JUMP_VREL or more.
     """
@@ -1768,8 +1768,7 @@ def jump_brackets(scan):
             raise SweepError(f"phase {phase:g}: not a (width, vrel) pair: {scan[phase]!r}")
         finite(scan[phase][0], f"width at phase {phase:g}")
         finite(scan[phase][1], f"vrel at phase {phase:g}")
-    pairs = list(zip(phases, phases[1:])) + [(phases[-1], phases[0])]
-    jumps = [(low, high if high > low else high + 360) for low, high in pairs
+    jumps = [(low, high) for low, high in zip(phases, phases[1:])
              if abs(scan[high][0] - scan[low][0]) > SINE_PERIOD_NS / 2
              and abs(scan[high][1] - scan[low][1]) >= JUMP_VREL]
     if not jumps:
@@ -1855,7 +1854,7 @@ def glitch_jump(options):
         if failed:
             raise SweepError(f"{corner} scan: no release at phases {', '.join(f'{phase:g}' for phase in failed)}: "
                              f"{next(iter(failed.values()))}")
-        turn = {phase: (result.width, result.vrel) for phase, result in found[corner].items() if phase < 360}
+        turn = {phase: (result.width, result.vrel) for phase, result in found[corner].items()}
         for low, high in jump_brackets(turn):
             brackets[corner, low] = (low, high), (found[corner][low], found[corner][high])
     cases = list(brackets)

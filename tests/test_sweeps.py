@@ -1683,10 +1683,11 @@ def test_low_voltage_builds_a_missing_layout(tmp_path, monkeypatch):
 
 # Jump of the release under the sine
 def turn(jump_after, drop=7500.0):
-    """(first pulse width, supply at release) over a turn of 10 degree steps: the release follows the sine's delay,
-    which adds up to the drop over the turn, and moves a crest earlier, to a lower supply, after a phase."""
+    """(first pulse width, supply at release) over a turn of 10 degree steps, 0 to 360: the release follows the
+    sine's delay, which adds up to the drop over the turn, and moves a crest earlier, to a lower supply, after a
+    phase."""
     return {phase: (70000.0 + drop * phase / 360 - (drop if phase > jump_after else 0.0),
-                    2.2 - (0.3 if phase > jump_after else 0.0)) for phase in range(0, 360, 10)}
+                    2.2 - (0.3 if phase > jump_after else 0.0)) for phase in range(0, 370, 10)}
 
 
 def test_jump_bracket_known_answer():
@@ -1698,14 +1699,28 @@ def test_jump_bracket_ignores_the_order_given():
     assert sweep.jump_brackets(widths) == [(220, 230)]
 
 
+def across_the_end(phases):
+    """A release that moves a crest earlier only from phase 350 to phase 360, which repeats phase 0."""
+    return {phase: (70000.0 + 7500.0 * (phase % 360) / 360, 2.2 - 0.0008 * (phase % 360)) for phase in phases}
+
+
 def test_jump_bracket_across_the_end_of_the_turn():
-    scan = {phase: (70000.0 + 7500.0 * phase / 360, 2.2 - 0.0008 * phase) for phase in range(0, 360, 10)}
-    assert sweep.jump_brackets(scan) == [(350, 360)]
+    assert sweep.jump_brackets(across_the_end(range(0, 370, 10))) == [(350, 360)]
+
+
+def test_scan_short_of_the_turn_does_not_wrap():
+    with pytest.raises(sweep.SweepError):
+        sweep.jump_brackets(across_the_end(range(0, 360, 10)))
+
+
+def test_part_of_a_turn():
+    scan = {phase: value for phase, value in turn(220).items() if 200 <= phase <= 250}
+    assert sweep.jump_brackets(scan) == [(220, 230)]
 
 
 def test_jump_bracket_sees_a_jump_either_way():
     scan = {phase: (70000.0 - 7500.0 * phase / 360 + (7500.0 if phase > 100 else 0.0),
-                    2.2 + (0.2 if phase > 100 else 0.0)) for phase in range(0, 360, 10)}
+                    2.2 + (0.2 if phase > 100 else 0.0)) for phase in range(0, 370, 10)}
     assert sweep.jump_brackets(scan) == [(100, 110)]
 
 
@@ -1719,13 +1734,13 @@ def test_bad_or_jumpless_scan_fails(scan):
 
 
 def test_two_release_jumps_in_a_turn():
-    scan = {phase: (140800.0, 2.24) if phase < 70 or phase >= 270 else (131700.0, 2.0) for phase in range(0, 360, 10)}
+    scan = {phase: (140800.0, 2.24) if phase < 70 or phase >= 270 else (131700.0, 2.0) for phase in range(0, 370, 10)}
     assert sweep.jump_brackets(scan) == [(60, 70), (260, 270)]
 
 
 def test_jump_of_the_count_start_is_not_searched():
     scan = {phase: (140800.0 if phase < 70 or phase >= 270 else 131700.0,
-                    2.0 + (0.24 if phase < 70 else 0.0) + 0.001 * phase) for phase in range(0, 360, 10)}
+                    2.0 + (0.24 if phase < 70 else 0.0) + 0.001 * phase) for phase in range(0, 370, 10)}
     assert sweep.jump_brackets(scan) == [(60, 70)]
 
 
